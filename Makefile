@@ -21,7 +21,12 @@ LIBRARY := $(foreach cell,$(CELLS),$(BUILD)/lef/$(cell).lef)
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: $(LIBRARY)
+all: $(BUILD)/setup.done $(LIBRARY)
+
+# Python package and its imports, once per clone
+$(BUILD)/setup.done: pyproject.toml
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -e '.[test]'
+	mkdir -p $(BUILD) && touch $@
 
 $(addprefix cell-,$(CELLS)): cell-%: $(BUILD)/lef/%.lef
 
@@ -29,10 +34,10 @@ $(addprefix cell-,$(CELLS)): cell-%: $(BUILD)/lef/%.lef
 # Flow steps of one cell
 # ----------------------------------------------------------------------
 
-$(BUILD)/cdl/%.cdl: $(BUILD)/records/%.json droopguard/netlist.py droopguard/table.py
+$(BUILD)/cdl/%.cdl: $(BUILD)/setup.done $(BUILD)/records/%.json droopguard/netlist.py droopguard/table.py
 	$(PYTHON) -m droopguard.netlist $* $(BUILD)/cdl
 
-$(BUILD)/devices/%/done: $(BUILD)/records/%.json droopguard/magic.py
+$(BUILD)/devices/%/done: $(BUILD)/setup.done $(BUILD)/records/%.json droopguard/magic.py
 	$(PYTHON) -m droopguard.magic $*
 	touch $@
 

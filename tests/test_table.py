@@ -1,0 +1,117 @@
+# ----------------------------------------------------------------------
+# test_table.py
+# Checks of the cell table and template reader.
+# ----------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+from droopguard import table
+
+from conftest import CASES, CELLS, ROOT, TEMPLATE
+
+TABLE = CASES / "table"
+
+# ----------------------------------------------------------------------
+# Real table
+# ----------------------------------------------------------------------
+
+
+def test_real_table_loads(cells):
+    and3 = cells["dg_and3_1"]
+    assert len(and3.devices) == 9
+    assert and3.ports == ["A", "B", "C", "CLK", "Y", "VDD", "VSS"]
+    assert cells["dg_end"].ports == ["CLK", "VSS"]
+
+
+def test_limits_pass(template):
+    (cell,) = table.load_cells(TABLE / "limits.toml", template)
+    assert cell.device("MA").w == 0.15
+    assert cell.device("MKEEP").l == 0.13
+
+
+# ----------------------------------------------------------------------
+# Bad inputs
+# ----------------------------------------------------------------------
+
+def assert_names(error, path, cell, item):
+    assert (error.path, error.cell, error.item) == (str(path), cell, item)
+    assert str(error).startswith(f"{path}: {cell}: {item}: ")
+
+
+@pytest.mark.parametrize("case, cell, item", [
+    ("network_garbled",    "dg_and3_1", "network"),
+    ("network_not_port",   "dg_and3_1", "network"),
+    ("width_under",        "dg_and3_1", "devices.pulldown.w"),
+    ("finger_under",       "dg_and3_1", "devices.inverter_p.w"),
+    ("length_under",       "dg_and3_1", "devices.keeper.l"),
+    ("role_unknown",       "dg_and3_1", "devices.clamp"),
+    ("model_unknown",      "dg_and3_1", "devices.pulldown.model"),
+    ("model_polarity",     "dg_and3_1", "devices.foot.model"),
+    ("precharged_unknown", "dg_and3_1", "precharged"),
+    ("kit",                "table",     "kit"),
+    ("syntax",             "table",     "syntax"),
+    ("absent",             "table",     "file"),
+])
+def test_bad_table(case, cell, item):
+    path = TABLE / f"{case}.toml"
+    with pytest.raises(table.TableError) as caught:
+        table.load(path, TEMPLATE)
+    assert_names(caught.value, path, cell, item)
+
+
+@pytest.mark.parametrize("case, item", [
+    ("template_no_spine_x", "spine.x"),
+    ("template_kit",        "kit"),
+    ("template_syntax",     "syntax"),
+    ("template_absent",     "file"),
+])
+def test_bad_template(case, item):
+    path = TABLE / f"{case}.toml"
+    with pytest.raises(table.TableError) as caught:
+        table.load(CELLS, path)
+    assert_names(caught.value, path, "template", item)
+
+
+def test_command_line_rejects_bad_table(tmp_path):
+    records = tmp_path / "records"
+    bad = TABLE / "network_garbled.toml"
+    result = subprocess.run(
+        [sys.executable, "-m", "droopguard.table", "--records", str(records), str(bad), str(TEMPLATE)],
+        cwd=ROOT, capture_output=True, text=True,
+    )
+    assert result.returncode == 1
+    assert result.stdout == ""
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1
+    assert lines[0].startswith(f"error: {bad}: dg_and3_1: network: ")
+    assert not list(records.glob("*.json"))
+
+
+# ----------------------------------------------------------------------
+# Cell records
+# ----------------------------------------------------------------------
+
+def test_records_rewrite_only_changed_cell(tmp_path):
+    cells = tmp_path / "cells.toml"
+    records = tmp_path / "records"
+    cells.write_text(CELLS.read_text())
+    assert table.write_records(records, cells) == ["dg_and3_1", "dg_end"]
+
+    # age both records so that a rewrite shows in the mtime
+    for record in records.glob("*.json"):
+        os.utime(record, (1_000_000_000, 1_000_000_000))
+
+    table.write_records(records, cells)
+    assert all(record.stat().st_mtime == 1_000_000_000 for record in records.glob("*.json"))
+
+    text = cells.read_text()
+    assert "w = 0.20, l = 0.18" in text
+    cells.write_text(text.replace("w = 0.20, l = 0.18", "w = 0.25, l = 0.18"))
+    table.write_records(records, cells)
+    assert (records / "dg_end.json").stat().st_mtime == 1_000_000_000
+    assert (records / "dg_and3_1.json").stat().st_mtime != 1_000_000_000
+    assert '"w": 0.25' in (records / "dg_and3_1.json").read_text()

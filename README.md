@@ -1,0 +1,82 @@
+# droopguard
+
+droopguard sizes, lays out, characterises and proves upset-tolerant footed domino gates for IHP SG13G2 at 1.2 V. Each gate is a bit slice of a pitch-matched datapath. Slices are drawn from `sg13_lv_nmos` and `sg13_lv_pmos` devices, carry their own closed ptap and ntap rings, and tile by abutment, every second bit mirrored about the horizontal axis.
+
+## 1. Design
+
+A slice has VSS on its bottom edge and VDD on its top edge, NMOS below the N-well edge and PMOS above it. Data crosses the slice on horizontal Metal2 tracks, inputs entering on the left edge and the output leaving on the right edge. The clock runs vertically through a column on a Metal3 spine. Metal4 and above are left to the block that uses the datapath.
+
+Every logic slice is a footed domino gate: a precharge PMOS from VDD to the dynamic node `x`, the pull-down network over a foot NMOS, a keeper PMOS from VDD to `x` gated by `Y`, and a static inverter from `x` to `Y`. Internal nodes are `n1`, `n2` and `n3`, counted from `x` downwards, and are labelled in the layout so that extracted netlists keep their names.
+
+The cells built so far are listed in the following table.
+
+| Cell        | Function           | Size (um)    | Notes                                   |
+|-------------|--------------------|--------------|-----------------------------------------|
+| `dg_and3_1` | Y = CLK A B C      | 7.68 x 6.72  | keeper, precharge PMOS on `n1`          |
+| `dg_end`    | none               | 7.68 x 1.44  | closes the ring, rail and spine of a column at a VSS edge |
+
+The bit pitch is 14 Metal2 tracks of 0.48 um (6.72 um). Every geometry number of the slices, with its reason, is in `cells/template.toml`; every circuit and device size is in `cells/cells.toml`.
+
+## 2. Use
+
+The two commands below set up and build the library on a fresh machine, and run the tests.
+
+| Command      | Effect                                                                    |
+|--------------|---------------------------------------------------------------------------|
+| `make`       | installs the Python package with pip, then builds every cell from `cells/` into `build/` (CDL, devices, GDS, LEF) |
+| `make check` | builds, then runs the pytest suite                                         |
+
+Further targets are given in the following table.
+
+| Command        | Effect                                                            |
+|----------------|-------------------------------------------------------------------|
+| `make views`   | copies the built CDL and LEF into the committed `cdl/` and `lef/` |
+| `make extract` | writes `build/extracted/CELL.spice` with `signoff extract`        |
+| `make signoff` | runs `signoff run signoff/droopguard.toml`                         |
+| `make clean`   | removes `build/`                                                   |
+
+Editing one cell's entry in `cells/cells.toml` remakes that cell alone, because the Makefile splits the table into one record file per cell and rewrites only the records that changed.
+
+## 3. Flow
+
+Each cell is built in the steps of the following table. Only sources and the views in `cdl/` and `lef/` are committed.
+
+| Step | Module                | Writes                         |
+|------|-----------------------|--------------------------------|
+| 1    | `droopguard.table`    | checked cell records (`build/records/`) |
+| 2    | `droopguard.netlist`  | `build/cdl/CELL.cdl`, from the cell table and never from layout |
+| 3    | `droopguard.magic`    | `build/devices/*.gds`, one per distinct device size, from the kit's Magic generators |
+| 4    | `droopguard.slice`    | `build/gds/CELL.gds`, placed and wired by the layout source `layout/CELL.py` |
+| 5    | `droopguard.lef`      | `build/lef/CELL.lef`, CLASS BLOCK |
+
+## 4. Sign-off
+
+The project's sign-off is the `signoff` command installed on the machine. It is run whole as `signoff run signoff/droopguard.toml`, and it judges DRC with the kit's KLayout deck, LVS with Magic and netgen, extraction, LEF, originality, logic, the specification rows and the committed views. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason, and the library is not signed off. The pending list also names every cell, bench, study and planted fault of the plan that is not built yet.
+
+## 5. Tools
+
+The tools in the following table must be on the machine. `make` installs the Python imports (numpy, scipy, klayout, pytest).
+
+| Tool            | Use                                             |
+|-----------------|-------------------------------------------------|
+| Python 3.11     | the droopguard package                          |
+| GNU Make        | the flow                                        |
+| Magic 8.3       | the kit's device generators                     |
+| KLayout 0.30    | the `klayout` Python module, used by the placer and LEF writer |
+| ngspice 45      | simulation in sign-off and in the benches       |
+| netgen          | LVS, called by sign-off                         |
+| `signoff`       | sign-off                                        |
+| IHP SG13G2 kit  | in `$PDK_ROOT/ihp-sg13g2`                        |
+
+## 6. Repository
+
+| Path            | Contents                                                |
+|-----------------|---------------------------------------------------------|
+| `droopguard/`   | the Python package                                      |
+| `cells/`        | cell table and template                                 |
+| `layout/`       | one layout source per slice                             |
+| `cdl/`, `lef/`  | committed views, generated and compared with the built ones by sign-off |
+| `signoff/`      | sign-off configuration and pending list                 |
+| `doc/`          | design review table                                     |
+| `tests/`        | pytest, with `cases/`, `fixtures/` and `faults/`        |
+| `.ci/run`       | continuous integration                                  |

@@ -3,9 +3,9 @@
 .. Design review findings and how each is covered.
 .. ----------------------------------------------------------------------
 
-=======================
+========================
 droopguard design review
-=======================
+========================
 
 1. Scope
 ========

@@ -135,7 +135,7 @@ def main(argv=None):
         if argv[0] not in cells:
             raise table.TableError("cells/cells.toml", argv[0], "name", "no such cell")
         print(write(cells[argv[0]], folder=argv[1] if len(argv) > 1 else "build/lef"))
-    except (table.TableError, OSError, ValueError) as error:
+    except (table.TableError, OSError, ValueError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -15,7 +15,7 @@ def _length(value):
     """CDL size with a unit, as the kit writes it."""
     nanometres = round(value * 1000, 3)
     if nanometres >= 1000:
-        return f"{nanometres / 1000:.2f}u"
+        return f"{nanometres / 1000:.3f}u"
     return f"{nanometres:.2f}n"
 
 

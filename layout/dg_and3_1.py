@@ -11,30 +11,34 @@
 # Placement (um)
 # ----------------------------------------------------------------------
 
-STACK_LEFT      = 1.30    # Activ left edge of the stack
-FOOT_GATE       = 1.11    # foot gate centre; the rest follow at the pitch
-STACK_PITCH     = 0.51    # shared contacted diffusion between series devices
-INPUT_VIA       = 0.85    # Via1 column of the input and foot pads
-PAD_LANDING     = (0.65, 1.16)
+STACK_LEFT        = 1.30    # Activ left edge of the stack
+FOOT_GATE         = 1.11    # foot gate centre; the rest follow at the pitch
+STACK_PITCH       = 0.51
+INPUT_VIA         = 0.85    # Via1 column of the input and foot pads
+PAD_LANDING       = (0.65, 1.16)
 
-INVERTER_GATE   = 4.985   # NMOS and PMOS inverter share this column pair
-INVERTER_N_BOTTOM = 0.755 # its gate runs vertically, 0.30 um clear of the ring pSD
-PMOS_BOTTOM     = 4.85    # Activ bottom of every PMOS
-PMOS_PAD        = 4.63    # centre of the PMOS gate pad row
-PRECHARGE_N1    = 1.805   # device centres in the PMOS row
-PRECHARGE       = 2.83
-KEEPER          = 3.91
-INVERTER_P      = 5.24
+INVERTER_GATE     = 4.985
+INVERTER_N_BOTTOM = 0.755
+PMOS_BOTTOM       = 4.85    # Activ bottom of every PMOS
+PMOS_PAD          = 4.63    # centre of the PMOS gate pad row
+PRECHARGE_N1      = 1.805   # device centres in the PMOS row
+PRECHARGE         = 2.83
+KEEPER            = 3.91
+INVERTER_P        = 5.24
 
-X_UP            = 3.34    # Metal2 columns that cross the rings
-N1_UP           = 1.55
-X_INVERTER      = 4.73
-Y_UP            = 5.24
-Y_KEEPER        = 3.91
-Y_TOP           = 5.52    # Metal2 track joining keeper gate and Y
+X_UP              = 3.34    # Metal2 columns that cross the rings
+N1_UP             = 1.55
+X_INVERTER        = 4.73
+Y_UP              = 5.24
+Y_KEEPER          = 3.91
+Y_TOP             = 5.52    # Metal2 track joining keeper gate and Y
 
-M1_WIDTH        = 0.26
-M2_WIDTH        = 0.20
+M2_WIDTH          = 0.20
+
+# The kit's generator contacts every source and drain, so the series
+# devices share a contacted diffusion at STACK_PITCH instead of an
+# uncontacted one. The inverter NMOS gate runs vertically and must sit
+# 0.30 um clear of the ring's pSD (pSD.j), hence its own bottom edge.
 
 
 def build(s):

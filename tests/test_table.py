@@ -19,7 +19,6 @@ TABLE = CASES / "table"
 # Real table
 # ----------------------------------------------------------------------
 
-
 def test_real_table_loads(cells):
     and3 = cells["dg_and3_1"]
     assert len(and3.devices) == 9

@@ -93,3 +93,73 @@ The findings of the design review are listed in the following table. Serious fin
      - moderate
      - ``parasitics = "c"`` on the end slice and the spacer; the skew row waits for the clock driver slice.
      - Sign-off ``pex`` on ``dg_end`` passes; ``plan:bench:spine_skew``.
+
+3. Cases of the second review
+=============================
+
+The cases of the second review of the plan are listed in the following table. Each was run in ngspice before it was entered, and the runs are summarised in ``reports/second_review.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - R1
+     - After a true evaluate of the AND3, the inputs fall after a hold measured from CLK rising. X floats low with every device off, and at tt and 125 C leakage lifts it until Y falls at 2.0 to 2.8 us and the keeper latches a false 0. At ss, X reached 0.54 V after 10 us.
+     - serious
+     - True inputs must stay high until CLK falls, so that the pull-down holds X low through evaluate. The circuit is unchanged. With the inputs held, X stayed at 8 uV or less.
+     - ``and3_hold_evaluated`` row (hold bench, 10 us at 125 C, X low with the inputs high) and the fault ``inputs_fall_in_evaluate``, which the row catches at tt. Liberty and Verilog take the rule later (``plan:view:liberty``, ``plan:view:verilog``), and the upset study strikes this state (``droopguard:spec:and3_critical_charge``).
+   * - R2
+     - A hold timed from CLK rising lets A fall before a late C rises, so the pull-down never conducts; at 20 fF and 100 fF on Y, the hold found at 5 fF no longer keeps Y high.
+     - serious
+     - The hold check is taken against CLK falling (``hold_falling``, ``fall_constraint``), in Liberty and in Verilog, which is the rule of R1.
+     - ``plan:view:liberty`` and ``plan:bench:hold_late_input`` (late input, largest load).
+   * - R3
+     - No least CLK low width is specified. At 50 ps the AND3 ends precharge with X at 0.29 V and gives a wrong Y; the least width that meets the levels of section 5.1 and the droop limit was 162 ps at tt and 222 ps at ss on the extracted cell.
+     - serious
+     - Least CLK low and high widths are characterised at the worst slew, load and input state and written in Liberty and Verilog; the precharge and droop benches run at the least low width.
+     - ``plan:view:min_pulse_width``, and the pending rows of the precharge and droop benches.
+   * - R4
+     - Setup found with one input falling is too short when a parallel group falls together: at that setup a NOR4 with four falling inputs latches Y high, and C of the OA21 with A = B = 1 lifts Y to 0.14 VDD at tt and 0.19 VDD at ss.
+     - serious
+     - Setup is characterised in the fastest-discharging state, with every input of a parallel group falling together and every series group on.
+     - ``plan:view:setup_state`` and ``plan:bench:setup_parallel_falls``, with the OA21 and NOR4 cells.
+
+4. Cases found while building
+=============================
+
+The cases met while building the first slices are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - D1
+     - The kit's Magic generator contacts every source and drain, so the series devices of the stack share a contacted diffusion at 0.51 um pitch, where the plan assumed an uncontacted one. ``n2`` and ``n3`` carry more diffusion and Metal1 than planned, which adds to the droop of the second timing.
+     - moderate
+     - Kept for the first slices; the droop bench decides. A stack drawn with uncontacted shared diffusion would need devices that the generator cannot draw.
+     - ``droopguard:spec:and3_droop``.
+   * - D2
+     - The generator's ``w`` is the width of one finger, so a two-finger inverter PMOS drawn with ``w = 1.2`` would be 2.4 um wide.
+     - moderate
+     - ``droopguard.magic`` passes the finger width (W divided by the finger count), and the CDL keeps the total width with ``ng``.
+     - Sign-off ``lvs`` on ``dg_and3_1``.
+   * - D3
+     - A rail centred on the slice edge, as the kit's rails are, puts metal outside the slice boundary, so the LEF size of a block would no longer cover its layout.
+     - moderate
+     - Each slice draws 0.22 um of rail inside its edge, so abutted or mirrored neighbours form one 0.44 um rail centred on the shared edge, and the end slice supplies the outer half at a column's end.
+     - ``tests/test_stack.py`` and sign-off ``lef``.
+   * - D4
+     - A Via1 on a lone gate pad or a short drain strip leaves Metal1 under 0.09 um2 (M1.d), and a lone Metal2 landing under 0.144 um2 (Mn.d).
+     - minor
+     - The placer's landings meet the least areas, and the layout source widens the landings on the keeper gate, ``n1`` and the inverter drain.
+     - Sign-off ``drc`` on ``dg_and3_1``.

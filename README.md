@@ -17,7 +17,20 @@ The cells built so far are listed in the following table.
 
 The bit pitch is 14 Metal2 tracks of 0.48 um (6.72 um). Every geometry number of the slices, with its reason, is in `cells/template.toml`; every circuit and device size is in `cells/cells.toml`.
 
-## 2. Use
+## 2. Input timing
+
+Every logic slice assumes the inputs of a domino stage, in the rules of the following table. They hold for static inputs and for the outputs of an earlier domino stage alike.
+
+| Rule | Reason |
+|------|--------|
+| While CLK is high, an input is low or rising, never falling | a falling input during evaluate is a non-monotonic input, which a domino gate cannot undo |
+| A true input stays high until CLK falls | after a true evaluate only the pull-down holds X low; an input that falls early lets leakage lift X until Y falls |
+| An input falls only while CLK is low, and settles before the setup time | setup is characterised with a whole parallel group falling together |
+| The CLK low phase lasts at least the characterised least width | a short precharge leaves X and `n1` partly charged |
+
+Liberty and Verilog views, which will carry these as a hold against CLK falling, a setup and least pulse widths, are not built yet.
+
+## 3. Use
 
 The two commands below set up and build the library on a fresh machine, and run the tests.
 
@@ -37,7 +50,7 @@ Further targets are given in the following table.
 
 Editing one cell's entry in `cells/cells.toml` remakes that cell alone, because the Makefile splits the table into one record file per cell and rewrites only the records that changed.
 
-## 3. Flow
+## 4. Flow
 
 Each cell is built in the steps of the following table. Only sources and the views in `cdl/` and `lef/` are committed.
 
@@ -49,11 +62,11 @@ Each cell is built in the steps of the following table. Only sources and the vie
 | 4    | `droopguard.slice`    | `build/gds/CELL.gds`, placed and wired by the layout source `layout/CELL.py` |
 | 5    | `droopguard.lef`      | `build/lef/CELL.lef`, CLASS BLOCK |
 
-## 4. Sign-off
+## 5. Sign-off
 
 The project's sign-off is the `signoff` command installed on the machine. It is run whole as `signoff run signoff/droopguard.toml`, and it judges DRC with the kit's KLayout deck, LVS with Magic and netgen, extraction, LEF, originality, logic, the specification rows and the committed views. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason, and the library is not signed off. The pending list also names every cell, bench, study and planted fault of the plan that is not built yet.
 
-## 5. Tools
+## 6. Tools
 
 The tools in the following table must be on the machine. `make` installs the Python imports (numpy, scipy, klayout, pytest).
 
@@ -68,7 +81,7 @@ The tools in the following table must be on the machine. `make` installs the Pyt
 | `signoff`       | sign-off                                        |
 | IHP SG13G2 kit  | in `$PDK_ROOT/ihp-sg13g2`                        |
 
-## 6. Repository
+## 7. Repository
 
 | Path            | Contents                                                |
 |-----------------|---------------------------------------------------------|
@@ -77,6 +90,8 @@ The tools in the following table must be on the machine. `make` installs the Pyt
 | `layout/`       | one layout source per slice                             |
 | `cdl/`, `lef/`  | committed views, generated and compared with the built ones by sign-off |
 | `signoff/`      | sign-off configuration and pending list                 |
+| `benches/`      | ngspice benches that sign-off runs on the extracted cells |
 | `doc/`          | design review table                                     |
+| `reports/`      | short reports of runs                                   |
 | `tests/`        | pytest, with `cases/`, `fixtures/` and `faults/`        |
 | `.ci/run`       | continuous integration                                  |

@@ -14,7 +14,8 @@
 STACK_LEFT        = 1.30    # Activ left edge of the stack
 FOOT_GATE         = 1.11    # foot gate centre; the rest follow at the pitch
 STACK_PITCH       = 0.51
-INPUT_VIA         = 0.85    # Via1 column of the input and foot pads
+INPUT_VIA         = 0.85    # Via1 column of the input pads
+FOOT_TRACK        = 2       # Metal2 track of the foot's clock via
 PAD_LANDING       = (0.65, 1.16)
 
 INVERTER_GATE     = 4.985
@@ -63,26 +64,25 @@ def build(s):
     bottom = foot.strips[0].box
     s.box("Metal1", bottom.left, 0.30, bottom.right, bottom.top)
 
-    # input and foot gates to their tracks
+    # input gates to their pins, the foot gate to the spine
     for name in chain:
-        pad = stack[name].pads[0]
-        device = cell.device(name)
-        track = s.template.pin_y(device.gate) if device.gate != "CLK" else 2.5 * s.template.track
+        gate = cell.device(name).gate
+        track = s.template.pin_y(gate) if gate != "CLK" else (FOOT_TRACK + 0.5) * s.template.track
         s.box("Metal1", PAD_LANDING[0], track - 0.105, PAD_LANDING[1], track + 0.105)
-        if device.gate == "CLK":
-            s.via1(INPUT_VIA, track, upper=None)
+        if gate == "CLK":
+            s.via1(spine, track, upper=None)
             s.box("Metal2", spine - 0.30, track - 0.12, spine + 0.30, track + 0.12)
             s.via2(spine, track, lower=None)
         else:
             s.via1(INPUT_VIA, track, upper=None)
-            s.data_pin(device.gate, INPUT_VIA + 0.145)
+            s.data_pin(gate, INPUT_VIA + 0.145)
 
     # internal nodes named for the benches
     top_device = stack[chain[0]]
     x_strip = top_device.strips[-1]
     s.label("x", x_strip)
     nodes = {}
-    for upper, lower in zip(chain, chain[1:]):
+    for lower in chain[1:]:
         strip = stack[lower].strips[-1]
         node = cell.device(lower).drain
         nodes[node] = strip
@@ -166,7 +166,6 @@ def build(s):
     s.box("Metal2", Y_UP - 0.10, drain.y - 0.145, Y_UP + 0.10, Y_TOP + 0.10)
     s.data_pin("Y", Y_UP - 0.10, side="right")
     if keeper:
-        pad = keeper.pads[0]
         s.box("Metal1", Y_KEEPER - 0.25, PMOS_PAD - 0.105, Y_KEEPER + 0.25, PMOS_PAD + 0.105)
         s.via1(Y_KEEPER, PMOS_PAD, lower=None, upper=None)
         s.wire("Metal2", [(Y_KEEPER, PMOS_PAD - 0.045), (Y_KEEPER, Y_TOP), (Y_UP, Y_TOP)], M2_WIDTH)

@@ -34,10 +34,10 @@ $(addprefix cell-,$(CELLS)): cell-%: $(BUILD)/lef/%.lef
 # Flow steps of one cell
 # ----------------------------------------------------------------------
 
-$(BUILD)/cdl/%.cdl: $(BUILD)/setup.done $(BUILD)/records/%.json droopguard/netlist.py droopguard/table.py
+$(BUILD)/cdl/%.cdl: $(BUILD)/records/%.json droopguard/netlist.py droopguard/table.py | $(BUILD)/setup.done
 	$(PYTHON) -m droopguard.netlist $* $(BUILD)/cdl
 
-$(BUILD)/devices/%/done: $(BUILD)/setup.done $(BUILD)/records/%.json droopguard/magic.py
+$(BUILD)/devices/%/done: $(BUILD)/records/%.json droopguard/magic.py | $(BUILD)/setup.done
 	$(PYTHON) -m droopguard.magic $*
 	touch $@
 

@@ -131,10 +131,8 @@ def main(argv=None):
         print("usage: python -m droopguard.lef CELL [FOLDER]", file=sys.stderr)
         return 2
     try:
-        _, cells = table.load()
-        if argv[0] not in cells:
-            raise table.TableError("cells/cells.toml", argv[0], "name", "no such cell")
-        print(write(cells[argv[0]], folder=argv[1] if len(argv) > 1 else "build/lef"))
+        _, cell = table.lookup(argv[0])
+        print(write(cell, folder=argv[1] if len(argv) > 1 else "build/lef"))
     except (table.TableError, OSError, ValueError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -100,10 +100,8 @@ def main(argv=None):
         print("usage: python -m droopguard.magic CELL", file=sys.stderr)
         return 2
     try:
-        _, cells = table.load()
-        if argv[0] not in cells:
-            raise table.TableError("cells/cells.toml", argv[0], "name", "no such cell")
-        for path in run(cells[argv[0]]):
+        _, cell = table.lookup(argv[0])
+        for path in run(cell):
             print(path)
     except (table.TableError, RuntimeError, subprocess.TimeoutExpired) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -54,14 +54,11 @@ def main(argv=None):
         print("usage: python -m droopguard.netlist CELL [FOLDER]", file=sys.stderr)
         return 2
     try:
-        _, cells = table.load()
-    except table.TableError as error:
+        _, cell = table.lookup(argv[0])
+        print(write(cell, argv[1] if len(argv) > 1 else "cdl"))
+    except (table.TableError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    if argv[0] not in cells:
-        print(f"error: cells/cells.toml: {argv[0]}: name: no such cell", file=sys.stderr)
-        return 1
-    print(write(cells[argv[0]], argv[1] if len(argv) > 1 else "cdl"))
     return 0
 
 

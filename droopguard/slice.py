@@ -140,6 +140,13 @@ class Slice:
         self._landing("Metal1", x, y, lower)
         self._landing("Metal2", x, y, upper)
 
+    def jumper(self, x, y1, y2):
+        """Vertical Metal2 between Via1s at (x, y1) and (x, y2) on existing Metal1."""
+        self.via1(x, y1, lower=None, upper=None)
+        self.via1(x, y2, lower=None, upper=None)
+        reach = VIA / 2 + VIA_ENDCAP
+        self.box("Metal2", x - METAL2_WIDTH / 2, min(y1, y2) - reach, x + METAL2_WIDTH / 2, max(y1, y2) + reach)
+
     def via2(self, x, y, lower="x", upper="y"):
         self._cut("Via2", x, y)
         self._landing("Metal2", x, y, lower)
@@ -319,10 +326,8 @@ def main(argv=None):
         print("usage: python -m droopguard.slice CELL", file=sys.stderr)
         return 2
     try:
-        template, cells = table.load()
-        if argv[0] not in cells:
-            raise table.TableError("cells/cells.toml", argv[0], "name", "no such cell")
-        print(build(cells[argv[0]], template))
+        template, cell = table.lookup(argv[0])
+        print(build(cell, template))
     except (table.TableError, OSError, ValueError, AttributeError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -393,6 +393,14 @@ def load(cells_path="cells/cells.toml", template_path="cells/template.toml"):
     return template, {cell.name: cell for cell in load_cells(cells_path, template)}
 
 
+def lookup(name, cells_path="cells/cells.toml", template_path="cells/template.toml"):
+    """Template and the record of one named cell."""
+    template, cells = load(cells_path, template_path)
+    if name not in cells:
+        raise TableError(cells_path, name, "name", "no such cell")
+    return template, cells[name]
+
+
 def write_records(folder, cells_path="cells/cells.toml"):
     """One file per cell record, rewritten only where its entry changed."""
     folder = Path(folder)

@@ -140,15 +140,11 @@ def build(s):
         s.box("Metal1", x_drain.box.left, x_drain.box.bottom, X_UP + 0.145, x_drain.box.bottom + 0.16)
         x_bar_y = x_drain.box.bottom + 0.08
     s.box("Metal1", X_UP - 0.145, x_bar_y - 0.105, X_UP + 0.145, x_bar_y + 0.105)
-    s.via1(X_UP, x_bar_y, lower=None, upper=None)
-    s.via1(X_UP, x_strip.y, lower=None, upper=None)
-    s.box("Metal2", X_UP - 0.10, x_strip.y - 0.145, X_UP + 0.10, x_bar_y + 0.145)
+    s.jumper(X_UP, x_strip.y, x_bar_y)
 
     gate_pads = inverter_p.pads
     s.box("Metal1", X_INVERTER - 0.145, PMOS_PAD - 0.105, gate_pads[-1].box.right, PMOS_PAD + 0.105)
-    s.via1(X_INVERTER, PMOS_PAD, lower=None, upper=None)
-    s.via1(X_INVERTER, x_strip.y, lower=None, upper=None)
-    s.box("Metal2", X_INVERTER - 0.10, x_strip.y - 0.145, X_INVERTER + 0.10, PMOS_PAD + 0.145)
+    s.jumper(X_INVERTER, x_strip.y, PMOS_PAD)
 
     # n1 to its precharge device
     if precharge_n1:
@@ -156,9 +152,7 @@ def build(s):
         n1_drain = precharge_n1.strips[0]
         landing_bottom = n1_drain.box.bottom
         s.box("Metal1", N1_UP - 0.145, landing_bottom, N1_UP + 0.145, landing_bottom + 0.33)
-        s.via1(N1_UP, landing_bottom + 0.105, lower=None, upper=None)
-        s.via1(N1_UP, n1_strip.y, lower=None, upper=None)
-        s.box("Metal2", N1_UP - 0.10, n1_strip.y - 0.145, N1_UP + 0.10, landing_bottom + 0.25)
+        s.jumper(N1_UP, n1_strip.y, landing_bottom + 0.105)
 
     # Y: inverter drains, keeper gate and the output pin
     y_drain = inverter_p.strips[1]

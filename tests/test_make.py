@@ -33,7 +33,7 @@ def _make(folder, *arguments):
 def test_one_record_remakes_one_cell(tmp_path):
     _copy(tmp_path)
     _make(tmp_path)
-    assert "Nothing to be done" in _make(tmp_path, "-n") or _make(tmp_path, "-n").strip() == ""
+    assert "Nothing to be done" in _make(tmp_path, "-n")
 
     table = tmp_path / "cells/cells.toml"
     text = table.read_text()

@@ -30,6 +30,9 @@ $(BUILD)/setup.done: pyproject.toml
 
 $(addprefix cell-,$(CELLS)): cell-%: $(BUILD)/lef/%.lef
 
+# A stack is remade when one of its slices is.
+include $(BUILD)/records/parts.mk
+
 # ----------------------------------------------------------------------
 # Flow steps of one cell
 # ----------------------------------------------------------------------
@@ -42,7 +45,7 @@ $(BUILD)/devices/%/done: $(BUILD)/records/%.json droopguard/magic.py | $(BUILD)/
 	touch $@
 
 $(BUILD)/gds/%.gds: $(BUILD)/records/%.json $(BUILD)/devices/%/done layout/%.py \
-                    droopguard/slice.py cells/template.toml
+                    droopguard/slice.py droopguard/domino.py droopguard/kit.py cells/template.toml
 	$(PYTHON) -m droopguard.slice $*
 
 $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds $(BUILD)/cdl/%.cdl droopguard/lef.py

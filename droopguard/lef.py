@@ -9,16 +9,13 @@ from pathlib import Path
 import klayout.db as db
 
 from droopguard import table
-from droopguard.slice import LAYERS
+from droopguard.kit import LAYERS
 
 METALS = ("Metal1", "Metal2", "Metal3")
 USES = {"VDD": "POWER", "VSS": "GROUND"}
 
 
-def _direction(port):
-    if port in USES:
-        return "INOUT"
-    return "OUTPUT" if port == "Y" else "INPUT"
+DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 
 
 def _rectangles(region):
@@ -97,7 +94,7 @@ def text(gds, cell):
     for port in cell.ports:
         lines += [
             f"  PIN {port}",
-            f"    DIRECTION {_direction(port)} ;",
+            f"    DIRECTION {DIRECTIONS[cell.direction(port)]} ;",
             f"    USE {USES.get(port, 'SIGNAL')} ;",
         ]
         if port in USES:

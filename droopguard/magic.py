@@ -10,6 +10,7 @@ import sys
 from pathlib import Path
 
 from droopguard import table
+from droopguard.kit import MODELS
 
 MAGIC_TIMEOUT = 120
 
@@ -47,7 +48,7 @@ def tcl(devices, folder):
         "",
     ]
     for key, device in sorted(devices.items()):
-        nmos = table.MODELS[device.model] == "n"
+        nmos = MODELS[device.model] == "n"
         # NMOS gate contacts on top and PMOS at the bottom face the well edge
         top, bottom = (1, 0) if nmos else (0, 1)
         finger = device.w / device.nf

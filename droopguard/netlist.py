@@ -6,9 +6,7 @@
 import sys
 from pathlib import Path
 
-from droopguard import table
-
-DIRECTIONS = {"CLK": "I", "Y": "O", "VDD": "B", "VSS": "B"}
+from droopguard import stack, table
 
 
 def _length(value):
@@ -21,7 +19,7 @@ def _length(value):
 
 def cdl(cell):
     ports = cell.ports
-    pininfo = " ".join(f"{port}:{DIRECTIONS.get(port, 'I')}" for port in ports)
+    pininfo = " ".join(f"{port}:{cell.direction(port)}" for port in ports)
     lines = [
         "* ----------------------------------------------------------------------",
         f"* {cell.name}.cdl",
@@ -40,10 +38,10 @@ def cdl(cell):
     return "\n".join(lines)
 
 
-def write(cell, folder="cdl"):
+def write(cell, folder="cdl", cells=None):
     path = Path(folder) / f"{cell.name}.cdl"
     path.parent.mkdir(parents=True, exist_ok=True)
-    text = cdl(cell)
+    text = stack.cdl(cell, cells, folder) if cell.kind == "stack" else cdl(cell)
     path.write_text(text)
     return path
 
@@ -54,8 +52,8 @@ def main(argv=None):
         print("usage: python -m droopguard.netlist CELL [FOLDER]", file=sys.stderr)
         return 2
     try:
-        _, cell = table.lookup(argv[0])
-        print(write(cell, argv[1] if len(argv) > 1 else "cdl"))
+        _, cells = table.load()
+        print(write(table.find(cells, argv[0]), argv[1] if len(argv) > 1 else "cdl", cells))
     except (table.TableError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

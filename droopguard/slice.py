@@ -11,44 +11,14 @@ from pathlib import Path
 import klayout.db as db
 
 from droopguard import magic, table
+from droopguard.kit import (CONTACT, DBU, GRID, LANDING_AREA, LAYERS, METAL2_WIDTH, VIA,
+                            VIA_ENDCAP, VIA_SIDE)
 
-# ----------------------------------------------------------------------
-# Layers of the kit (layer, datatype)
-# ----------------------------------------------------------------------
-
-LAYERS = {
-    "Activ":      (1, 0),
-    "GatPoly":    (5, 0),
-    "Cont":       (6, 0),
-    "pSD":        (14, 0),
-    "NWell":      (31, 0),
-    "Metal1":     (8, 0),
-    "Metal1.pin": (8, 2),
-    "Metal1.text": (8, 25),
-    "Via1":       (19, 0),
-    "Metal2":     (10, 0),
-    "Metal2.pin": (10, 2),
-    "Metal2.text": (10, 25),
-    "Via2":       (29, 0),
-    "Metal3":     (30, 0),
-    "Metal3.pin": (30, 2),
-    "Metal3.text": (30, 25),
-    "prBoundary": (189, 4),
-}
-
-DBU           = 0.001
-CONTACT       = 0.16
-VIA           = 0.19
-VIA_ENDCAP    = 0.05
-VIA_SIDE      = 0.01
-METAL2_WIDTH  = 0.20
-LANDING_AREA  = 0.144   # Mn.d, the least Metal2 and Metal3 area
-
-ROTATIONS = {0: db.Trans.R0, 90: db.Trans.R90, 180: db.Trans.R180, 270: db.Trans.R270}
+ANCHORS = {"left": 0.0, "centre": 0.5, "right": 1.0, "bottom": 0.0, "middle": 0.5, "top": 1.0}
 
 
 def snap(value):
-    return round(round(value / 0.005) * 0.005, 3)
+    return round(round(value / GRID) * GRID, 3)
 
 
 @dataclass
@@ -86,13 +56,60 @@ class Placed:
         self.pads = [Terminal(box) for box in sorted(pads, key=axis)]
 
 
+class Column:
+    """Series devices sharing contacted diffusion, bottom to top, with the net of each strip."""
+
+    def __init__(self, placed):
+        self.devices = placed
+        self.strips = []
+        for device in placed:
+            for strip in device.strips:
+                if not self.strips or abs(strip.y - self.strips[-1].y) > 0.01:
+                    self.strips.append(strip)
+        if len(self.strips) != len(placed) + 1:
+            raise ValueError(f"column of {[d.device.name for d in placed]} does not share its diffusion")
+        self.nets = self._walk([(d.device.drain, d.device.source) for d in placed])
+
+    @staticmethod
+    def _walk(terminals):
+        """Net of each strip, from the end whose outer terminal is not shared."""
+        def outer(end, neighbour):
+            free = [net for net in end if net not in neighbour]
+            return free[0] if len(free) == 1 else None
+
+        def other(pair, net):
+            if net not in pair:
+                raise ValueError(f"device {pair} does not reach strip net {net}")
+            return pair[1] if pair[0] == net else pair[0]
+
+        if len(terminals) == 1:
+            return list(terminals[0][::-1])
+        for order in (terminals, terminals[::-1]):
+            start = outer(order[0], order[1])
+            if start is None:
+                continue
+            nets = [start]
+            for pair in order:
+                nets.append(other(pair, nets[-1]))
+            return nets if order is terminals else nets[::-1]
+        raise ValueError(f"column {terminals} has no unshared end to start from")
+
+    def strips_of(self, net):
+        found = [strip for strip, name in zip(self.strips, self.nets) if name == net]
+        if not found:
+            raise KeyError(f"no strip of {net} in the column")
+        return found
+
+
 # ----------------------------------------------------------------------
 # Slice
 # ----------------------------------------------------------------------
 
 class Slice:
-    def __init__(self, cell, template, devices="build/devices"):
+    def __init__(self, cell, template, devices="build/devices", cells=None, folder="build/gds"):
         self.cell = cell
+        self.cells = cells or {cell.name: cell}
+        self.folder = Path(folder)
         self.template = template
         self.width = cell.width
         self.height = cell.height
@@ -174,18 +191,28 @@ class Slice:
     # Devices
     # ------------------------------------------------------------------
 
-    def place(self, name, x, y, rotation=0, mirror=False):
-        """Place a device of the cell record with its Activ box's lower left at (x, y)."""
+    def place(self, name, x, y, rotation=0, mirror=False, anchor=("left", "bottom")):
+        """Place a device of the cell record with the anchor of its Activ box at (x, y)."""
         device = self.cell.device(name)
         key = magic.device_key(device)
         child = self._device_cell(key)
         trans = db.DCplxTrans(1, rotation, mirror, 0, 0)
         activ = db.Region(child.begin_shapes_rec(self.layer["Activ"])).bbox().to_dtype(DBU)
         moved = activ.transformed(trans)
-        trans = db.DCplxTrans(1, rotation, mirror, snap(x - moved.left), snap(y - moved.bottom))
+        across, up = ANCHORS[anchor[0]], ANCHORS[anchor[1]]
+        x0 = moved.left + across * moved.width()
+        y0 = moved.bottom + up * moved.height()
+        trans = db.DCplxTrans(1, rotation, mirror, snap(x - x0), snap(y - y0))
         instance = self.top.insert(db.DCellInstArray(child.cell_index(), trans))
         self.placed[name] = Placed(device, instance, self.layout)
         return self.placed[name]
+
+    def column(self, names, left, gates, pads="left"):
+        """Series NMOS on their side, gates horizontal at the given centres, bottom to top."""
+        rotation = 90 if pads == "left" else 270
+        placed = [self.place(name, left, gate, rotation=rotation, anchor=("left", "middle"))
+                  for name, gate in zip(names, gates)]
+        return Column(placed)
 
     def _device_cell(self, key):
         existing = self.layout.cell(key)
@@ -313,9 +340,9 @@ def load_source(path):
     return module
 
 
-def build(cell, template, devices="build/devices", folder="build/gds"):
+def build(cell, template, devices="build/devices", folder="build/gds", cells=None):
     source = load_source(cell.layout)
-    drawn = Slice(cell, template, devices)
+    drawn = Slice(cell, template, devices, cells, folder)
     source.build(drawn)
     return drawn.write(Path(folder) / f"{cell.name}.gds")
 
@@ -326,8 +353,8 @@ def main(argv=None):
         print("usage: python -m droopguard.slice CELL", file=sys.stderr)
         return 2
     try:
-        template, cell = table.lookup(argv[0])
-        print(build(cell, template))
+        template, cells = table.load()
+        print(build(table.find(cells, argv[0]), template, cells=cells))
     except (table.TableError, OSError, ValueError, AttributeError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

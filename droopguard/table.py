@@ -10,12 +10,9 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-KIT         = "ihp-sg13g2"
-MODELS      = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
-MIN_WIDTH   = 0.15
-MIN_LENGTH  = 0.13
-GRID        = 0.005
-KINDS       = ("domino", "end")
+from droopguard.kit import GRID, KIT, MIN_LENGTH, MIN_WIDTH, MODELS
+
+KINDS       = ("domino", "end", "stack")
 PORT_NAME   = re.compile(r"^[A-D]$")
 
 # role: polarity the role needs
@@ -85,18 +82,49 @@ class Cell:
     precharged: list = field(default_factory=list)
     nodes:      list = field(default_factory=list)
     devices:    list = field(default_factory=list)
+    stack:      object = None
 
     @property
     def ports(self):
         if self.kind == "end":
             return ["CLK", "VSS"]
+        if self.kind == "stack":
+            return self.stack.ports
         return self.inputs + ["CLK", "Y", "VDD", "VSS"]
+
+    def direction(self, port):
+        """I, O or B, as CDL's PININFO writes it."""
+        if port in ("VDD", "VSS"):
+            return "B"
+        if self.kind == "stack":
+            return "O" if port in self.stack.outputs else "I"
+        return "O" if port == "Y" else "I"
 
     def device(self, name):
         for device in self.devices:
             if device.name == name:
                 return device
         raise KeyError(f"{self.name}: no device {name}")
+
+
+@dataclass
+class Stack:
+    """Columns of slices, bit 0 at the bottom, every odd bit mirrored."""
+    columns: list
+    bits:    int
+    end:     str
+    joins:   dict        # column index: (its output, the next column's input)
+    ports:   list
+    outputs: list
+
+    def net(self, column, pin, bit):
+        """Net of a column's pin in one bit; abutted pins take the driver's net."""
+        if column > 0 and self.joins.get(column - 1, (None, None))[1] == pin:
+            return self.net(column - 1, "Y", bit)
+        name = f"{pin}{column}_{bit}"
+        if pin == "Y" and column in self.joins:
+            return name.lower()
+        return name
 
 
 @dataclass
@@ -359,6 +387,52 @@ def _domino_cell(path, raw, template):
                 nodes=nodes, devices=devices)
 
 
+def _stack_cell(path, raw, template, cells):
+    name = raw["name"]
+    for key in raw:
+        if key not in ("name", "kind", "layout", "columns", "bits", "end"):
+            raise TableError(path, name, key, "unknown field of a stack")
+    bits = raw.get("bits")
+    if not isinstance(bits, int) or bits < 2 or bits % 2:
+        raise TableError(path, name, "bits", "must be an even number of bits, so that both ends of a column are VSS edges")
+    columns = raw.get("columns")
+    if not isinstance(columns, list) or not columns:
+        raise TableError(path, name, "columns", "must list the column cells")
+    known = {cell.name: cell for cell in cells}
+    for column in columns:
+        if column not in known or known[column].kind != "domino":
+            raise TableError(path, name, "columns", f"{column!r} is not a logic slice listed above")
+    end = raw.get("end")
+    if end not in known or known[end].kind != "end":
+        raise TableError(path, name, "end", f"{end!r} is not an end slice listed above")
+    for column in columns:
+        if known[column].width != known[end].width:
+            raise TableError(path, name, "end", f"{end} is not as wide as column {column}")
+
+    # an output abuts the next column's input on the same track
+    tracks = template["pins"]["tracks"]
+    joins = {}
+    for index, (left, right) in enumerate(zip(columns, columns[1:])):
+        fed = [pin for pin in known[right].inputs if tracks[pin] == tracks["Y"]]
+        if fed:
+            joins[index] = ("Y", fed[0])
+
+    stack = Stack(list(columns), bits, end, joins, [], [])
+    for bit in range(bits):
+        for index, column in enumerate(columns):
+            for pin in known[column].inputs + ["Y"]:
+                net = stack.net(index, pin, bit)
+                if net[0].isupper() and net not in stack.ports:
+                    stack.ports.append(net)
+                    if pin == "Y":
+                        stack.outputs.append(net)
+    stack.ports += [f"CLK{index}" for index in range(len(columns))] + ["VDD", "VSS"]
+
+    width = round(sum(known[column].width for column in columns), 3)
+    height = round(bits * template.height + 2 * template.end_height, 3)
+    return Cell(name, "stack", raw["layout"], width, height, stack=stack)
+
+
 def load_cells(path, template):
     path = Path(path)
     data = _read_toml(path, "table")
@@ -378,6 +452,8 @@ def load_cells(path, template):
             raise TableError(path, name, "layout", "missing layout source")
         if kind == "domino":
             cells.append(_domino_cell(path, raw, template))
+        elif kind == "stack":
+            cells.append(_stack_cell(path, raw, template, cells))
         else:
             for key in raw:
                 if key not in ("name", "kind", "layout"):
@@ -393,29 +469,49 @@ def load(cells_path="cells/cells.toml", template_path="cells/template.toml"):
     return template, {cell.name: cell for cell in load_cells(cells_path, template)}
 
 
+def find(cells, name, cells_path="cells/cells.toml"):
+    if name not in cells:
+        raise TableError(cells_path, name, "name", "no such cell")
+    return cells[name]
+
+
 def lookup(name, cells_path="cells/cells.toml", template_path="cells/template.toml"):
     """Template and the record of one named cell."""
     template, cells = load(cells_path, template_path)
-    if name not in cells:
-        raise TableError(cells_path, name, "name", "no such cell")
-    return template, cells[name]
+    return template, find(cells, name, cells_path)
 
 
-def write_records(folder, cells_path="cells/cells.toml"):
-    """One file per cell record, rewritten only where its entry changed."""
+def parts(cells, build):
+    """Make prerequisites of each stack on the slices it is built from."""
+    lines = ["# Generated by droopguard.table from the cell table; do not edit.", ""]
+    for cell in cells.values():
+        if cell.kind != "stack":
+            continue
+        slices = cell.stack.columns + [cell.stack.end]
+        for step in ("gds", "cdl"):
+            needed = " ".join(f"{build}/{step}/{name}.{step}" for name in slices)
+            lines.append(f"{build}/{step}/{cell.name}.{step}: {needed}")
+    return "\n".join(lines) + "\n"
+
+
+def _write_changed(path, content):
+    if not path.is_file() or path.read_text() != content:
+        path.write_text(content)
+
+
+def write_records(folder, cells, cells_path="cells/cells.toml"):
+    """One file per cell record and the stacks' prerequisites, rewritten only where changed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     raw = _read_toml(Path(cells_path), "table")
     names = []
     for entry in raw.get("cell", []):
-        path = folder / f"{entry['name']}.json"
-        content = json.dumps(entry, indent=2, sort_keys=True) + "\n"
-        if not path.is_file() or path.read_text() != content:
-            path.write_text(content)
+        _write_changed(folder / f"{entry['name']}.json", json.dumps(entry, indent=2, sort_keys=True) + "\n")
         names.append(entry["name"])
     for stale in folder.glob("*.json"):
         if stale.stem not in names:
             stale.unlink()
+    _write_changed(folder / "parts.mk", parts(cells, folder.parent.as_posix()))
     return names
 
 
@@ -435,7 +531,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     if records is not None:
-        print(" ".join(write_records(records, cells_path)))
+        print(" ".join(write_records(records, cells, cells_path)))
         return 0
     for cell in cells.values():
         print(f"{cell.name:12s} {cell.kind:7s} {len(cell.devices):2d} devices  {cell.width:.2f} x {cell.height:.2f} um")

@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from droopguard import lef
-from droopguard.slice import LAYERS
+from droopguard.kit import LAYERS
 
 PIN_LAYERS = {
     "A":   "Metal2",

@@ -37,10 +37,15 @@ def test_one_record_remakes_one_cell(tmp_path):
 
     table = tmp_path / "cells/cells.toml"
     text = table.read_text()
-    edited = text.replace('inverter_n   = { model = "sg13_lv_nmos", w = 0.40', 'inverter_n   = { model = "sg13_lv_nmos", w = 0.45')
+    edited = text.replace('inverter_n   = { model = "sg13_lv_nmos", w = 0.40', 'inverter_n   = { model = "sg13_lv_nmos", w = 0.45', 1)
     assert edited != text
     table.write_text(edited)
 
     plan = _make(tmp_path, "-n")
-    assert "dg_and3_1" in plan
-    assert "dg_end" not in plan
+    assert "droopguard.slice dg_and3_1" in plan
+    for other in ("dg_oa21_1", "dg_oa211_1", "dg_end"):
+        assert other not in plan
+
+    # the stack is assembled from the edited slice, so it follows
+    assert "droopguard.slice dg_stack8" in plan
+    assert "droopguard.netlist dg_stack8" in plan

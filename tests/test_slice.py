@@ -39,3 +39,44 @@ def test_missing_device_gds_fails(tmp_path):
     template, cells = table.load()
     with pytest.raises(FileNotFoundError):
         slice.build(cells["dg_and3_1"], template, devices=tmp_path, folder=tmp_path)
+
+
+# ----------------------------------------------------------------------
+# Net of each strip in a column
+# ----------------------------------------------------------------------
+
+def test_series_column_nets():
+    # foot, C, B, A of the AND3, bottom to top
+    terminals = [("n3", "VSS"), ("n2", "n3"), ("n1", "n2"), ("x", "n1")]
+    assert slice.Column._walk(terminals) == ["VSS", "n3", "n2", "n1", "x"]
+
+
+def test_folded_pair_from_the_bottom():
+    # foot, C, B, A of the OA21: X is the strip that A and B share
+    terminals = [("n2", "VSS"), ("n1", "n2"), ("x", "n1"), ("x", "n1")]
+    assert slice.Column._walk(terminals) == ["VSS", "n2", "n1", "x", "n1"]
+
+
+def test_folded_pair_from_the_top():
+    # C, B, A of the OA211: only the top end is unshared
+    terminals = [("n1", "n2"), ("n1", "n2"), ("x", "n1")]
+    assert slice.Column._walk(terminals) == ["n1", "n2", "n1", "x"]
+
+
+def test_column_that_is_no_path_fails():
+    with pytest.raises(ValueError):
+        slice.Column._walk([("n2", "VSS"), ("x", "n1"), ("n1", "n2")])
+
+
+def test_pair_with_no_unshared_end_fails():
+    with pytest.raises(ValueError):
+        slice.Column._walk([("x", "n1"), ("x", "n1")])
+
+
+def test_second_column_pads_on_the_right(tmp_path):
+    template, cells = table.load()
+    drawn = slice.Slice(cells["dg_oa211_1"], template)
+    column = drawn.column(["MFOOT", "MD"], 3.0, [1.11, 1.62], pads="right")
+    assert column.nets == ["VSS", "n3", "n2"]
+    for placed in column.devices:
+        assert placed.pads[0].box.left > placed.activ.right

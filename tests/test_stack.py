@@ -6,7 +6,7 @@
 import klayout.db as db
 import pytest
 
-from droopguard.slice import DBU, LAYERS
+from droopguard.kit import DBU, LAYERS
 
 ACTIV_SPACE = 0.21   # Act.b
 GRID        = 0.005
@@ -115,3 +115,56 @@ def test_rail_gap_found(built, template):
 def test_activ_gap_found(built, template):
     layout, top = stack(built, template, end_shift=-GRID)
     assert activ_gaps(layout, top, 2 * template.height)
+
+
+# ----------------------------------------------------------------------
+# The built 8-bit stack
+# ----------------------------------------------------------------------
+
+def _texts(layout, top, layer):
+    shapes = top.shapes(layout.layer(*LAYERS[f"{layer}.text"]))
+    return {shape.text_string: shape.text.to_dtype(DBU) for shape in shapes.each()}
+
+
+@pytest.fixture(scope="module")
+def stack8(built):
+    layout = db.Layout()
+    layout.read(str(built("build/gds/dg_stack8.gds")))
+    return layout, layout.cell("dg_stack8")
+
+
+def test_stack_labels_every_port(stack8, cells):
+    labels = set()
+    for layer in ("Metal1", "Metal2", "Metal3"):
+        labels |= set(_texts(*stack8, layer))
+    assert set(cells["dg_stack8"].ports) <= labels
+
+
+def test_output_abuts_next_input(stack8, template):
+    """Each inner net is one Metal2 shape across the column edge."""
+    layout, top = stack8
+    metal2 = merged(layout, top, "Metal2")
+    edge = template.width("dg_and3_1")
+    inner = {name: text for name, text in _texts(layout, top, "Metal2").items() if name.islower()}
+    assert len(inner) == 16
+    for name, text in inner.items():
+        column = int(name[1])
+        x = (column + 1) * edge
+        probe = db.DBox(x - 0.05, text.y - 0.01, x + 0.05, text.y + 0.01)
+        assert uncovered(metal2, probe.left, probe.bottom, probe.right, probe.top).is_empty(), name
+
+
+def test_stack_cdl_instances(cells):
+    from droopguard import stack
+    cell = cells["dg_stack8"]
+    text = stack.cdl(cell, cells, "cdl")
+    instances = [line.split() for line in text.splitlines() if line.startswith("X")]
+    assert len(instances) == 24
+    assert f".SUBCKT dg_stack8 {' '.join(cell.ports)}" in text
+    assert ["X1_3", "y0_3", "B1_3", "C1_3", "CLK1", "y1_3", "VDD", "VSS", "dg_oa21_1"] in instances
+
+
+def test_stack_cdl_needs_slice_cdl(cells, tmp_path):
+    from droopguard import stack
+    with pytest.raises(FileNotFoundError):
+        stack.cdl(cells["dg_stack8"], cells, tmp_path)

@@ -26,6 +26,25 @@ def test_real_table_loads(cells):
     assert cells["dg_end"].ports == ["CLK", "VSS"]
 
 
+def test_stack_joins_columns(template):
+    cells = {cell.name: cell for cell in table.load_cells(TABLE / "stack_two.toml", template)}
+    stack = cells["dg_stack2"].stack
+    assert stack.joins == {0: ("Y", "A")}
+    assert stack.net(1, "A", 1) == "y0_1"
+    assert cells["dg_stack2"].ports == ["A0_0", "B0_0", "C0_0", "B1_0", "C1_0", "Y1_0",
+                                        "A0_1", "B0_1", "C0_1", "B1_1", "C1_1", "Y1_1",
+                                        "CLK0", "CLK1", "VDD", "VSS"]
+    assert stack.outputs == ["Y1_0", "Y1_1"]
+    assert cells["dg_stack2"].height == 2 * template.height + 2 * template.end_height
+
+
+def test_stack_end_narrower_than_column():
+    path = TABLE / "stack_two.toml"
+    with pytest.raises(table.TableError) as caught:
+        table.load(path, TABLE / "template_end_narrow.toml")
+    assert_names(caught.value, path, "dg_stack2", "end")
+
+
 def test_limits_pass(template):
     (cell,) = table.load_cells(TABLE / "limits.toml", template)
     assert cell.device("MA").w == 0.15
@@ -51,6 +70,10 @@ def assert_names(error, path, cell, item):
     ("model_unknown",      "dg_and3_1", "devices.pulldown.model"),
     ("model_polarity",     "dg_and3_1", "devices.foot.model"),
     ("precharged_unknown", "dg_and3_1", "precharged"),
+    ("stack_odd_bits",     "dg_stack2", "bits"),
+    ("stack_column_unknown", "dg_stack2", "columns"),
+    ("stack_end_not_end",  "dg_stack2", "end"),
+    ("stack_key_unknown",  "dg_stack2", "rows"),
     ("kit",                "table",     "kit"),
     ("syntax",             "table",     "syntax"),
     ("absent",             "table",     "file"),
@@ -98,19 +121,22 @@ def test_records_rewrite_only_changed_cell(tmp_path):
     cells = tmp_path / "cells.toml"
     records = tmp_path / "records"
     cells.write_text(CELLS.read_text())
-    assert table.write_records(records, cells) == ["dg_and3_1", "dg_end"]
+    _, loaded = table.load(cells, TEMPLATE)
+    names = table.write_records(records, loaded, cells)
+    assert names[0] == "dg_and3_1" and "dg_end" in names
 
     # age both records so that a rewrite shows in the mtime
     for record in records.glob("*.json"):
         os.utime(record, (1_000_000_000, 1_000_000_000))
 
-    table.write_records(records, cells)
+    table.write_records(records, loaded, cells)
     assert all(record.stat().st_mtime == 1_000_000_000 for record in records.glob("*.json"))
 
     text = cells.read_text()
     assert "w = 0.20, l = 0.18" in text
-    cells.write_text(text.replace("w = 0.20, l = 0.18", "w = 0.25, l = 0.18"))
-    table.write_records(records, cells)
+    cells.write_text(text.replace("w = 0.20, l = 0.18", "w = 0.25, l = 0.18", 1))
+    table.write_records(records, loaded, cells)
     assert (records / "dg_end.json").stat().st_mtime == 1_000_000_000
+    assert (records / "dg_oa21_1.json").stat().st_mtime == 1_000_000_000
     assert (records / "dg_and3_1.json").stat().st_mtime != 1_000_000_000
     assert '"w": 0.25' in (records / "dg_and3_1.json").read_text()

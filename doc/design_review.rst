@@ -52,7 +52,7 @@ The findings of the design review are listed in the following table. Serious fin
      - Dense grids, every upset state at two pulse widths and both corners, benches run twice, and faults that remake every cell came to about 1,060 core minutes.
      - serious
      - A Make prerequisite per cell record, so a change to one record remakes that cell alone; fault builds that remake only the patched cell; 5 by 5 delay and 3 by 3 constraint grids with 8 bisection steps; invariant tests at tt only.
-     - The per-cell records are in the Makefile now. CI prints its own wall time (``.ci/run``).
+     - The per-cell records are in the Makefile, and ``tests/test_make.py`` checks with ``make -n`` that editing the AND3's record remakes the AND3 and the stack built from it, and no other slice. CI prints its own wall time (``.ci/run``).
    * - O3
      - CLK to Y of the OA21 is 7 % slower with one branch of the parallel group on than with all inputs high, beyond the 5 % that sign-off allows.
      - moderate
@@ -62,7 +62,7 @@ The findings of the design review are listed in the following table. Serious fin
      - A pSD band at a fixed y either covers the NMOS gates (pSD.j) or the ntap ring's sides (pSD.d1, and the well tie is lost).
      - moderate
      - pSD is a ring over the ptap ring, reaching the slice edges, and a rectangle 0.03 um inside the ntap ring, both placed from the ring edges by the template.
-     - Sign-off ``drc`` and ``lvs`` on ``dg_and3_1`` and ``dg_end``; on the stack once it is built (``plan:cell:dg_stack8``).
+     - Sign-off ``drc`` and ``lvs`` on ``dg_and3_1``, ``dg_oa21_1``, ``dg_oa211_1``, ``dg_end`` and ``dg_stack8``, where mirrored bits and end slices abut in all three columns.
    * - O5
      - With hold taken to "Y rises fully", an input may fall 300 ps into evaluate, and a purely combinational Verilog model then drops Y while the transistors keep it.
      - moderate
@@ -82,7 +82,7 @@ The findings of the design review are listed in the following table. Serious fin
      - Fault patches to the cell table without a build change nothing, and a layout source that places devices by name crashes when the keeper is gone.
      - moderate
      - Every fault entry has a build that remakes its cell, and layout sources take their device list from the cell record.
-     - ``tests/test_slice.py`` builds ``dg_and3_1`` without its keeper and without its ``n1`` precharge; sign-off ``faults`` once the entries exist (``plan:fault:*``).
+     - ``tests/test_slice.py`` builds ``dg_and3_1`` without its keeper and without its ``n1`` precharge. Sign-off ``faults`` catches ``keeper_deleted`` (``make cell-dg_and3_1``) and ``oa21_inputs_swapped_lvs`` (``make cell-dg_oa21_1``, layout source only); the other planted faults are in ``plan:fault:*``.
    * - L5
      - The least X-to-Y spacing was found between two P+ diffusions that cannot upset the gate, while the real pair (N+ of X against P+ of Y) lies 1.5 to 2 um apart.
      - moderate
@@ -129,10 +129,35 @@ The cases of the second review of the plan are listed in the following table. Ea
      - Setup is characterised in the fastest-discharging state, with every input of a parallel group falling together and every series group on.
      - ``plan:view:setup_state`` and ``plan:bench:setup_parallel_falls``, with the OA21 and NOR4 cells.
 
-4. Cases found while building
+4. Findings after the first landing
+===================================
+
+The findings made on the first landed slices are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - F1
+     - On the extracted AND3, CLK and the rising inputs couple the floating ``n1`` to 1.66 V at tt and 1.78 V at ff, and X to 1.38 V at ff, forward-biasing the ``n1`` precharge drain into the N-well by up to 0.58 V.
+     - serious
+     - A node-range row: every node between -0.3 V and VDD + 0.3 V at every corner. Where a cell misses it, the circuit or layout changes, not the limit.
+     - Node-range row of the 5.1 and 5.2 benches (``plan:bench:node_range``), not built yet.
+   * - F2
+     - The first AND3 layout source placed devices by offsets that belong to one L and finger count, and built one series chain from every pull-down device, so a parallel group or a sizing point broke it.
+     - moderate
+     - Fixed in part. Layers and rule values are in ``droopguard.kit``. The placer anchors a device on its Activ box, draws a column of series devices and names each diffusion strip's net from the cell record, and ``droopguard.domino`` holds the wiring shared by the logic slices. The AND3 source rewritten this way gave the same GDS and LEF as before. The order of the devices in a column is still written in each layout source, and parallel groups are folded or split there by hand.
+     - Sign-off ``drc`` and ``lvs`` on the three central cells; ``tests/test_slice.py`` (strip nets of series and folded columns). The sizing loop, which lays out every point, is not built yet (``plan:study:sizing``).
+
+5. Cases found while building
 =============================
 
-The cases met while building the first slices are listed in the following table.
+The cases met while building the slices are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -163,3 +188,18 @@ The cases met while building the first slices are listed in the following table.
      - minor
      - The placer's landings meet the least areas, and the layout source widens the landings on the keeper gate, ``n1`` and the inverter drain.
      - Sign-off ``drc`` on ``dg_and3_1``.
+   * - D5
+     - The OA211 network A (B + C) D has four nodes of odd degree, so no single diffusion path holds its five devices, and the gate of D lies next to the C track at the left pads.
+     - moderate
+     - Two columns: C, B and A folded about ``n2`` with their pads on the left, and D and the foot with their pads on the right, joined at ``n2``. D enters on track 0, under both columns, and the foot's clock runs on Metal2 below the lowest ``n1`` landing.
+     - Sign-off ``drc`` and ``lvs`` on ``dg_oa211_1`` and ``dg_stack8``.
+   * - D6
+     - In the stack, the VSS rails of alternate bit edges meet only through the substrate taps, and LVS reports the devices of the upper bits as joined to VSS through the substrate alone.
+     - moderate
+     - Every rail piece of the stack is labelled, and the configuration declares VDD and VSS as joined by the level above, as a block's power grid does. A clock driver slice will feed each column's spine, which is a pin of its own until then.
+     - Sign-off ``lvs`` on ``dg_stack8``.
+   * - D7
+     - A first patch for the planted fault "A and C of ``dg_oa21_1`` swapped" swapped the gate names of the two devices in the layout source. The input landings join whichever pad lies on the track, so the layout was unchanged and LVS passed.
+     - moderate
+     - The patch now swaps the names of the A and C pins in the layout, which drives the device next to the foot from A. LVS fails on it (nets ``x`` and ``n2`` wired differently).
+     - Sign-off ``faults`` (``oa21_inputs_swapped_lvs``).

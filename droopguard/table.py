@@ -186,9 +186,12 @@ def load_template(path):
             if isinstance(value, float) and not _on_grid(value):
                 raise TableError(path, "template", f"{section}.{key}", f"{value} is off the 5 nm grid")
 
+    reasons = data["slice_width"].get("reasons", {})
     for name, tracks in data["slice_width"]["tracks"].items():
         if not isinstance(tracks, int) or tracks < 1:
             raise TableError(path, name, "slice_width.tracks", "must be a whole number of tracks")
+        if not str(reasons.get(name, "")).strip():
+            raise TableError(path, name, "slice_width.reasons", "missing reason for this width")
     for pin, track in data["pins"]["tracks"].items():
         if not isinstance(track, int) or not 0 <= track < data["bit_pitch"]["tracks"]:
             raise TableError(path, "template", f"pins.tracks.{pin}", f"track {track} is outside the bit")

@@ -98,6 +98,13 @@ def test_bad_template(case, item):
     assert_names(caught.value, path, "template", item)
 
 
+def test_width_without_reason():
+    path = TABLE / "template_width_no_reason.toml"
+    with pytest.raises(table.TableError) as caught:
+        table.load(CELLS, path)
+    assert_names(caught.value, path, "dg_oa21_1", "slice_width.reasons")
+
+
 def test_command_line_rejects_bad_table(tmp_path):
     records = tmp_path / "records"
     bad = TABLE / "network_garbled.toml"

@@ -28,6 +28,12 @@ dg_oa21_1  = 16
 dg_oa211_1 = 16
 dg_end     = 15
 
+[slice_width.reasons]
+dg_and3_1  = "one column of four devices, the output inverter at 5.0 um and the Y riser fit in 16 tracks, the plan's start"
+dg_oa21_1  = "the same placement as the AND3, with the pair folded about X"
+dg_oa211_1 = "the second column and the D riser fit left of the output inverter in 16 tracks, so one end slice closes all three columns"
+dg_end     = "as wide as every column it closes"
+
 [end_height]
 tracks = 3
 reason = "three Metal2 tracks hold a closed ptap ring whose pSD hole meets pSD.b (0.31 um)"

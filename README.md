@@ -1,6 +1,8 @@
 # droopguard
 
-droopguard sizes, lays out, characterises and proves upset-tolerant footed domino gates for IHP SG13G2 at 1.2 V. Each gate is a bit slice of a pitch-matched datapath. Slices are drawn from `sg13_lv_nmos` and `sg13_lv_pmos` devices, carry their own closed ptap and ntap rings, and tile by abutment, every second bit mirrored about the horizontal axis.
+droopguard lays out upset-tolerant footed domino gates for IHP SG13G2 at 1.2 V and signs them off. Each gate is a bit slice of a pitch-matched datapath. Slices are drawn from `sg13_lv_nmos` and `sg13_lv_pmos` devices, carry their own closed ptap and ntap rings, and tile by abutment, every second bit mirrored about the horizontal axis.
+
+The cells, their layout, CDL and LEF views, and the hold bench of the AND3 are built. Characterisation, the other benches, the sizing loop and the studies of the plan are not built yet; each stands as a row in `signoff/pending`.
 
 ## 1. Design
 
@@ -10,12 +12,44 @@ Every logic slice is a footed domino gate: a precharge PMOS from VDD to the dyna
 
 The cells built so far are listed in the following table.
 
-| Cell        | Function           | Size (um)    | Notes                                   |
-|-------------|--------------------|--------------|-----------------------------------------|
-| `dg_and3_1` | Y = CLK A B C      | 7.68 x 6.72  | keeper, precharge PMOS on `n1`          |
-| `dg_end`    | none               | 7.68 x 1.44  | closes the ring, rail and spine of a column at a VSS edge |
+| Cell         | Function           | Size (um)     | Notes                                   |
+|--------------|--------------------|---------------|-----------------------------------------|
+| `dg_and3_1`  | Y = CLK A B C      | 7.68 x 6.72   | keeper, precharge PMOS on `n1`          |
+| `dg_oa21_1`  | Y = CLK (A+B) C    | 7.68 x 6.72   | keeper, precharge PMOS on `n1`          |
+| `dg_oa211_1` | Y = CLK A (B+C) D  | 7.68 x 6.72   | keeper, precharge PMOS on `n1`          |
+| `dg_end`     | none               | 7.68 x 1.44   | closes the ring, rail and spine of a column at a VSS edge |
+| `dg_stack8`  | three cascaded columns of eight bits | 23.04 x 56.64 | `dg_and3_1`, `dg_oa21_1` and `dg_oa211_1`, with end slices |
 
 The bit pitch is 14 Metal2 tracks of 0.48 um (6.72 um). Every geometry number of the slices, with its reason, is in `cells/template.toml`; every circuit and device size is in `cells/cells.toml`.
+
+Data pins sit on fixed Metal2 tracks, counted from the VSS edge, as given in the following table. An output abuts the input of the next column on the same track.
+
+| Pin | Track | Centre (um) | Edge  |
+|-----|-------|-------------|-------|
+| A   | 5     | 2.64        | left  |
+| B   | 4     | 2.16        | left  |
+| C   | 3     | 1.68        | left  |
+| D   | 0     | 0.24        | left  |
+| Y   | 5     | 2.64        | right |
+
+In the AND3 and the OA21 every pull-down device lies in one column on its side, with its gate pad at the left on the track of its input. The OA21 folds its parallel pair about X, so that A and B share the X diffusion and both `n1` diffusions meet on the Metal2 that rises to the `n1` precharge device. The OA211 network has no single diffusion path. It is drawn as a folded column of C, B and A and a second column of D and the foot, and D enters on track 0, under both columns.
+
+### 1.1 Stack
+
+`dg_stack8` places the three central cells as columns of eight bits, every odd bit mirrored, with an end slice at the top and the bottom of each column. The Y of a column abuts the A of the next, so each bit is three cascaded domino stages on one clock phase, Y2 = CLK (A0 B0 C0 + B1) C1 (B2 + C2) D2 in the names of the following table. Its CDL is assembled from the columns' CDL, one instance per slice, and leaves out the end slices, which have no devices.
+
+The stack's pins are named after the column (0 to 2 from the left) and the bit (0 to 7), as given in the following table.
+
+| Pin        | Column       | Use                                                     |
+|------------|--------------|---------------------------------------------------------|
+| `A0_b`, `B0_b`, `C0_b` | 0 (`dg_and3_1`)  | inputs                                  |
+| `B1_b`, `C1_b`         | 1 (`dg_oa21_1`)  | inputs, on the column's left edge inside the block |
+| `B2_b`, `C2_b`, `D2_b` | 2 (`dg_oa211_1`) | inputs, on the column's left edge inside the block |
+| `Y2_b`                 | 2            | output                                      |
+| `CLK0` to `CLK2`       | each column  | the column's Metal3 spine                   |
+| `VDD`, `VSS`           | all          | Metal1 rails on the bit edges, one piece per edge, joined by the block's power grid |
+
+The nets between columns are labelled `y0_b` and `y1_b`. The rails of the stack are cut at every bit edge, so the sign-off configuration declares VDD and VSS as joined by the level above.
 
 ## 2. Input timing
 
@@ -62,6 +96,8 @@ Each cell is built in the steps of the following table. Only sources and the vie
 | 4    | `droopguard.slice`    | `build/gds/CELL.gds`, placed and wired by the layout source `layout/CELL.py` |
 | 5    | `droopguard.lef`      | `build/lef/CELL.lef`, CLASS BLOCK |
 
+The layout sources are written in the placer's vocabulary. `droopguard.slice` places a device by an anchor of its Activ box and a column of series devices whose diffusion strips take their nets from the cell record. `droopguard.domino` draws the parts shared by the logic slices (rings, input gates, the output inverter, the PMOS row and the wiring of X, `n1` and Y), and `droopguard.stack` is the placer's array mode. Layers and rule values of the kit are in `droopguard.kit`. The stack is remade when one of its slices is, from the prerequisites in `build/records/parts.mk`.
+
 ## 5. Sign-off
 
 The project's sign-off is the `signoff` command installed on the machine. It is run whole as `signoff run signoff/droopguard.toml`, and it judges DRC with the kit's KLayout deck, LVS with Magic and netgen, extraction, LEF, originality, logic, the specification rows and the committed views. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason, and the library is not signed off. The pending list also names every cell, bench, study and planted fault of the plan that is not built yet.
@@ -87,11 +123,11 @@ The tools in the following table must be on the machine. `make` installs the Pyt
 |-----------------|---------------------------------------------------------|
 | `droopguard/`   | the Python package                                      |
 | `cells/`        | cell table and template                                 |
-| `layout/`       | one layout source per slice                             |
+| `layout/`       | one layout source per slice and the stack               |
 | `cdl/`, `lef/`  | committed views, generated and compared with the built ones by sign-off |
 | `signoff/`      | sign-off configuration and pending list                 |
 | `benches/`      | ngspice benches that sign-off runs on the extracted cells |
 | `doc/`          | design review table                                     |
 | `reports/`      | short reports of runs                                   |
-| `tests/`        | pytest, with `cases/`, `fixtures/` and `faults/`        |
+| `tests/`        | pytest, with `cases/` and `faults/`                     |
 | `.ci/run`       | continuous integration                                  |

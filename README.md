@@ -49,7 +49,7 @@ The stack's pins are named after the column (0 to 2 from the left) and the bit (
 | `CLK0` to `CLK2`       | each column  | the column's Metal3 spine                   |
 | `VDD`, `VSS`           | all          | Metal1 rails on the bit edges, one piece per edge, joined by the block's power grid |
 
-The nets between columns are labelled `y0_b` and `y1_b`. The rails of the stack are cut at every bit edge, so the sign-off configuration declares VDD and VSS as joined by the level above.
+The nets between columns are labelled `y0_b` and `y1_b`. In the netlist that `signoff extract` writes, a slice's inner nets keep their names behind the instance name, for example `x0_3_x` for X of column 0 in bit 3. The rails of the stack are cut at every bit edge, so the sign-off configuration declares VDD and VSS as joined by the level above.
 
 ## 2. Input timing
 

@@ -3,7 +3,7 @@
 # Placer vocabulary shared by the footed domino slices.
 # ----------------------------------------------------------------------
 
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 from droopguard.kit import METAL2_WIDTH
 
@@ -40,11 +40,6 @@ class Positions:
     def gates(self, count, first=0):
         return [round(self.foot_gate + (first + level) * self.stack_pitch, 3) for level in range(count)]
 
-    def shifted(self, output):
-        """The same plan with the output inverter moved right by output um."""
-        return replace(self, inverter_gate=self.inverter_gate + output, inverter_p=self.inverter_p + output,
-                       x_inverter=self.x_inverter + output, y_up=self.y_up + output)
-
 
 DEFAULT = Positions()
 
@@ -77,6 +72,11 @@ def left_gates(s, column, spine, plan=DEFAULT):
             track = (plan.foot_track + 0.5) * s.template.track
         else:
             track = s.template.pin_y(gate)
+
+        # The landing joins whatever pad lies on the track, so a pad off
+        # its own track would leave the gate open or take another input.
+        if not pad.box.bottom < track < pad.box.top:
+            raise ValueError(f"{s.cell.name}: gate pad of {placed.device.name} at y {pad.y} is off the {gate} track")
         s.box("Metal1", plan.pad_landing[0], track - 0.105, max(plan.pad_landing[1], pad.box.right), track + 0.105)
         if gate == "CLK":
             clock_via(s, spine, track)
@@ -103,14 +103,6 @@ def label_nodes(s, column):
         if net.islower() and net not in done:
             s.label(net, strip)
             done.add(net)
-
-
-def join_strips(s, strips, x):
-    """Strips of one net joined by a Metal2 jumper at x."""
-    ordered = sorted(strips, key=lambda strip: strip.y)
-    for strip in ordered[1:-1]:
-        s.via1(x, strip.y, lower=None, upper=None)
-    s.jumper(x, ordered[0].y, ordered[-1].y)
 
 
 # ----------------------------------------------------------------------

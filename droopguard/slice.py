@@ -209,6 +209,8 @@ class Slice:
 
     def column(self, names, left, gates, pads="left"):
         """Series NMOS on their side, gates horizontal at the given centres, bottom to top."""
+        if len(names) != len(gates):
+            raise ValueError(f"{self.cell.name}: {len(names)} devices for {len(gates)} gate positions")
         rotation = 90 if pads == "left" else 270
         placed = [self.place(name, left, gate, rotation=rotation, anchor=("left", "middle"))
                   for name, gate in zip(names, gates)]

@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from droopguard import slice, table
+from droopguard import domino, slice, table
 
 CASES = Path("tests/cases/table")
 
@@ -80,3 +80,12 @@ def test_second_column_pads_on_the_right(tmp_path):
     assert column.nets == ["VSS", "n3", "n2"]
     for placed in column.devices:
         assert placed.pads[0].box.left > placed.activ.right
+
+
+def test_gate_pad_off_its_track_fails():
+    template, cells = table.load()
+    drawn = slice.Slice(cells["dg_and3_1"], template)
+    # 0.20 um up keeps the foot's pad on its track and moves C's off
+    column = drawn.column(["MFOOT", "MC", "MB", "MA"], 1.30, [gate + 0.20 for gate in (1.11, 1.62, 2.13, 2.64)])
+    with pytest.raises(ValueError, match="off the C track"):
+        domino.left_gates(drawn, column, 0.90)

@@ -113,13 +113,13 @@ class Stack:
     columns: list
     bits:    int
     end:     str
-    joins:   dict        # column index: (its output, the next column's input)
+    joins:   dict        # column index: the next column's input that its Y abuts
     ports:   list
     outputs: list
 
     def net(self, column, pin, bit):
         """Net of a column's pin in one bit; abutted pins take the driver's net."""
-        if column > 0 and self.joins.get(column - 1, (None, None))[1] == pin:
+        if column > 0 and self.joins.get(column - 1) == pin:
             return self.net(column - 1, "Y", bit)
         name = f"{pin}{column}_{bit}"
         if pin == "Y" and column in self.joins:
@@ -418,7 +418,7 @@ def _stack_cell(path, raw, template, cells):
     for index, (left, right) in enumerate(zip(columns, columns[1:])):
         fed = [pin for pin in known[right].inputs if tracks[pin] == tracks["Y"]]
         if fed:
-            joins[index] = ("Y", fed[0])
+            joins[index] = fed[0]
 
     stack = Stack(list(columns), bits, end, joins, [], [])
     for bit in range(bits):
@@ -490,10 +490,10 @@ def parts(cells, build):
     for cell in cells.values():
         if cell.kind != "stack":
             continue
-        slices = cell.stack.columns + [cell.stack.end]
-        for step in ("gds", "cdl"):
-            needed = " ".join(f"{build}/{step}/{name}.{step}" for name in slices)
-            lines.append(f"{build}/{step}/{cell.name}.{step}: {needed}")
+        layouts = " ".join(f"{build}/gds/{name}.gds" for name in cell.stack.columns + [cell.stack.end])
+        netlists = " ".join(f"{build}/cdl/{name}.cdl" for name in cell.stack.columns)
+        lines.append(f"{build}/gds/{cell.name}.gds: {layouts} droopguard/stack.py")
+        lines.append(f"{build}/cdl/{cell.name}.cdl: {netlists}")
     return "\n".join(lines) + "\n"
 
 

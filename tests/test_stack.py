@@ -6,6 +6,7 @@
 import klayout.db as db
 import pytest
 
+from droopguard import netlist
 from droopguard.kit import DBU, LAYERS
 
 ACTIV_SPACE = 0.21   # Act.b
@@ -155,9 +156,8 @@ def test_output_abuts_next_input(stack8, template):
 
 
 def test_stack_cdl_instances(cells):
-    from droopguard import stack
     cell = cells["dg_stack8"]
-    text = stack.cdl(cell, cells, "cdl")
+    text = netlist.stack_cdl(cell, cells, "cdl")
     instances = [line.split() for line in text.splitlines() if line.startswith("X")]
     assert len(instances) == 24
     assert f".SUBCKT dg_stack8 {' '.join(cell.ports)}" in text
@@ -165,6 +165,5 @@ def test_stack_cdl_instances(cells):
 
 
 def test_stack_cdl_needs_slice_cdl(cells, tmp_path):
-    from droopguard import stack
     with pytest.raises(FileNotFoundError):
-        stack.cdl(cells["dg_stack8"], cells, tmp_path)
+        netlist.stack_cdl(cells["dg_stack8"], cells, tmp_path)

@@ -29,7 +29,7 @@ def test_real_table_loads(cells):
 def test_stack_joins_columns(template):
     cells = {cell.name: cell for cell in table.load_cells(TABLE / "stack_two.toml", template)}
     stack = cells["dg_stack2"].stack
-    assert stack.joins == {0: ("Y", "A")}
+    assert stack.joins == {0: "A"}
     assert stack.net(1, "A", 1) == "y0_1"
     assert cells["dg_stack2"].ports == ["A0_0", "B0_0", "C0_0", "B1_0", "C1_0", "Y1_0",
                                         "A0_1", "B0_1", "C0_1", "B1_1", "C1_1", "Y1_1",

@@ -15,13 +15,25 @@ ifneq ($(filter TABLE_ERROR,$(CELLS)),)
 $(error the cell table fails its checks; run $(PYTHON) -m droopguard.table)
 endif
 
-LIBRARY := $(foreach cell,$(CELLS),$(BUILD)/lef/$(cell).lef)
+LIBRARY   := $(foreach cell,$(CELLS),$(BUILD)/lef/$(cell).lef)
+EXTRACTED := $(foreach cell,$(filter-out dg_end,$(CELLS)),$(BUILD)/extracted/$(cell).spice)
 
-.PHONY: all views check signoff extract clean $(addprefix cell-,$(CELLS))
+# Cells with Liberty and Verilog views, and the Liberty file of each corner
+CHARACTERISED := dg_and3_1
+CORNERS       := tt ss
+LIBERTY_tt    := droopguard_tt_1p20V_25C.lib
+LIBERTY_ss    := droopguard_ss_1p08V_125C.lib
+LIBERTIES     := $(foreach corner,$(CORNERS),$(BUILD)/lib/$(LIBERTY_$(corner)))
+MODELS        := $(foreach cell,$(CHARACTERISED),$(BUILD)/verilog/$(cell).v)
+
+.PHONY: all layout views check signoff extract waveform clean $(addprefix cell-,$(CELLS))
 .DELETE_ON_ERROR:
 .SECONDARY:
+.SECONDEXPANSION:
 
-all: $(BUILD)/setup.done $(LIBRARY)
+all: layout $(EXTRACTED) $(LIBERTIES) $(MODELS)
+
+layout: $(BUILD)/setup.done $(LIBRARY)
 
 # Python package and its imports, once per clone
 $(BUILD)/setup.done: pyproject.toml
@@ -51,17 +63,43 @@ $(BUILD)/gds/%.gds: $(BUILD)/records/%.json $(BUILD)/devices/%/done layout/%.py 
 $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds $(BUILD)/cdl/%.cdl droopguard/lef.py
 	$(PYTHON) -m droopguard.lef $*
 
+# signoff extract shares one work folder, so its runs take turns.
+$(BUILD)/extracted/%.spice: $(BUILD)/lef/%.lef
+	flock $(BUILD)/extract.lock signoff extract $(SIGNOFF) $*
+
+# ----------------------------------------------------------------------
+# Characterisation, Liberty and Verilog
+# ----------------------------------------------------------------------
+
+# One ngspice session per cell and corner, on the cell's extraction alone
+$(BUILD)/characterise/%.json: $(BUILD)/extracted/$$(notdir $$*).spice signoff/waveform.toml \
+                              droopguard/characterise.py droopguard/spice.py
+	mkdir -p $(dir $@)
+	$(PYTHON) -m droopguard.characterise $(patsubst %/,%,$(dir $*)) $(notdir $*)
+
+$(BUILD)/lib/droopguard_%.lib: $$(foreach cell,$$(CHARACTERISED),$(BUILD)/characterise/$$(firstword $$(subst _, ,$$*))/$$(cell).json) \
+                               droopguard/liberty.py
+	$(PYTHON) -m droopguard.liberty $(firstword $(subst _, ,$*)) $(CHARACTERISED) --out $(BUILD)/lib
+
+$(BUILD)/verilog/%.v: $(BUILD)/lib/$(LIBERTY_tt) droopguard/verilog.py
+	$(PYTHON) -m droopguard.verilog $< $* --out $(BUILD)/verilog
+
+# Input edge, taken once from the kit's buffer; run by hand and committed
+waveform: | $(BUILD)/setup.done
+	$(PYTHON) -m droopguard.waveform
+
 # ----------------------------------------------------------------------
 # Committed views, tests and sign-off
 # ----------------------------------------------------------------------
 
 views: all
-	mkdir -p cdl lef
+	mkdir -p cdl lef lib verilog
 	cp $(foreach cell,$(CELLS),$(BUILD)/cdl/$(cell).cdl) cdl/
 	cp $(LIBRARY) lef/
+	cp $(LIBERTIES) lib/
+	cp $(MODELS) verilog/
 
-extract: all
-	signoff extract $(SIGNOFF) $(CELLS)
+extract: $(EXTRACTED)
 
 check: all
 	$(PYTHON) -m pytest -q

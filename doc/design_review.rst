@@ -203,3 +203,23 @@ The cases met while building the slices are listed in the following table.
      - moderate
      - The patch now swaps the names of the A and C pins in the layout, which drives the device next to the foot from A. LVS fails on it (nets ``x`` and ``n2`` wired differently).
      - Sign-off ``faults`` (``oa21_inputs_swapped_lvs``).
+   * - D8
+     - The first hold bench took CLK high for the least high width, found with Y reaching 0.9 VDD, and asked for the same 0.9 VDD with the input falling early. Y then stood at its threshold with the input held, and its peak moved by 8 mV between falls 180 and 260 ps before CLK fell, so a second simulation with straight ramps still evaluated with the input falling 40 ps before the characterised hold.
+     - moderate
+     - The least high width is taken with Y reaching 0.95 VDD and the hold with Y reaching 0.9 VDD, so an early fall has 0.05 VDD to spend before it fails.
+     - ``tests/test_second_simulation.py`` (hold and pulse widths at 174 ps).
+   * - D9
+     - With Y at most 0.05 VDD at its end, the least CLK low width at 108 fF and 174 ps edges was 1.36 ns at tt, set by the inverter pulling the largest load down, not by the precharge of X and ``n1``.
+     - moderate
+     - The least low width asks only for X and every precharged node at 0.95 VDD. Y's fall is timed by the CLK fall arc and by the setup of the stage that Y drives, as a path from CLK falling, which timing analysis follows.
+     - ``tests/test_second_simulation.py`` (low width at 174 ps). The Y level of section 5.1 stays a bench row (``droopguard:spec:and3_precharge_y``).
+   * - D10
+     - OpenSTA reads the ``min_pulse_width`` group of CLK but does not check it in a design, because the combinational arc from CLK to Y makes CLK a clock-tree pin and not a clock end. Timing analysis of a block would then not see a short CLK phase.
+     - moderate
+     - Open. The Verilog model carries both widths as ``$width`` checks, which a simulator with timing checks reports. A block that uses the slices must check the CLK phases by its own constraints until the Liberty form is settled. Found by reading OpenSTA's source and by a run on a one-cell netlist; not covered by a test.
+     - None yet.
+   * - D11
+     - The characterised setups of ``dg_and3_1`` are negative (an input may fall up to 412 ps after CLK rises at tt with 641 ps edges), because the foot conducts only once CLK is well up. Verilog's ``$setup`` takes no negative limit.
+     - minor
+     - The model writes such a limit as 0 with the Liberty value beside it in a comment, which is safe. Icarus Verilog does not enforce ``$setup``, ``$hold`` or ``$width`` in any case.
+     - ``tests/test_verilog.py``.

@@ -32,8 +32,8 @@ def _make(folder, *arguments):
 
 def test_one_record_remakes_one_cell(tmp_path):
     _copy(tmp_path)
-    _make(tmp_path)
-    assert "Nothing to be done" in _make(tmp_path, "-n")
+    _make(tmp_path, "layout")
+    assert "Nothing to be done" in _make(tmp_path, "-n", "layout")
 
     table = tmp_path / "cells/cells.toml"
     text = table.read_text()
@@ -41,7 +41,7 @@ def test_one_record_remakes_one_cell(tmp_path):
     assert edited != text
     table.write_text(edited)
 
-    plan = _make(tmp_path, "-n")
+    plan = _make(tmp_path, "-n", "layout")
     assert "droopguard.slice dg_and3_1" in plan
     for other in ("dg_oa21_1", "dg_oa211_1", "dg_end"):
         assert other not in plan

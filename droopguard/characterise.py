@@ -1,0 +1,713 @@
+# ----------------------------------------------------------------------
+# characterise.py
+# Timing, power and constraints of a slice from its extraction.
+# ----------------------------------------------------------------------
+
+import itertools
+import json
+import math
+import re
+import sys
+import time
+import tomllib
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+from droopguard import spice, table, waveform
+from droopguard.kit import KIT
+
+CONFIG    = Path("signoff/droopguard.toml")
+EXTRACTED = Path("build/extracted")
+OUTPUT    = Path("build/characterise")
+
+# ----------------------------------------------------------------------
+# Grids and limits
+# ----------------------------------------------------------------------
+
+# Points of the kit's own index, so that its tables can be set beside ours
+SLEWS            = [0.0186, 0.0966, 0.174, 0.3294, 0.6408]    # ns
+LOADS            = [0.001, 0.0234, 0.039, 0.0648, 0.108]      # pF
+CONSTRAINT_SLEWS = [0.0186, 0.174, 0.6408]                    # ns
+
+STEPS        = 8        # bisection steps of every constraint
+TIME_STEP       = "5p"     # transient step of the tables, also its largest step
+CONSTRAINT_STEP = "10p"    # the same for constraint and pulse-width runs
+
+FULL_LEVEL   = 0.95     # Y fully up at the end of the least high width, share of VDD
+EVALUATED    = 0.9      # Y evaluated, share of VDD, within a tenth of its rail
+GLITCH_LEVEL = 0.1      # Y still low after a setup, share of VDD
+PRECHARGED   = 0.95     # X and precharged nodes after the low phase
+SETTLED      = 0.01     # Y at the end of an energy window, off its rail
+
+SETUP_MARGIN = 0.3             # ns, setup range beyond the two edges
+WIDTH_RANGE  = (0.0, 2.5)      # ns, CLK pulse between 50 % points
+HOLD_LATE    = 0.5             # ns, latest input fall after CLK falls
+
+# Kit libraries by process, for the thresholds
+KIT_LIBRARY = {"tt": "typ", "ss": "slow", "ff": "fast"}
+THRESHOLDS = [
+    "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library",
+]
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Corners and kit thresholds
+# ----------------------------------------------------------------------
+
+@dataclass
+class Corner:
+    name:    str
+    process: str
+    vdd:     float
+    temp:    float
+
+
+def load_corner(name, config=CONFIG):
+    """One corner of the sign-off configuration; others are refused."""
+    config = Path(config)
+    if not config.is_file():
+        raise CharacteriseError(f"{config} is missing")
+    try:
+        raw = tomllib.loads(config.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CharacteriseError(f"{config}: {error}") from error
+    if raw.get("kit") != KIT:
+        raise CharacteriseError(f"{config}: kit {raw.get('kit')!r} is not {KIT}")
+    for entry in raw.get("corner", []):
+        if entry.get("name") == name:
+            try:
+                return Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]))
+            except KeyError as error:
+                raise CharacteriseError(f"{config}: corner {name} has no {error}") from error
+    known = ", ".join(entry.get("name", "?") for entry in raw.get("corner", []))
+    raise CharacteriseError(f"{config}: corner {name!r} is not configured (corners: {known})")
+
+
+def kit_library(corner):
+    """The kit's standard-cell Liberty of the same process, voltage and temperature."""
+    if corner.process not in KIT_LIBRARY:
+        raise CharacteriseError(f"corner {corner.name}: no kit library for process {corner.process}")
+    volts = f"{corner.vdd:.2f}".replace(".", "p")
+    degrees = f"{corner.temp:.0f}".replace("-", "m")
+    name = f"sg13g2_stdcell_{KIT_LIBRARY[corner.process]}_{volts}V_{degrees}C"
+    path = spice.kit_root() / "libs.ref" / "sg13g2_stdcell" / "lib" / f"{name}.lib"
+    if not path.is_file():
+        raise CharacteriseError(f"corner {corner.name}: {path} is missing")
+    return path
+
+
+def thresholds(path):
+    """Threshold attributes of a Liberty header."""
+    text = Path(path).read_text()[:20000]
+    found = {}
+    for name in THRESHOLDS:
+        match = re.search(rf"\b{name}\s*:\s*([-+0-9.eE]+)\s*;", text)
+        if not match:
+            raise CharacteriseError(f"{path}: no {name} in the header")
+        found[name] = float(match.group(1))
+    if found["slew_derate_from_library"] != 1.0:
+        raise CharacteriseError(f"{path}: slew_derate_from_library other than 1 is not handled")
+    return found
+
+
+# ----------------------------------------------------------------------
+# Logic of the pull-down network
+# ----------------------------------------------------------------------
+
+def evaluate(tree, values):
+    kind = tree[0]
+    if kind == "input":
+        return bool(values[tree[1]])
+    if kind == "series":
+        return all(evaluate(part, values) for part in tree[1])
+    return any(evaluate(part, values) for part in tree[1])
+
+
+def expression(tree, top=True):
+    kind = tree[0]
+    if kind == "input":
+        return tree[1]
+    if kind == "series":
+        return "&".join(expression(part, False) for part in tree[1])
+    text = "|".join(expression(part, False) for part in tree[1])
+    return text if top else f"({text})"
+
+
+def function(cell):
+    return f"CLK&{expression(cell.network, False)}"
+
+
+def states(inputs):
+    for levels in itertools.product([0, 1], repeat=len(inputs)):
+        yield dict(zip(inputs, levels))
+
+
+def clock_states(cell):
+    """Input states in which CLK rising makes Y rise."""
+    return [state for state in states(cell.inputs) if evaluate(cell.network, state)]
+
+
+def input_states(cell, pin):
+    """States of the other inputs in which the pin alone decides Y."""
+    others = [name for name in cell.inputs if name != pin]
+    found = []
+    for state in states(others):
+        if evaluate(cell.network, {**state, pin: 1}) and not evaluate(cell.network, {**state, pin: 0}):
+            found.append(state)
+    return found
+
+
+def falling_group(tree, pin):
+    """Inputs that must fall with the pin to cut the network: one per other parallel branch."""
+    kind = tree[0]
+    if kind == "input":
+        return {pin} if tree[1] == pin else None
+    for part in tree[1]:
+        inner = falling_group(part, pin)
+        if inner is None:
+            continue
+        if kind == "parallel":
+            for other in tree[1]:
+                if other is not part:
+                    inner |= set(table.network_inputs(other))
+        return inner
+    return None
+
+
+def setup_state(cell, pin):
+    """Fastest-discharging state: the pin's group falls, every other input is high."""
+    group = falling_group(cell.network, pin)
+    if group is None:
+        raise CharacteriseError(f"{cell.name}: {pin} is not in the network")
+    return sorted(group), {name: 1 for name in cell.inputs if name not in group}
+
+
+def slowest(candidates, delays):
+    """Candidate with the largest delay; the first of equal ones."""
+    if not candidates or len(candidates) != len(delays):
+        raise CharacteriseError("side-state choice needs one delay per candidate")
+    if any(not math.isfinite(delay) for delay in delays):
+        raise CharacteriseError("side-state choice got a delay that is not a number")
+    best = max(range(len(delays)), key=lambda index: (delays[index], -index))
+    return candidates[best]
+
+
+def when(state, lead=""):
+    terms = [lead] if lead else []
+    terms += [name if level else f"!{name}" for name, level in state.items()]
+    return "&".join(terms)
+
+
+def bisect(passes, low, high, steps=STEPS):
+    """Least passing value between low and high, in a fixed count of steps."""
+    if not passes(high):
+        raise CharacteriseError(f"no pass at the top of the range ({high:g} ns)")
+    if passes(low):
+        raise CharacteriseError(f"a pass at the bottom of the range ({low:g} ns); the range must widen")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if passes(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+# ----------------------------------------------------------------------
+# Input edges
+# ----------------------------------------------------------------------
+
+EDGES_PER_PIN = 3
+UNUSED        = 1000.0    # ns, start of an edge that is not used
+
+
+class Edges:
+    """Edge shape scaled to a slew by the kit's thresholds."""
+
+    def __init__(self, points, levels):
+        self.times  = [point[0] for point in points]
+        self.shares = [point[1] for point in points]
+        self.lower  = levels["slew_lower_threshold_pct_rise"] / 100
+        upper = levels["slew_upper_threshold_pct_rise"] / 100
+        self.unit   = self.time_at(upper) - self.time_at(self.lower)
+        self.middle = self.time_at(levels["input_threshold_pct_rise"] / 100)
+
+    def time_at(self, share):
+        pairs = list(zip(self.shares, self.times))
+        for (share_a, time_a), (share_b, time_b) in zip(pairs, pairs[1:]):
+            if share_a <= share <= share_b and share_b > share_a:
+                return time_a + (time_b - time_a) * (share - share_a) / (share_b - share_a)
+        raise CharacteriseError(f"the edge shape never reaches {share:.2f}")
+
+    def lower_to_middle(self, slew):
+        """Time from the lower slew threshold to the reference point."""
+        return (self.middle - self.time_at(self.lower)) * slew / self.unit
+
+    def span(self, slew):
+        """Time from an edge's start to its reference point, and its whole length."""
+        scale = slew / self.unit
+        return self.middle * scale, self.times[-1] * scale
+
+    def pwl(self, pin, index):
+        """Source text of one edge, placed by the parameters t_, k_ and d_."""
+        tag = f"{pin.lower()}{index}"
+        pairs = [f"{{(t_{tag}+{time:.4f}*k_{tag})*1e-9}} {{d_{tag}*vdd*{share:.3f}}}"
+                 for time, share in zip(self.times, self.shares)]
+        return "PWL(0 0 " + " ".join(pairs) + ")"
+
+    def parameters(self, pin, initial, edges):
+        """Parameter values of a pin's base level and edges, as (reference, slew, sense)."""
+        if len(edges) > EDGES_PER_PIN:
+            raise CharacteriseError(f"{pin}: more than {EDGES_PER_PIN} edges")
+        values = {f"l_{pin.lower()}": initial}
+        level = initial
+        for index in range(EDGES_PER_PIN):
+            tag = f"{pin.lower()}{index}"
+            if index < len(edges):
+                reference, slew, sense = edges[index]
+                lead, _ = self.span(slew)
+                if reference - lead <= 0:
+                    raise CharacteriseError(f"{pin}: an edge at {reference:g} ns starts before time 0")
+                level += sense
+                if level not in (0, 1):
+                    raise CharacteriseError(f"{pin}: edges must alternate in sense")
+                values[f"t_{tag}"] = reference - lead
+                values[f"k_{tag}"] = slew / self.unit
+                values[f"d_{tag}"] = sense
+            else:
+                values[f"t_{tag}"] = UNUSED + index
+                values[f"k_{tag}"] = 1.0
+                values[f"d_{tag}"] = 0
+        return values
+
+
+# ----------------------------------------------------------------------
+# Testbench
+# ----------------------------------------------------------------------
+
+class Bench:
+    """One cell at one corner in a single ngspice session."""
+
+    def __init__(self, cell, corner, netlist, session, edges, levels):
+        self.cell    = cell
+        self.corner  = corner
+        self.netlist = Path(netlist).resolve()
+        self.session = session
+        self.edges   = edges
+        self.levels  = levels
+        self.vdd     = corner.vdd
+        self.count   = 0
+        self.session.load("bench", self.circuit())
+
+    def circuit(self):
+        """The cell with a chain of edge sources on every input and a load on Y."""
+        pins = self.cell.inputs + ["CLK"]
+        defaults = {"vdd": self.vdd, "load": LOADS[0]}
+        for pin in pins:
+            defaults.update(self.edges.parameters(pin, 0, []))
+        lines = [
+            f"{self.cell.name} at {self.corner.name}",
+            spice.model_library(self.corner.process),
+            f".temp {self.corner.temp:g}",
+            ".param " + " ".join(f"{name}={value:g}" for name, value in defaults.items()),
+            f".include {self.netlist}",
+            "Vdd vdd 0 DC {vdd}",
+            "Vss vss 0 DC 0",
+        ]
+        for pin in pins:
+            node = pin.lower()
+            lines.append(f"V{node}_base {node}_0 0 DC {{l_{node}*vdd}}")
+            for index in range(EDGES_PER_PIN):
+                top = node if index == EDGES_PER_PIN - 1 else f"{node}_{index + 1}"
+                name = f"V{node}" if index == EDGES_PER_PIN - 1 else f"V{node}_{index + 1}"
+                lines.append(f"{name} {top} {node}_{index} {self.edges.pwl(pin, index)}")
+        ports = " ".join(port.lower() for port in self.cell.ports)
+        lines += [f"Xcell {ports} {self.cell.name}", "Cload y 0 {load*1p}", ".end", ""]
+        return "\n".join(lines)
+
+    def settings(self, sources, load):
+        values = {"load": load}
+        for pin in self.cell.inputs + ["CLK"]:
+            initial, edges = sources.get(pin, (0, []))
+            values.update(self.edges.parameters(pin, initial, edges))
+        return values
+
+    def run(self, sources, load, stop, meas, step=TIME_STEP):
+        self.count += 1
+        # The run goes on past the last measure, because a measure at the
+        # very end can fall outside the analysis by rounding.
+        return self.session.rerun(self.settings(sources, load), f"tran {step} {stop + 0.05:.6f}n", meas,
+                                  f"run {self.count}")
+
+    def level(self, key):
+        return self.levels[key] / 100 * self.vdd
+
+    def crossing(self, name, trigger, trigger_edge, target, target_edge):
+        """A .meas line from one threshold crossing to another."""
+        trigger_level = self.level(f"input_threshold_pct_{trigger_edge}")
+        target_level = self.level(f"output_threshold_pct_{target_edge}")
+        return (f"tran {name} TRIG v({trigger}) VAL={trigger_level:.6f} {trigger_edge.upper()}=1 "
+                f"TARG v({target}) VAL={target_level:.6f} {target_edge.upper()}=1")
+
+    def transition(self, name, node, edge):
+        lower = self.level(f"slew_lower_threshold_pct_{edge}")
+        upper = self.level(f"slew_upper_threshold_pct_{edge}")
+        first, second = (lower, upper) if edge == "rise" else (upper, lower)
+        return (f"tran {name} TRIG v({node}) VAL={first:.6f} {edge.upper()}=1 "
+                f"TARG v({node}) VAL={second:.6f} {edge.upper()}=1")
+
+    def steady(self, state):
+        return {pin: (state.get(pin, 0), []) for pin in self.cell.inputs}
+
+    def energy(self, charge, leakage_current, window, load_energy=0.0):
+        """Supply energy in pJ, less leakage and the load's CV2."""
+        supplied = -charge * self.vdd
+        leaked = -leakage_current * self.vdd * window * 1e-9
+        return (supplied - leaked) * 1e12 - load_energy
+
+    def settled(self, name, value, rail):
+        if abs(value - rail) > SETTLED * self.vdd:
+            raise CharacteriseError(f"{self.cell.name}: Y not settled at the end of {name} "
+                                    f"({value:.3f} V against {rail:.3f} V)")
+
+    # ------------------------------------------------------------------
+    # Delay, transition and energy tables
+    # ------------------------------------------------------------------
+
+    def clock_arc(self, state, slew, load):
+        lead, length = self.edges.span(slew)
+        rise = 0.2 + lead
+        fall = rise + 2.5 + 2 * length
+        stop = fall + 4.0 + 2 * length
+        sources = self.steady(state)
+        sources["CLK"] = (0, [(rise, slew, 1), (fall, slew, -1)])
+        start_rise, start_fall = rise - lead, fall - lead
+        values = self.run(sources, load, stop, [
+            self.crossing("delay_rise", "clk", "rise", "y", "rise"),
+            self.transition("slew_rise", "y", "rise"),
+            self.crossing("delay_fall", "clk", "fall", "y", "fall"),
+            self.transition("slew_fall", "y", "fall"),
+            f"tran charge_rise INTEG i(vdd) FROM={start_rise:.6f}n TO={start_fall:.6f}n",
+            f"tran charge_fall INTEG i(vdd) FROM={start_fall:.6f}n TO={stop:.6f}n",
+            f"tran leak_rise AVG i(vdd) FROM={start_fall - 0.1:.6f}n TO={start_fall:.6f}n",
+            f"tran leak_fall AVG i(vdd) FROM={stop - 0.1:.6f}n TO={stop:.6f}n",
+            f"tran y_high FIND v(y) AT={start_fall:.6f}n",
+            f"tran y_low FIND v(y) AT={stop:.6f}n",
+        ])
+        self.settled("evaluate", values["y_high"], self.vdd)
+        self.settled("precharge", values["y_low"], 0.0)
+        load_energy = load * self.vdd ** 2
+        return {
+            "cell_rise":       values["delay_rise"] * 1e9,
+            "rise_transition": values["slew_rise"] * 1e9,
+            "cell_fall":       values["delay_fall"] * 1e9,
+            "fall_transition": values["slew_fall"] * 1e9,
+            "rise_power":      self.energy(values["charge_rise"], values["leak_rise"],
+                                           start_fall - start_rise, load_energy),
+            "fall_power":      self.energy(values["charge_fall"], values["leak_fall"],
+                                           stop - start_fall),
+        }
+
+    def input_arc(self, pin, state, slew, load):
+        lead, length = self.edges.span(slew)
+        clock = 0.2 + self.edges.span(SLEWS[1])[0]
+        rise = clock + 0.3 + lead
+        stop = rise + 2.5 + 2 * length
+        sources = self.steady(state)
+        sources["CLK"] = (0, [(clock, SLEWS[1], 1)])
+        sources[pin] = (0, [(rise, slew, 1)])
+        start = rise - lead
+        values = self.run(sources, load, stop, [
+            self.crossing("delay_rise", pin.lower(), "rise", "y", "rise"),
+            self.transition("slew_rise", "y", "rise"),
+            f"tran charge_rise INTEG i(vdd) FROM={start:.6f}n TO={stop:.6f}n",
+            f"tran leak_rise AVG i(vdd) FROM={stop - 0.1:.6f}n TO={stop:.6f}n",
+            f"tran y_high FIND v(y) AT={stop:.6f}n",
+        ])
+        self.settled(f"the {pin} arc", values["y_high"], self.vdd)
+        return {
+            "cell_rise":       values["delay_rise"] * 1e9,
+            "rise_transition": values["slew_rise"] * 1e9,
+            "rise_power":      self.energy(values["charge_rise"], values["leak_rise"], stop - start,
+                                           load * self.vdd ** 2),
+        }
+
+    def pick(self, candidates, measure):
+        """Slowest side state, by the delay at the middle of the grid."""
+        if len(candidates) == 1:
+            return candidates[0]
+        delays = [measure(state, SLEWS[2], LOADS[2])["cell_rise"] for state in candidates]
+        return slowest(candidates, delays)
+
+    def grid(self, measure, state, names):
+        tables = {name: [] for name in names}
+        for slew in SLEWS:
+            rows = [measure(state, slew, load) for load in LOADS]
+            for name in names:
+                tables[name].append([round(row[name], 6) for row in rows])
+        return tables
+
+    # ------------------------------------------------------------------
+    # Input pins: capacitance and energy with Y still
+    # ------------------------------------------------------------------
+
+    def pin_toggle(self, pin, slew):
+        lead, length = self.edges.span(slew)
+        rise = 0.2 + lead
+        fall = rise + 1.0 + 2 * length
+        stop = fall + 1.0 + 2 * length
+        sources = self.steady({})
+        sources[pin] = (0, [(rise, slew, 1), (fall, slew, -1)])
+        start_rise, start_fall = rise - lead, fall - lead
+        source = f"v{pin.lower()}"
+        values = self.run(sources, LOADS[1], stop, [
+            f"tran pin_rise INTEG i({source}) FROM={start_rise:.6f}n TO={start_fall:.6f}n",
+            f"tran pin_fall INTEG i({source}) FROM={start_fall:.6f}n TO={stop:.6f}n",
+            f"tran charge_rise INTEG i(vdd) FROM={start_rise:.6f}n TO={start_fall:.6f}n",
+            f"tran charge_fall INTEG i(vdd) FROM={start_fall:.6f}n TO={stop:.6f}n",
+            f"tran leak AVG i(vdd) FROM={stop - 0.1:.6f}n TO={stop:.6f}n",
+            f"tran y_most MAX v(y) FROM=0 TO={stop:.6f}n",
+        ])
+        if values["y_most"] > GLITCH_LEVEL * self.vdd:
+            raise CharacteriseError(f"{self.cell.name}: Y moved while {pin} toggled alone")
+        if values["pin_rise"] >= 0 or values["pin_fall"] <= 0:
+            raise CharacteriseError(f"{self.cell.name}: charge into {pin} has the wrong sense")
+        return {
+            "rise_capacitance": -values["pin_rise"] / self.vdd * 1e12,
+            "fall_capacitance": values["pin_fall"] / self.vdd * 1e12,
+            "rise_power":       self.energy(values["charge_rise"], values["leak"], start_fall - start_rise),
+            "fall_power":       self.energy(values["charge_fall"], values["leak"], stop - start_fall),
+        }
+
+    # ------------------------------------------------------------------
+    # Leakage
+    # ------------------------------------------------------------------
+
+    def leakage(self, state, clock):
+        sources = self.steady(state)
+        sources["CLK"] = (clock, [])
+        self.count += 1
+        values = self.session.operating_point(self.settings(sources, LOADS[0]), {"supply": "-i(vdd)"},
+                                              f"run {self.count}")
+        return values["supply"] * self.vdd * 1e12
+
+    # ------------------------------------------------------------------
+    # Constraints
+    # ------------------------------------------------------------------
+
+    def high_width(self, state, clock_slew):
+        """Least CLK high phase in which Y rises fully at the largest load."""
+        lead, length = self.edges.span(clock_slew)
+        rise = 0.2 + lead
+
+        def passes(width):
+            stop = rise + width + 1.0 + 2 * length
+            sources = self.steady(state)
+            sources["CLK"] = (0, [(rise, clock_slew, 1), (rise + width, clock_slew, -1)])
+            values = self.run(sources, LOADS[-1], stop, [f"tran y_most MAX v(y) FROM=0 TO={stop:.6f}n"], CONSTRAINT_STEP)
+            return values["y_most"] >= FULL_LEVEL * self.vdd
+
+        return bisect(passes, *WIDTH_RANGE)
+
+    def low_width(self, state, clock_slew):
+        """Least CLK low phase after which X and the precharged nodes are at their level.
+
+        The levels are taken where CLK leaves the lower slew threshold,
+        because the inputs stay high and the foot starts the next evaluate
+        as CLK rises. Y's own fall is left out. It is timed by the CLK fall
+        arc and the setup of the stage that Y drives, as a path from CLK
+        falling."""
+        lead, length = self.edges.span(clock_slew)
+        rise = 0.2 + lead
+        fall = rise + 2.5 + 2 * length
+        nodes = ["x"] + list(self.cell.precharged)
+
+        def passes(width):
+            again = fall + width
+            stop = again + 0.1
+            sources = self.steady(state)
+            sources["CLK"] = (0, [(rise, clock_slew, 1), (fall, clock_slew, -1), (again, clock_slew, 1)])
+            end = again - self.edges.lower_to_middle(clock_slew)
+            meas = [f"tran level_{node} FIND v(xcell.{node}) AT={end:.6f}n" for node in nodes]
+            values = self.run(sources, LOADS[-1], stop, meas, CONSTRAINT_STEP)
+            return all(values[f"level_{node}"] >= PRECHARGED * self.vdd for node in nodes)
+
+        return bisect(passes, *WIDTH_RANGE)
+
+    def setup(self, group, state, data_slew, clock_slew):
+        """Least time from the group's fall to CLK rising with Y kept low."""
+        data_lead, data_length = self.edges.span(data_slew)
+        clock_lead, clock_length = self.edges.span(clock_slew)
+        early = SETUP_MARGIN + data_length
+        late = SETUP_MARGIN + data_length + clock_length
+        clock = 0.2 + data_lead + early + clock_lead
+        stop = clock + late + 1.0 + clock_length
+
+        def passes(time):
+            sources = self.steady(state)
+            sources["CLK"] = (0, [(clock, clock_slew, 1)])
+            for pin in group:
+                sources[pin] = (1, [(clock - time, data_slew, -1)])
+            values = self.run(sources, LOADS[0], stop, [f"tran y_most MAX v(y) FROM=0 TO={stop:.6f}n"],
+                              CONSTRAINT_STEP)
+            return values["y_most"] <= GLITCH_LEVEL * self.vdd
+
+        return bisect(passes, -late, early)
+
+    def hold(self, pin, state, data_slew, clock_slew, width):
+        """Least time from CLK falling to the pin's fall, with Y still evaluating.
+
+        CLK stays high for the least high width, in which Y reaches its full
+        level with the pin held. A pin that falls early leaves X partly
+        discharged, so Y rises more slowly and is cut short by CLK falling."""
+        data_lead, data_length = self.edges.span(data_slew)
+        clock_lead, clock_length = self.edges.span(clock_slew)
+        early = width + data_length - data_lead + 0.1
+        rise = 0.3 + data_length + clock_lead
+        fall = rise + width
+        stop = fall + HOLD_LATE + 1.0 + 2 * (data_length + clock_length)
+
+        def passes(time):
+            sources = self.steady({**state, pin: 1})
+            sources["CLK"] = (0, [(rise, clock_slew, 1), (fall, clock_slew, -1)])
+            sources[pin] = (1, [(fall + time, data_slew, -1)])
+            values = self.run(sources, LOADS[-1], stop, [f"tran y_most MAX v(y) FROM=0 TO={stop:.6f}n"],
+                              CONSTRAINT_STEP)
+            return values["y_most"] >= EVALUATED * self.vdd
+
+        # At the bottom of the range the pin is low before CLK rises.
+        return bisect(passes, -early, HOLD_LATE)
+
+# ----------------------------------------------------------------------
+# One cell at one corner
+# ----------------------------------------------------------------------
+
+def characterise(cell, corner, netlist, folder, points=None):
+    """Characterisation record of one cell at one corner."""
+    if cell.kind != "domino":
+        raise CharacteriseError(f"{cell.name}: only logic slices are characterised")
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise CharacteriseError(f"{netlist} is missing; run make extract")
+    library = kit_library(corner)
+    levels = thresholds(library)
+    edges = Edges(points or waveform.load(), levels)
+    started = time.monotonic()
+
+    with spice.Session(folder) as session:
+        bench = Bench(cell, corner, netlist, session, edges, levels)
+
+        # Delay arcs in their slowest side states
+        clock_state = bench.pick(clock_states(cell), lambda state, slew, load: bench.clock_arc(state, slew, load))
+        names = ["cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power"]
+        clock_tables = bench.grid(bench.clock_arc, clock_state, names)
+        arcs = [{"related_pin": "CLK", "timing_type": "combinational", "timing_sense": "positive_unate",
+                 "side_state": when(clock_state),
+                 **{name: clock_tables[name] for name in names[:4]}}]
+        power = [{"pin": "Y", "related_pin": "CLK", "rise_power": clock_tables["rise_power"],
+                  "fall_power": clock_tables["fall_power"]}]
+        side_states = {}
+        for pin in cell.inputs:
+            measure = lambda state, slew, load, pin=pin: bench.input_arc(pin, state, slew, load)
+            state = bench.pick(input_states(cell, pin), measure)
+            side_states[pin] = state
+            tables = bench.grid(measure, state, ["cell_rise", "rise_transition", "rise_power"])
+            arcs.append({"related_pin": pin, "timing_type": "combinational_rise",
+                         "timing_sense": "positive_unate", "side_state": when(state, "CLK"),
+                         "cell_rise": tables["cell_rise"], "rise_transition": tables["rise_transition"]})
+            power.append({"pin": "Y", "related_pin": pin, "rise_power": tables["rise_power"]})
+
+        # Input pins with Y still
+        capacitance = {}
+        for pin in cell.inputs + ["CLK"]:
+            toggles = [bench.pin_toggle(pin, slew) for slew in SLEWS]
+            middle = toggles[1]
+            capacitance[pin] = {"rise": round(middle["rise_capacitance"], 7),
+                                "fall": round(middle["fall_capacitance"], 7)}
+            power.append({"pin": pin,
+                          "rise_power": [round(toggle["rise_power"], 7) for toggle in toggles],
+                          "fall_power": [round(toggle["fall_power"], 7) for toggle in toggles]})
+
+        # Leakage states with a single operating point each
+        everything = {pin: 1 for pin in cell.inputs}
+        leak_states = [({}, 0), (everything, 0), (everything, 1)]
+        leakage = []
+        for state, clock in leak_states:
+            full = {pin: state.get(pin, 0) for pin in cell.inputs}
+            leakage.append({"when": when(full, "CLK" if clock else "!CLK"),
+                            "value_pw": round(bench.leakage(full, clock), 4)})
+        cell_leakage = round(sum(entry["value_pw"] for entry in leakage) / len(leakage), 4)
+
+        # Pulse widths, setup and hold
+        high = [round(bench.high_width(clock_state, slew), 6) for slew in CONSTRAINT_SLEWS]
+        low = [round(bench.low_width(everything, slew), 6) for slew in CONSTRAINT_SLEWS]
+        constraints = []
+        for pin in cell.inputs:
+            group, state = setup_state(cell, pin)
+            setup = [[round(bench.setup(group, state, data, clock), 6) for clock in CONSTRAINT_SLEWS]
+                     for data in CONSTRAINT_SLEWS]
+            hold = [[round(bench.hold(pin, side_states[pin], data, clock, width), 6)
+                     for clock, width in zip(CONSTRAINT_SLEWS, high)]
+                    for data in CONSTRAINT_SLEWS]
+            constraints.append({"pin": pin, "related_pin": "CLK", "timing_type": "setup_rising",
+                                "side_state": when(state) + f" ({' '.join(group)} falling)",
+                                "fall_constraint": setup})
+            constraints.append({"pin": pin, "related_pin": "CLK", "timing_type": "hold_falling",
+                                "side_state": when(side_states[pin]), "fall_constraint": hold})
+        count = bench.count
+
+    energy_row = clock_tables["rise_power"][1][1] + clock_tables["fall_power"][1][1]
+    return {
+        "cell":           cell.name,
+        "corner":         asdict(corner),
+        "kit_library":    library.stem,
+        "thresholds":     levels,
+        "area_um2":       round(cell.width * cell.height, 4),
+        "function":       function(cell),
+        "inputs":         cell.inputs + ["CLK"],
+        "output":         "Y",
+        "index":          {"slew_ns": SLEWS, "load_pf": LOADS, "constraint_slew_ns": CONSTRAINT_SLEWS},
+        "capacitance_pf": capacitance,
+        "arcs":           arcs,
+        "constraints":    constraints,
+        "pulse_width":    {"pin": "CLK", "high_ns": high, "low_ns": low},
+        "leakage":        {"cell_pw": cell_leakage, "states": leakage},
+        "power":          power,
+        "energy_per_evaluate_pj": round(energy_row + LOADS[1] * corner.vdd ** 2, 7),
+        "runs":           count,
+        "seconds":        round(time.monotonic() - started, 1),
+    }
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) < 2:
+        print("usage: python -m droopguard.characterise CORNER CELL...", file=sys.stderr)
+        return 2
+    corner_name, names = argv[0], argv[1:]
+    try:
+        corner = load_corner(corner_name)
+        _, cells = table.load()
+        for name in names:
+            cell = table.find(cells, name)
+            folder = OUTPUT / corner.name / cell.name
+            record = characterise(cell, corner, EXTRACTED / f"{cell.name}.spice", folder)
+            path = OUTPUT / corner.name / f"{cell.name}.json"
+            path.write_text(json.dumps(record, indent=1) + "\n")
+            print(f"{path}: {record['runs']} runs in {record['seconds']} s")
+    except (CharacteriseError, spice.SimulationError, waveform.WaveformError, table.TableError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,549 @@
+# ----------------------------------------------------------------------
+# verilog.py
+# Writes each domino cell's Verilog model from Liberty.
+# ----------------------------------------------------------------------
+
+import argparse
+import os
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT        = Path(__file__).resolve().parents[1]
+CLOCK       = "CLK"
+SUPPLIES    = ("VDD", "VSS")
+
+# A path delay is the entry at the second index_1 point (input slew) and
+# the second index_2 point (load). A setup, hold or width limit is the
+# largest entry of its table.
+DELAY_ENTRY = (1, 1)
+
+
+class ModelError(Exception):
+    """A Liberty file that cannot give a model, named by file, cell and group."""
+
+    def __init__(self, path, cell, group, text):
+        self.path = str(path)
+        self.cell = cell
+        self.group = group
+        super().__init__(f"{path}: {cell}: {group}: {text}")
+
+
+# ----------------------------------------------------------------------
+# Liberty reader
+# ----------------------------------------------------------------------
+
+TOKEN = re.compile(r"""
+      (?P<space>    [ \t\r\n]+ | \\[ \t]*\r?\n )
+    | (?P<comment>  /\*.*?\*/ | //[^\n]* )
+    | (?P<string>   "(?:[^"\\\n]|\\.)*" )
+    | (?P<symbol>   [(){}:;,] )
+    | (?P<word>     [^\s(){}:;,"\\]+ )
+""", re.VERBOSE | re.DOTALL)
+
+
+@dataclass
+class Group:
+    kind:       str
+    args:       list
+    line:       int
+    attributes: dict = field(default_factory=dict)
+    complex:    dict = field(default_factory=dict)
+    groups:     list = field(default_factory=list)
+
+    @property
+    def label(self):
+        return f"{self.kind}({', '.join(self.args)})"
+
+    def all(self, kind):
+        return [group for group in self.groups if group.kind == kind]
+
+
+class _ParseError(Exception):
+
+    def __init__(self, line, text):
+        self.line = line
+        super().__init__(text)
+
+
+def _tokens(text):
+    position, line = 0, 1
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if match is None:
+            snippet = text[position:position + 12].split("\n")[0]
+            raise _ParseError(line, f"cannot read '{snippet}'")
+        kind = match.lastgroup
+        if kind == "string":
+            yield ("string", match.group()[1:-1].replace('\\"', '"'), line)
+        elif kind in ("symbol", "word"):
+            yield (kind, match.group(), line)
+        line += match.group().count("\n")
+        position = match.end()
+    yield ("end", "end of file", line)
+
+
+class _Parser:
+
+    def __init__(self):
+        self.tokens = []
+        self.index = 0
+        self.stack = []
+
+    def at(self, symbol):
+        kind, value, _ = self.tokens[self.index]
+        return kind == "symbol" and value == symbol
+
+    def value(self):
+        kind, value, line = self.tokens[self.index]
+        if kind not in ("word", "string"):
+            raise _ParseError(line, f"expected a name, number or string, found '{value}'")
+        self.index += 1
+        return value
+
+    def symbol(self, symbol, after=""):
+        kind, value, line = self.tokens[self.index]
+        if not self.at(symbol):
+            raise _ParseError(line, f"expected '{symbol}'{after}, found '{value}'")
+        self.index += 1
+
+    def library(self, text):
+        self.tokens = list(_tokens(text))
+        kind, value, line = self.tokens[0]
+        if value != "library" or kind != "word":
+            raise _ParseError(line, f"expected a library group, found '{value}'")
+        self.index = 1
+        self.symbol("(")
+        top = Group("library", self.arguments(), line)
+        self.symbol("{")
+        self.body(top)
+        kind, value, line = self.tokens[self.index]
+        if kind != "end":
+            raise _ParseError(line, f"text after the library group: '{value}'")
+        return top
+
+    def arguments(self):
+        args = []
+        while not self.at(")"):
+            args.append(self.value())
+            if self.at(","):
+                self.symbol(",")
+        self.symbol(")")
+        return args
+
+    def body(self, group):
+        self.stack.append(group)
+        while not self.at("}"):
+            kind, name, line = self.tokens[self.index]
+            if kind != "word":
+                raise _ParseError(line, f"expected an attribute or group, found '{name}'")
+            self.index += 1
+            if self.at(":"):
+                self.symbol(":")
+                group.attributes[name] = self.value()
+                self.symbol(";", f" after attribute '{name}'")
+            elif self.at("("):
+                self.symbol("(")
+                args = self.arguments()
+                if self.at("{"):
+                    self.symbol("{")
+                    child = Group(name, args, line)
+                    group.groups.append(child)
+                    self.body(child)
+                else:
+                    self.symbol(";", f" or '{{' after '{name} (...)'")
+                    group.complex.setdefault(name, []).append(args)
+            else:
+                raise _ParseError(line, f"expected ':' or '(' after '{name}'")
+        self.symbol("}")
+        self.stack.pop()
+
+
+def read(path, cell="-"):
+    """The library group of a Liberty file; cell only names errors."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(path, cell, "library", "Liberty file not found")
+    parser = _Parser()
+    try:
+        return parser.library(path.read_text())
+    except _ParseError as error:
+        where = "/".join(group.label for group in parser.stack) or "library"
+        raise ModelError(path, cell, where, f"line {error.line}: {error}") from None
+    except UnicodeDecodeError:
+        raise ModelError(path, cell, "library", "not a text file") from None
+
+
+# ----------------------------------------------------------------------
+# Liberty functions
+# ----------------------------------------------------------------------
+
+FUNCTION_TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_][A-Za-z0-9_]*)|(?P<operator>[&*|+()!'^01]))")
+
+
+def _function_tokens(text):
+    tokens, position = [], 0
+    while position < len(text.rstrip()):
+        match = FUNCTION_TOKEN.match(text, position)
+        if match is None:
+            raise ValueError(f"cannot read '{text[position:].strip()}'")
+        tokens.append(match.group("name") or match.group("operator"))
+        position = match.end()
+    return tokens
+
+
+def parse_function(text):
+    """Tree of ("and"|"or", children) and ("pin", name) nodes."""
+    tokens = _function_tokens(text)
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else None
+
+    def either():
+        nonlocal position
+        terms = [both()]
+        while peek() in ("|", "+"):
+            position += 1
+            terms.append(both())
+        return _join("or", terms)
+
+    def both():
+        nonlocal position
+        factors = [factor()]
+        while peek() is not None and peek() not in ("|", "+", ")"):
+            if peek() in ("&", "*"):
+                position += 1
+            factors.append(factor())
+        return _join("and", factors)
+
+    def factor():
+        nonlocal position
+        token = peek()
+        if token is None:
+            raise ValueError("ends early")
+        if token in ("!", "'", "^", "0", "1"):
+            raise ValueError(f"'{token}' has no place in a domino function, which is monotonic")
+        position += 1
+        if token == "(":
+            inner = either()
+            if peek() != ")":
+                raise ValueError("unbalanced parentheses")
+            position += 1
+            node = inner
+        elif token in ("&", "*", "|", "+", ")"):
+            raise ValueError(f"unexpected '{token}'")
+        else:
+            node = ("pin", token)
+        if peek() in ("'", "^"):
+            raise ValueError(f"'{peek()}' has no place in a domino function, which is monotonic")
+        return node
+
+    tree = either()
+    if peek() is not None:
+        raise ValueError(f"unexpected '{peek()}'")
+    return tree
+
+
+def _join(operator, nodes):
+    if len(nodes) == 1:
+        return nodes[0]
+    flat = []
+    for node in nodes:
+        flat += node[1] if node[0] == operator else [node]
+    return (operator, flat)
+
+
+def _pins(node):
+    if node[0] == "pin":
+        return [node[1]]
+    return [name for child in node[1] for name in _pins(child)]
+
+
+def expression(node, inside=None):
+    """Verilog text of a function tree."""
+    if node[0] == "pin":
+        return node[1]
+    operator = " & " if node[0] == "and" else " | "
+    text = operator.join(expression(child, node[0]) for child in node[1])
+    return f"({text})" if inside == "and" and node[0] == "or" else text
+
+
+def network(function):
+    """The pull-down network: the function with CLK taken off the top AND."""
+    tree = parse_function(function)
+    factors = tree[1] if tree[0] == "and" else [tree]
+    rest = [factor for factor in factors if factor != ("pin", CLOCK)]
+    if len(rest) != len(factors) - 1 or not rest or CLOCK in _pins(_join("and", rest)):
+        raise ValueError(f"expected {CLOCK} once as a factor of the whole function")
+    return _join("and", rest)
+
+
+# ----------------------------------------------------------------------
+# Cell timing
+# ----------------------------------------------------------------------
+
+@dataclass
+class Limit:
+    value:    float
+    liberty:  float
+
+
+@dataclass
+class Cell:
+    name:      str
+    inputs:    list
+    output:    str
+    network:   str
+    delays:    dict
+    setup:     dict
+    hold:      dict
+    high:      Limit
+    low:       Limit
+
+    @property
+    def data(self):
+        return [pin for pin in self.inputs if pin != CLOCK]
+
+
+def _related(group):
+    return group.attributes.get("related_pin", "").split()
+
+
+def _arc(pin, related, timing_type, problem):
+    for group in pin.all("timing"):
+        if related in _related(group) and group.attributes.get("timing_type") == timing_type:
+            return group
+    raise problem(f"{pin.label} timing({related}, {timing_type})", "no such timing group")
+
+
+def _table(timing, kind, where, problem):
+    where = f"{where} {kind}"
+    tables = timing.all(kind)
+    if not tables:
+        raise problem(where, f"no {kind} table")
+    rows = tables[0].complex.get("values")
+    if not rows:
+        raise problem(where, "table has no values")
+    try:
+        table = [[float(entry) for entry in row.replace(",", " ").split()] for row in rows[0]]
+    except ValueError:
+        raise problem(where, "values are not numbers") from None
+    if not all(table) or len({len(row) for row in table}) != 1:
+        raise problem(where, "values rows are empty or of unequal length")
+    return table, where
+
+
+def _delay(timing, kind, where, problem):
+    table, where = _table(timing, kind, where, problem)
+    row, column = DELAY_ENTRY
+    if len(table) <= row or len(table[0]) <= column:
+        raise problem(where, f"table is {len(table)} x {len(table[0])}, with no entry at "
+                             f"index_1 point {row + 1} and index_2 point {column + 1}")
+    return table[row][column]
+
+
+def _limit(timing, kind, where, problem):
+    table, _ = _table(timing, kind, where, problem)
+    largest = max(max(row) for row in table)
+    return Limit(max(largest, 0.0), largest)
+
+
+def load(path, name):
+    """The ports, function and timing of one cell of a Liberty file."""
+    library = read(path, name)
+
+    def problem(group, text):
+        return ModelError(path, name, group, text)
+
+    cells = [group for group in library.all("cell") if group.args == [name]]
+    if not cells:
+        raise problem(f"cell({name})", f"no such cell in {library.label}")
+    cell = cells[0]
+
+    pins = {group.args[0]: group for group in cell.all("pin") if group.args and group.args[0] not in SUPPLIES}
+    inputs = [pin for pin, group in pins.items() if group.attributes.get("direction") == "input"]
+    outputs = [pin for pin, group in pins.items() if group.attributes.get("direction") == "output"]
+    if CLOCK not in inputs:
+        raise problem(f"pin({CLOCK})", "no clock input pin")
+    if len(outputs) != 1:
+        raise problem(f"cell({name})", f"expected one output pin, found {len(outputs)}")
+
+    # Function
+    output = pins[outputs[0]]
+    function = output.attributes.get("function")
+    if function is None:
+        raise problem(output.label, "no function attribute")
+    try:
+        tree = network(function)
+    except ValueError as error:
+        raise problem(output.label, f"function \"{function}\": {error}") from None
+    data = [pin for pin in inputs if pin != CLOCK]
+    used = _pins(tree)
+    for pin in used:
+        if pin not in data:
+            raise problem(output.label, f"function \"{function}\" names {pin}, which is not a data input")
+    for pin in data:
+        if pin not in used:
+            raise problem(output.label, f"input {pin} is not in function \"{function}\"")
+
+    # Path delays
+    clock_arc = _arc(output, CLOCK, "combinational", problem)
+    where = f"{output.label} timing({CLOCK}, combinational)"
+    delays = {CLOCK: (_delay(clock_arc, "cell_rise", where, problem),
+                      _delay(clock_arc, "cell_fall", where, problem))}
+    for pin in data:
+        timing = _arc(output, pin, "combinational_rise", problem)
+        rise = _delay(timing, "cell_rise", f"{output.label} timing({pin}, combinational_rise)", problem)
+        delays[pin] = (rise, rise)
+
+    # Setup and hold
+    setup, hold = {}, {}
+    for pin in data:
+        for timing_type, limits in (("setup_rising", setup), ("hold_falling", hold)):
+            timing = _arc(pins[pin], CLOCK, timing_type, problem)
+            limits[pin] = _limit(timing, "fall_constraint", f"{pins[pin].label} timing({CLOCK}, {timing_type})", problem)
+
+    # Pulse widths
+    clock = pins[CLOCK]
+    widths = [group for group in clock.all("timing") if group.attributes.get("timing_type") == "min_pulse_width"]
+    if not widths:
+        raise problem(f"{clock.label} timing({CLOCK}, min_pulse_width)", "no such timing group")
+    where = f"{clock.label} timing({CLOCK}, min_pulse_width)"
+    high = _limit(widths[0], "rise_constraint", where, problem)
+    low = _limit(widths[0], "fall_constraint", where, problem)
+
+    return Cell(name, inputs, outputs[0], expression(tree), delays, setup, hold, high, low)
+
+
+# ----------------------------------------------------------------------
+# Verilog model
+# ----------------------------------------------------------------------
+
+def number(value):
+    return f"{round(value, 4) + 0.0:.4f}"
+
+
+def _source(path):
+    path = Path(path).resolve()
+    if path.is_relative_to(ROOT):
+        return path.relative_to(ROOT).as_posix()
+    return Path(os.path.relpath(path, ROOT)).as_posix()
+
+
+def _checked(line, limit):
+    if limit.liberty < 0:
+        return f"{line}  // Liberty gives {number(limit.liberty)}, written as 0"
+    return line
+
+
+def _specify(cell):
+    out = cell.output
+    row, column = DELAY_ENTRY
+    paths = max(len(pin) for pin in cell.inputs)
+    data = max(len(pin) for pin in cell.data) + 1
+    lines = [f"    // Delays at index_1 point {row + 1} and index_2 point {column + 1}, limits at the table maximum"]
+    for pin in [CLOCK] + cell.data:
+        rise, fall = cell.delays[pin]
+        lines.append(f"    ({pin:<{paths}} => {out}) = ({number(rise)}, {number(fall)});")
+    for pin in cell.data:
+        limit = cell.setup[pin]
+        lines.append(_checked(f"    $setup(negedge {pin + ',':<{data}} posedge {CLOCK}, {number(limit.value)});", limit))
+    for pin in cell.data:
+        limit = cell.hold[pin]
+        lines.append(_checked(f"    $hold(negedge {CLOCK}, negedge {pin + ',':<{data}} {number(limit.value)});", limit))
+    lines.append(_checked(f"    $width(posedge {CLOCK}, {number(cell.high.value)});", cell.high))
+    lines.append(_checked(f"    $width(negedge {CLOCK}, {number(cell.low.value)});", cell.low))
+    return lines
+
+
+def model(cell, source):
+    """Verilog text of one cell; source names the Liberty file in the banner."""
+    width = max(len("input"), len("output"))
+    ports = cell.inputs + [cell.output]
+    lines = [
+        "// ----------------------------------------------------------------------",
+        f"// {cell.name}.v",
+        f"// Generated by droopguard.verilog from {source}; do not edit.",
+        "// ----------------------------------------------------------------------",
+        "",
+        "`timescale 1ns/1ps",
+        "",
+        "`celldefine",
+        f"module {cell.name} ({', '.join(ports)});",
+        "",
+    ]
+    lines += [f"  {'input':<{width}} {pin};" for pin in cell.inputs]
+    lines += [f"  {'output':<{width}} {cell.output};", ""]
+
+    lines += [
+        "  reg state;",
+        "",
+        "  // Next output of the gate",
+        "  function next_state;",
+        "    input clock;",
+        "    input network;",
+        "    input previous;",
+        "    reg   evaluated;",
+        "    begin",
+        "      // Once a true input falls after an evaluate, X floats, so Y stays x",
+        "      // until the clock falls, whatever the inputs do.",
+        "      if (previous === 1'b0)",
+        "        evaluated = network;",
+        "      else if (previous === 1'b1 && network === 1'b1)",
+        "        evaluated = 1'b1;",
+        "      else",
+        "        evaluated = 1'bx;",
+        "      next_state = clock & evaluated;",
+        "    end",
+        "  endfunction",
+        "",
+        f"  always @({' or '.join(cell.inputs)})",
+        f"    state = next_state({CLOCK}, {cell.network}, state);",
+        "",
+        f"  assign {cell.output} = state;",
+        "",
+        "  // Path delays are ignored by Verilator, which warns on them, so the",
+        "  // warning is turned off around the block.",
+        "  /* verilator lint_off SPECIFYIGN */",
+        "  specify",
+    ]
+    lines += _specify(cell)
+    lines += [
+        "  endspecify",
+        "  /* verilator lint_on SPECIFYIGN */",
+        "",
+        "endmodule",
+        "`endcelldefine",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def write(liberty_path, cell, out_folder="verilog"):
+    text = model(load(liberty_path, cell), _source(liberty_path))
+    path = Path(out_folder) / f"{cell}.v"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m droopguard.verilog",
+                                     description="Write each cell's Verilog model from a Liberty file.")
+    parser.add_argument("liberty", metavar="LIBERTY")
+    parser.add_argument("cells", nargs="+", metavar="CELL")
+    parser.add_argument("--out", default="verilog", metavar="FOLDER", help="output folder (default verilog)")
+    arguments = parser.parse_args(sys.argv[1:] if argv is None else argv)
+    try:
+        for cell in arguments.cells:
+            print(write(arguments.liberty, cell, arguments.out))
+    except (ModelError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

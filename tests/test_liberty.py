@@ -1,0 +1,130 @@
+# ----------------------------------------------------------------------
+# test_liberty.py
+# Checks of the Liberty files written from records.
+# ----------------------------------------------------------------------
+
+import json
+import shutil
+import subprocess
+
+import pytest
+
+from droopguard import liberty
+
+from conftest import CASES
+
+RECORDS = CASES / "liberty"
+CELL    = "dg_and2_1"
+
+
+def record():
+    return json.loads((RECORDS / "tt" / f"{CELL}.json").read_text())
+
+
+def stage(folder, *records, corner="tt"):
+    """Records written where write() looks for them."""
+    for data in records:
+        path = folder / corner / f"{data['cell']}.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(data))
+    return folder
+
+
+def run(tool, arguments):
+    """Output of a reader, which must be installed."""
+    assert shutil.which(tool), f"{tool} is not installed"
+    result = subprocess.run([tool, *arguments], capture_output=True, text=True, timeout=120)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    return output
+
+
+# ----------------------------------------------------------------------
+# Written file
+# ----------------------------------------------------------------------
+
+def test_read_by_sta_and_yosys(tmp_path):
+    path = liberty.write("tt", [CELL], RECORDS, tmp_path)
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nexit\n")
+
+    for output in (run("sta", ["-no_init", "-no_splash", "-exit", str(script)]),
+                   run("yosys", ["-p", f"read_liberty -lib {path}"])):
+        assert "Warning" not in output and "Error" not in output and "ERROR" not in output, output
+
+
+@pytest.mark.parametrize("corner, name", [
+    ({"name": "tt", "process": "tt", "vdd": 1.2,  "temp": 25.0},  "droopguard_tt_1p20V_25C.lib"),
+    ({"name": "ss", "process": "ss", "vdd": 1.08, "temp": 125.0}, "droopguard_ss_1p08V_125C.lib"),
+    ({"name": "ff", "process": "ff", "vdd": 1.32, "temp": -40.0}, "droopguard_ff_1p32V_m40C.lib"),
+])
+def test_file_name(corner, name):
+    assert liberty.file_name(corner) == name
+
+
+def test_two_cells(tmp_path):
+    second = record() | {"cell": "dg_and2_2"}
+    stage(tmp_path, record(), second)
+    text = liberty.write("tt", ["dg_and2_2", CELL], tmp_path, tmp_path / "lib").read_text()
+    cells = [line.strip() for line in text.splitlines() if line.strip().startswith("cell (")]
+    assert cells == ["cell (dg_and2_2) {", f"cell ({CELL}) {{"]
+    assert text.count("lu_table_template (delay_5x5)") == 1
+
+
+def test_rebuild_identical(tmp_path):
+    first = liberty.write("tt", [CELL], RECORDS, tmp_path / "first")
+    second = liberty.write("tt", [CELL], RECORDS, tmp_path / "second")
+    assert first.read_bytes() == second.read_bytes()
+
+
+# ----------------------------------------------------------------------
+# Refused records
+# ----------------------------------------------------------------------
+
+def short_table(data):
+    data["arcs"][0]["cell_rise"].pop()
+    return [data]
+
+
+def not_finite(data):
+    data["pulse_width"]["low_ns"][1] = float("nan")
+    return [data]
+
+
+def other_index(data):
+    second = json.loads(json.dumps(data)) | {"cell": "dg_and2_2"}
+    second["index"]["load_pf"][-1] = 0.3
+    return [data, second]
+
+
+def other_corner(data):
+    data["corner"]["name"] = "ss"
+    return [data]
+
+
+@pytest.mark.parametrize("change, item", [
+    (short_table,  r"arcs\[0\]\.cell_rise: expected 5x5 values, found 4x5"),
+    (not_finite,   r"pulse_width\.low_ns\[1\]: nan is not finite"),
+    (other_index,  r"index\.load_pf: dg_and2_2 differs from dg_and2_1"),
+    (other_corner, r"corner\.name: ss is not the requested corner tt"),
+])
+def test_refused(tmp_path, change, item):
+    records = change(record())
+    stage(tmp_path, *records)
+    with pytest.raises(liberty.LibertyError, match=item):
+        liberty.write("tt", [data["cell"] for data in records], tmp_path, tmp_path / "lib")
+
+
+def test_missing_record(tmp_path, capsys):
+    with pytest.raises(liberty.LibertyError, match=r"dg_none\.json: file"):
+        liberty.write("tt", ["dg_none"], RECORDS, tmp_path)
+    assert liberty.main(["tt", "dg_none", "--records", str(RECORDS), "--out", str(tmp_path)]) == 1
+    assert "dg_none.json" in capsys.readouterr().err
+
+
+def test_garbled_record(tmp_path):
+    path = tmp_path / "tt" / f"{CELL}.json"
+    path.parent.mkdir()
+    path.write_text('{"cell": "dg_and2_1", "arcs": [')
+    with pytest.raises(liberty.LibertyError, match=r"dg_and2_1\.json: json: not valid JSON"):
+        liberty.write("tt", [CELL], tmp_path, tmp_path / "lib")

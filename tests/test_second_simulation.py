@@ -1,0 +1,129 @@
+# ----------------------------------------------------------------------
+# test_second_simulation.py
+# Liberty figures that sign-off does not simulate, checked again.
+# ----------------------------------------------------------------------
+
+import pytest
+
+from droopguard import spice, verilog
+
+from conftest import CASES, ROOT
+
+LIBERTY = ROOT / "lib" / "droopguard_tt_1p20V_25C.lib"
+DECKS   = CASES / "characterise"
+VDD     = 1.2
+POINT   = 1        # middle point of the constraint index, 0.174 ns
+EARLY   = 0.04     # ns short of a figure, where the cell must fail
+LATE    = 0.02     # ns past a figure, where it must work
+
+# The decks use straight ramps, where the characteriser uses the
+# sg13g2_buf_4 edge, so each figure is held to a window of 60 ps. A
+# factor of 2, or a figure taken from the other CLK edge, falls outside.
+
+
+def cell_group(name="dg_and3_1"):
+    library = verilog.read(LIBERTY)
+    for group in library.all("cell"):
+        if group.args == [name]:
+            return group
+    pytest.fail(f"{name} is not in {LIBERTY.name}")
+
+
+def pin(cell, name):
+    for group in cell.all("pin"):
+        if group.args == [name]:
+            return group
+    pytest.fail(f"no pin {name}")
+
+
+def values(group, kind):
+    (table,) = group.all(kind)
+    rows = table.complex["values"][0]
+    return [[float(entry) for entry in row.replace(",", " ").split()] for row in rows]
+
+
+def timing(group, timing_type, related="CLK"):
+    for entry in group.all("timing"):
+        if entry.attributes.get("timing_type") == timing_type and entry.attributes.get("related_pin") == related:
+            return entry
+    pytest.fail(f"no {timing_type} timing on {group.label}")
+
+
+def simulate(deck, folder, names, **parameters):
+    netlist = ROOT / "build" / "extracted" / "dg_and3_1.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing; run make first")
+    folder = spice.prepare(folder)
+    settings = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
+    (folder / "point.sp").write_text("\n".join([
+        "* point under test",
+        spice.model_library("tt"),
+        ".temp 25",
+        f".include {netlist}",
+        f".param vdd={VDD} {settings}",
+        "",
+    ]))
+    return spice.run_deck(DECKS / deck, folder, names)
+
+
+# ----------------------------------------------------------------------
+# Constraints
+# ----------------------------------------------------------------------
+
+def test_setup_point(tmp_path):
+    setup = values(timing(pin(cell_group(), "A"), "setup_rising"), "fall_constraint")[POINT][POINT]
+
+    def peak(time, run):
+        return simulate("setup_and3.sp", tmp_path / run, ["y_most"], slew=0.174e-9, setup=time * 1e-9)["y_most"]
+
+    assert peak(setup + LATE, "late") <= 0.1 * VDD
+    assert peak(setup - EARLY, "early") > 0.1 * VDD
+
+
+def test_hold_point(tmp_path):
+    cell = cell_group()
+    hold = values(timing(pin(cell, "A"), "hold_falling"), "fall_constraint")[POINT][POINT]
+    width = values(timing(pin(cell, "CLK"), "min_pulse_width", "CLK"), "rise_constraint")[0][POINT]
+
+    def peak(time, run):
+        return simulate("hold_and3.sp", tmp_path / run, ["y_most"], slew=0.174e-9, width=width * 1e-9,
+                        hold=time * 1e-9)["y_most"]
+
+    assert peak(hold + LATE, "late") >= 0.9 * VDD
+    assert peak(hold - EARLY, "early") < 0.9 * VDD
+
+
+def test_pulse_width_points(tmp_path):
+    widths = timing(pin(cell_group(), "CLK"), "min_pulse_width", "CLK")
+    high = values(widths, "rise_constraint")[0][POINT]
+    low = values(widths, "fall_constraint")[0][POINT]
+    names = ["y_first", "x_open", "n1_open"]
+
+    def levels(shift, run):
+        return simulate("width_and3.sp", tmp_path / run, names, slew=0.174e-9,
+                        high=(high + shift) * 1e-9, low=(low + shift) * 1e-9)
+
+    enough = levels(LATE, "late")
+    assert enough["y_first"] >= 0.95 * VDD
+    assert min(enough["x_open"], enough["n1_open"]) >= 0.95 * VDD
+    short = levels(-EARLY, "early")
+    assert short["y_first"] < 0.95 * VDD
+    assert min(short["x_open"], short["n1_open"]) < 0.95 * VDD
+
+
+# ----------------------------------------------------------------------
+# Energy per evaluate
+# ----------------------------------------------------------------------
+
+def test_energy_per_evaluate(tmp_path):
+    power = [group for group in pin(cell_group(), "Y").all("internal_power")
+             if group.attributes.get("related_pin") == "CLK"]
+    assert len(power) == 1
+    load = 0.0234
+    internal = values(power[0], "rise_power")[1][1] + values(power[0], "fall_power")[1][1]
+    cycle = internal + load * VDD ** 2
+
+    found = simulate("energy_and3.sp", tmp_path, ["charge", "y_high", "y_low"], slew=0.0966e-9, load=load * 1e-12)
+    assert found["y_high"] > 0.99 * VDD and found["y_low"] < 0.01 * VDD
+    simulated = -found["charge"] * VDD * 1e12
+    assert simulated == pytest.approx(cycle, rel=0.1)

@@ -2,7 +2,7 @@
 
 droopguard lays out upset-tolerant footed domino gates for IHP SG13G2 at 1.2 V and signs them off. Each gate is a bit slice of a pitch-matched datapath. Slices are drawn from `sg13_lv_nmos` and `sg13_lv_pmos` devices, carry their own closed ptap and ntap rings, and tile by abutment, every second bit mirrored about the horizontal axis.
 
-The cells, their layout, CDL and LEF views, and the hold bench of the AND3 are built. Characterisation, the other benches, the sizing loop and the studies of the plan are not built yet; each stands as a row in `signoff/pending`.
+The cells, their layout, CDL and LEF views, the Liberty and Verilog views of `dg_and3_1` at tt and ss, and the hold bench of the AND3 are built. The views of the other cells, the other benches, the sizing loop and the studies of the plan are not built yet; each stands as a row in `signoff/pending`.
 
 ## 1. Design
 
@@ -62,7 +62,42 @@ Every logic slice assumes the inputs of a domino stage, in the rules of the foll
 | An input falls only while CLK is low, and settles before the setup time | setup is characterised with a whole parallel group falling together |
 | The CLK low phase lasts at least the characterised least width | a short precharge leaves X and `n1` partly charged |
 
-Liberty and Verilog views, which will carry these as a hold against CLK falling, a setup and least pulse widths, are not built yet.
+The Liberty and Verilog views carry these rules as a setup against CLK rising, a hold against CLK falling and least CLK pulse widths, as described in section 2.1.
+
+### 2.1 Timing views
+
+`droopguard.characterise` runs one ngspice session per cell and corner on the netlist that `signoff extract` writes, with R and C. The corners are those of the sign-off configuration, tt (`mos_tt`, 1.20 V, 25 C) and ss (`mos_ss`, 1.08 V, 125 C), and the thresholds are read from the header of the kit's standard-cell Liberty of the same corner (delay at 50 %, slew from 20 % to 80 %). Every input edge has the shape of the output of the kit's `sg13g2_buf_4`, taken once by `benches/waveform_buf4.sp` into `signoff/waveform.toml`, which sign-off reads as its `[models] waveform`.
+
+Delay, slew and energy tables are 5 by 5, over the kit's own input slews (18.6 to 640.8 ps) and loads (1 to 108 fF). Each arc is taken in its slowest side state, which is chosen by simulation where a cell has more than one. Constraint tables are 3 by 3 (data slew by CLK slew, 18.6, 174 and 640.8 ps), and each entry is found by bisection in 8 steps. The constraints are defined in the following table.
+
+| Check | Liberty form | Definition |
+|-------|--------------|------------|
+| setup | `setup_rising`, `fall_constraint` | least time from the fall of the input's group to CLK rising with Y staying below 0.1 VDD, at 1 fF, every input of the falling input's parallel group falling together and every other input high |
+| hold | `hold_falling`, `fall_constraint` | least time from CLK falling to the input's fall at 108 fF, in a CLK high phase of the least high width, with Y still reaching 0.9 VDD |
+| CLK high | `min_pulse_width`, `rise_constraint` | least high phase in which Y reaches 0.95 VDD at 108 fF |
+| CLK low | `min_pulse_width`, `fall_constraint` | least low phase after a true evaluate, the inputs kept high, at whose end X and every precharged node are at 0.95 VDD or more |
+
+Y's own fall is not part of the least low width. It is timed by the CLK fall arc and by the setup of the stage that Y drives, as a path from CLK falling.
+
+Pin capacitance is the charge over the swing at 96.6 ps with Y still, leakage is the supply power in three states at an operating point, and internal energy is the supply energy less leakage and the load's CV2. `droopguard.liberty` writes `lib/droopguard_CORNER.lib`, and `droopguard.verilog` writes `verilog/CELL.v` from the tt Liberty. Each model holds Y once evaluated until CLK falls, and drives Y unknown when a true input falls while CLK is high. Its specify delays are the table entries at 96.6 ps and 23.4 fF, and its setup, hold and pulse widths are the largest entries of their tables. A negative setup or hold is written as 0 in `$setup` and `$hold`, with the Liberty value beside it in a comment.
+
+The main figures of `dg_and3_1` are given in the following table, from the Liberty files committed in `lib/`, which `make` writes with `droopguard.characterise` (723 ngspice runs per corner). Delays are at 96.6 ps input slew and 23.4 fF, constraints and widths at 174 ps edges, and the energy is that of one whole cycle at the same point. The kit's `sg13g2_and3_1` is given beside for its A to X rise at the same point, from its own typical and slow Liberty files.
+
+| Figure                         | tt      | ss      | `sg13g2_and3_1` tt / ss |
+|--------------------------------|---------|---------|-------------------------|
+| CLK to Y rise (ps)             | 230.8   | 356.3   |                         |
+| C to Y rise (ps)               | 228.7   | 350.6   | 197.8 / 295.6 (A to X)  |
+| CLK to Y fall (ps)             | 260.0   | 397.7   |                         |
+| setup of A (ps)                | -195.4  | -256.8  |                         |
+| hold of A (ps)                 | -474.1  | -737.5  |                         |
+| least CLK high width (ps)      | 898.4   | 1377.0  |                         |
+| least CLK low width (ps)       | 293.0   | 361.3   |                         |
+| energy per evaluate (fJ)       | 60.6    | 48.9    |                         |
+| leakage, mean of 3 states (pW) | 94.4    | 545.1   |                         |
+
+The CLK high width is long because the 1.2 um inverter PMOS must lift 108 fF to 0.95 VDD. A negative hold allows a true input to fall before CLK falls, provided that the high phase lasts at least its least width.
+
+Sign-off re-simulates delays, slews, capacitances, leakage and energies, and it notes that it does not simulate the setup, hold and pulse widths of these cells. One point of each of those, and the energy of a whole cycle, is simulated again with straight ramps by `tests/test_second_simulation.py`.
 
 ## 3. Use
 
@@ -70,23 +105,27 @@ The two commands below set up and build the library on a fresh machine, and run 
 
 | Command      | Effect                                                                    |
 |--------------|---------------------------------------------------------------------------|
-| `make`       | installs the Python package with pip, then builds every cell from `cells/` into `build/` (CDL, devices, GDS, LEF) |
+| `make`       | installs the Python package with pip, then builds every cell from `cells/` into `build/` (CDL, devices, GDS, LEF, extraction) and characterises the cells with timing views (Liberty, Verilog) |
 | `make check` | builds, then runs the pytest suite                                         |
 
 Further targets are given in the following table.
 
 | Command        | Effect                                                            |
 |----------------|-------------------------------------------------------------------|
-| `make views`   | copies the built CDL and LEF into the committed `cdl/` and `lef/` |
+| `make layout`  | builds every cell up to its LEF, without extraction or characterisation |
+| `make views`   | copies the built CDL, LEF, Liberty and Verilog into `cdl/`, `lef/`, `lib/` and `verilog/` |
 | `make extract` | writes `build/extracted/CELL.spice` with `signoff extract`        |
+| `make waveform` | measures the input edge of `sg13g2_buf_4` again into `signoff/waveform.toml` |
 | `make signoff` | runs `signoff run signoff/droopguard.toml`                         |
 | `make clean`   | removes `build/`                                                   |
+
+Characterisation takes about 3.5 minutes per cell and corner on one core (723 ngspice runs), and `make -j4` runs the two corners side by side, as CI does.
 
 Editing one cell's entry in `cells/cells.toml` remakes that cell alone, because the Makefile splits the table into one record file per cell and rewrites only the records that changed.
 
 ## 4. Flow
 
-Each cell is built in the steps of the following table. Only sources and the views in `cdl/` and `lef/` are committed.
+Each cell is built in the steps of the following table. Only sources and the views in `cdl/`, `lef/`, `lib/` and `verilog/` are committed.
 
 | Step | Module                | Writes                         |
 |------|-----------------------|--------------------------------|
@@ -95,12 +134,16 @@ Each cell is built in the steps of the following table. Only sources and the vie
 | 3    | `droopguard.magic`    | `build/devices/*.gds`, one per distinct device size, from the kit's Magic generators |
 | 4    | `droopguard.slice`    | `build/gds/CELL.gds`, placed and wired by the layout source `layout/CELL.py` |
 | 5    | `droopguard.lef`      | `build/lef/CELL.lef`, CLASS BLOCK |
+| 6    | `signoff extract`     | `build/extracted/CELL.spice`, with R and C |
+| 7    | `droopguard.characterise` | `build/characterise/CORNER/CELL.json`, one ngspice session per cell and corner |
+| 8    | `droopguard.liberty`  | `build/lib/droopguard_CORNER.lib` |
+| 9    | `droopguard.verilog`  | `build/verilog/CELL.v`, from the tt Liberty |
 
 The layout sources are written in the placer's vocabulary. `droopguard.slice` places a device by an anchor of its Activ box and a column of series devices whose diffusion strips take their nets from the cell record. `droopguard.domino` draws the parts shared by the logic slices (rings, input gates, the output inverter, the PMOS row and the wiring of X, `n1` and Y), and `droopguard.stack` is the placer's array mode. Layers and rule values of the kit are in `droopguard.kit`. The stack is remade when one of its slices is, from the prerequisites in `build/records/parts.mk`.
 
 ## 5. Sign-off
 
-The project's sign-off is the `signoff` command installed on the machine. It is run whole as `signoff run signoff/droopguard.toml`, and it judges DRC with the kit's KLayout deck, LVS with Magic and netgen, extraction, LEF, originality, logic, the specification rows and the committed views. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason, and the library is not signed off. The pending list also names every cell, bench, study and planted fault of the plan that is not built yet.
+The project's sign-off is the `signoff` command installed on the machine. It is run whole as `signoff run signoff/droopguard.toml`, and it judges DRC with the kit's KLayout deck, LVS with Magic and netgen, extraction, LEF, originality, logic, the Liberty files and their arcs, the specification rows and the committed views. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending` with its reason, and the library is not signed off. The pending list also names every cell, bench, study and planted fault of the plan that is not built yet.
 
 ## 6. Tools
 
@@ -115,6 +158,7 @@ The tools in the following table must be on the machine. `make` installs the Pyt
 | ngspice 45      | simulation in sign-off and in the benches       |
 | netgen          | LVS, called by sign-off                         |
 | `signoff`       | sign-off                                        |
+| Icarus Verilog, Verilator, Yosys, OpenSTA | tests of the Verilog and Liberty views |
 | IHP SG13G2 kit  | in `$PDK_ROOT/ihp-sg13g2`                        |
 
 ## 7. Repository
@@ -124,9 +168,9 @@ The tools in the following table must be on the machine. `make` installs the Pyt
 | `droopguard/`   | the Python package                                      |
 | `cells/`        | cell table and template                                 |
 | `layout/`       | one layout source per slice and the stack               |
-| `cdl/`, `lef/`  | committed views, generated and compared with the built ones by sign-off |
+| `cdl/`, `lef/`, `lib/`, `verilog/` | committed views, generated and compared with the built ones by sign-off |
 | `signoff/`      | sign-off configuration and pending list                 |
-| `benches/`      | ngspice benches that sign-off runs on the extracted cells |
+| `benches/`      | ngspice benches that sign-off runs on the extracted cells, and the input edge bench |
 | `doc/`          | design review table                                     |
 | `reports/`      | short reports of runs                                   |
 | `tests/`        | pytest, with `cases/` and `faults/`                     |

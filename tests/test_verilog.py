@@ -94,7 +94,8 @@ def test_yosys_reads(models, cell, tmp_path):
 @pytest.mark.parametrize("cell", CELLS)
 def test_bench(models, cell, tmp_path):
     simulation = tmp_path / "bench"
-    run([tool("iverilog"), "-g2012", "-o", str(simulation), str(BENCHES[cell]), str(models[cell])], tmp_path)
+    run([tool("iverilog"), "-g2012", "-I", str(VERILOG), "-o", str(simulation), str(BENCHES[cell]), str(models[cell])],
+        tmp_path)
     lines = run([tool("vvp"), "-n", str(simulation)], tmp_path).splitlines()
     passed = [line for line in lines if line.startswith("ok ")]
     assert not [line for line in lines if line.startswith("FAIL")]

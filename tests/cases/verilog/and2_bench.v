@@ -9,24 +9,10 @@ module and2_bench;
 
   reg  A, B, CLK;
   wire Y;
-  integer checks, failures;
 
   dg_and2_1 gate (.A(A), .B(B), .CLK(CLK), .Y(Y));
 
-  task check;
-    input       expected;
-    input [255:0] label;
-    begin
-      #1;
-      checks = checks + 1;
-      if (Y === expected)
-        $display("ok   %0s", label);
-      else begin
-        $display("FAIL %0s: Y is %b, expected %b", label, Y, expected);
-        failures = failures + 1;
-      end
-    end
-  endtask
+  `include "check.vh"
 
   initial begin
     checks = 0;

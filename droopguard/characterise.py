@@ -29,7 +29,7 @@ SLEWS            = [0.0186, 0.0966, 0.174, 0.3294, 0.6408]    # ns
 LOADS            = [0.001, 0.0234, 0.039, 0.0648, 0.108]      # pF
 CONSTRAINT_SLEWS = [0.0186, 0.174, 0.6408]                    # ns
 
-STEPS        = 8        # bisection steps of every constraint
+STEPS           = 8        # bisection steps of every constraint
 TIME_STEP       = "5p"     # transient step of the tables, also its largest step
 CONSTRAINT_STEP = "10p"    # the same for constraint and pulse-width runs
 

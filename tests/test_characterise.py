@@ -10,7 +10,7 @@ import pytest
 
 from droopguard import characterise, spice, table, waveform
 
-from conftest import CASES, ROOT
+from conftest import ROOT
 
 CONFIG = ROOT / "signoff" / "droopguard.toml"
 LEVELS = {name: 50.0 for name in characterise.THRESHOLDS}

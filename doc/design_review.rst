@@ -223,3 +223,8 @@ The cases met while building the slices are listed in the following table.
      - minor
      - The model writes such a limit as 0 with the Liberty value beside it in a comment, which is safe. Icarus Verilog does not enforce ``$setup``, ``$hold`` or ``$width`` in any case.
      - ``tests/test_verilog.py``.
+   * - D12
+     - Sign-off's ``arcs`` check passed leakage and input-pin energies of ``dg_and3_1`` that differ from its own re-simulation by more than its factor of 1.35: the evaluated state's leakage was 74.9 pW in Liberty and 213.4 pW in sign-off at tt, and the energy of C toggling alone 0.004 fJ against 0.27 fJ. The characteriser counted the supply alone, while sign-off counts every source, including the gate leakage drawn from the inputs.
+     - moderate
+     - Leakage is now the power of the supply and every input source at the operating point, as sign-off takes it. The input-pin energies are small beside an evaluate (25 fJ) and their state is not matched yet; the row ``plan:view:input_pin_energy`` stands for them.
+     - Sign-off ``arcs`` (its item texts give both figures); ``plan:view:input_pin_energy``.

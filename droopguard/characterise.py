@@ -492,12 +492,15 @@ class Bench:
     # ------------------------------------------------------------------
 
     def leakage(self, state, clock):
+        """Power drawn from the supply and the input sources at an operating point."""
         sources = self.steady(state)
         sources["CLK"] = (clock, [])
         self.count += 1
-        values = self.session.operating_point(self.settings(sources, LOADS[0]), {"supply": "-i(vdd)"},
+        terms = [f"-i(vdd)*{self.vdd:g}"]
+        terms += [f"-v({pin.lower()})*i(v{pin.lower()})" for pin in self.cell.inputs + ["CLK"]]
+        values = self.session.operating_point(self.settings(sources, LOADS[0]), {"power": " + ".join(terms)},
                                               f"run {self.count}")
-        return values["supply"] * self.vdd * 1e12
+        return values["power"] * 1e12
 
     # ------------------------------------------------------------------
     # Constraints

@@ -79,7 +79,7 @@ Delay, slew and energy tables are 5 by 5, over the kit's own input slews (18.6 t
 
 Y's own fall is not part of the least low width. It is timed by the CLK fall arc and by the setup of the stage that Y drives, as a path from CLK falling.
 
-Pin capacitance is the charge over the swing at 96.6 ps with Y still, leakage is the supply power in three states at an operating point, and internal energy is the supply energy less leakage and the load's CV2. `droopguard.liberty` writes `lib/droopguard_CORNER.lib`, and `droopguard.verilog` writes `verilog/CELL.v` from the tt Liberty. Each model holds Y once evaluated until CLK falls, and drives Y unknown when a true input falls while CLK is high. Its specify delays are the table entries at 96.6 ps and 23.4 fF, and its setup, hold and pulse widths are the largest entries of their tables. A negative setup or hold is written as 0 in `$setup` and `$hold`, with the Liberty value beside it in a comment.
+Pin capacitance is the charge over the swing at 96.6 ps with Y still, leakage is the power drawn from the supply and the input sources in three states at an operating point, and internal energy is the supply energy less leakage and the load's CV2. `droopguard.liberty` writes `lib/droopguard_CORNER.lib`, and `droopguard.verilog` writes `verilog/CELL.v` from the tt Liberty. Each model holds Y once evaluated until CLK falls, and drives Y unknown when a true input falls while CLK is high. Its specify delays are the table entries at 96.6 ps and 23.4 fF, and its setup, hold and pulse widths are the largest entries of their tables. A negative setup or hold is written as 0 in `$setup` and `$hold`, with the Liberty value beside it in a comment.
 
 The main figures of `dg_and3_1` are given in the following table, from the Liberty files committed in `lib/`, which `make` writes with `droopguard.characterise` (723 ngspice runs per corner). Delays are at 96.6 ps input slew and 23.4 fF, constraints and widths at 174 ps edges, and the energy is that of one whole cycle at the same point. The kit's `sg13g2_and3_1` is given beside for its A to X rise at the same point, from its own typical and slow Liberty files.
 
@@ -93,7 +93,7 @@ The main figures of `dg_and3_1` are given in the following table, from the Liber
 | least CLK high width (ps)      | 898.4   | 1377.0  |                         |
 | least CLK low width (ps)       | 293.0   | 361.3   |                         |
 | energy per evaluate (fJ)       | 60.6    | 48.9    |                         |
-| leakage, mean of 3 states (pW) | 94.4    | 545.1   |                         |
+| leakage, mean of 3 states (pW) | 140.6   | 553.0   |                         |
 
 The CLK high width is long because the 1.2 um inverter PMOS must lift 108 fF to 0.95 VDD. A negative hold allows a true input to fall before CLK falls, provided that the high phase lasts at least its least width.
 

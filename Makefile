@@ -84,7 +84,7 @@ $(BUILD)/lib/droopguard_%.lib: $$(foreach cell,$$(CHARACTERISED),$(BUILD)/charac
 $(BUILD)/verilog/%.v: $(BUILD)/lib/$(LIBERTY_tt) droopguard/verilog.py
 	$(PYTHON) -m droopguard.verilog $< $* --out $(BUILD)/verilog
 
-# Input edge, taken once from the kit's buffer; run by hand and committed
+# Input edge of the kit's buffer; not part of all, its output is committed
 waveform: | $(BUILD)/setup.done
 	$(PYTHON) -m droopguard.waveform
 

@@ -6,14 +6,13 @@
 import itertools
 import json
 import math
-import re
 import sys
 import time
 import tomllib
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from droopguard import spice, table, waveform
+from droopguard import liberty, spice, table, waveform
 from droopguard.kit import KIT
 
 CONFIG    = Path("signoff/droopguard.toml")
@@ -105,14 +104,17 @@ def kit_library(corner):
 
 
 def thresholds(path):
-    """Threshold attributes of a Liberty header."""
-    text = Path(path).read_text()[:20000]
-    found = {}
+    """Threshold attributes of a Liberty library group."""
+    try:
+        header = liberty.parse(path).attributes
+        found = {name: float(header[name]) for name in THRESHOLDS if name in header}
+    except liberty.LibertyError as error:
+        raise CharacteriseError(str(error)) from error
+    except ValueError as error:
+        raise CharacteriseError(f"{path}: a threshold is not a number ({error})") from error
     for name in THRESHOLDS:
-        match = re.search(rf"\b{name}\s*:\s*([-+0-9.eE]+)\s*;", text)
-        if not match:
+        if name not in found:
             raise CharacteriseError(f"{path}: no {name} in the header")
-        found[name] = float(match.group(1))
     if found["slew_derate_from_library"] != 1.0:
         raise CharacteriseError(f"{path}: slew_derate_from_library other than 1 is not handled")
     return found

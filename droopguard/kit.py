@@ -3,9 +3,17 @@
 # IHP SG13G2 layers, grid, device limits and rule values.
 # ----------------------------------------------------------------------
 
+import os
+from pathlib import Path
+
 KIT         = "ihp-sg13g2"
 GRID        = 0.005     # manufacturing grid, um
 DBU         = 0.001
+
+
+def root():
+    """The kit's folder under PDK_ROOT."""
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT
 
 # ----------------------------------------------------------------------
 # Devices

@@ -1,6 +1,6 @@
 # ----------------------------------------------------------------------
 # liberty.py
-# Writes one corner's Liberty file from characterisation records.
+# Writes and reads the Liberty files of the library.
 # ----------------------------------------------------------------------
 
 import argparse
@@ -8,6 +8,7 @@ import json
 import math
 import re
 import sys
+from dataclasses import dataclass, field
 from pathlib import Path
 
 THRESHOLDS = (
@@ -44,12 +45,158 @@ INDENT = "  "
 
 
 class LibertyError(Exception):
-    """A record that cannot be written, named by file and field."""
+    """A record or a Liberty file that cannot be used, named by file and field."""
 
     def __init__(self, path, item, text):
         self.path = str(path)
         self.item = item
+        self.text = text
         super().__init__(f"{path}: {item}: {text}")
+
+
+# ----------------------------------------------------------------------
+# Liberty reader
+# ----------------------------------------------------------------------
+
+TOKEN = re.compile(r"""
+      (?P<space>    [ \t\r\n]+ | \\[ \t]*\r?\n )
+    | (?P<comment>  /\*.*?\*/ | //[^\n]* )
+    | (?P<string>   "(?:[^"\\\n]|\\.)*" )
+    | (?P<symbol>   [(){}:;,] )
+    | (?P<word>     [^\s(){}:;,"\\]+ )
+""", re.VERBOSE | re.DOTALL)
+
+
+@dataclass
+class Group:
+    kind:       str
+    args:       list
+    line:       int
+    attributes: dict = field(default_factory=dict)
+    complex:    dict = field(default_factory=dict)
+    groups:     list = field(default_factory=list)
+
+    @property
+    def label(self):
+        return f"{self.kind}({', '.join(self.args)})"
+
+    def all(self, kind):
+        return [group for group in self.groups if group.kind == kind]
+
+
+class _ParseError(Exception):
+
+    def __init__(self, line, text):
+        self.line = line
+        super().__init__(text)
+
+
+def _tokens(text):
+    position, line = 0, 1
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if match is None:
+            snippet = text[position:position + 12].split("\n")[0]
+            raise _ParseError(line, f"cannot read '{snippet}'")
+        kind = match.lastgroup
+        if kind == "string":
+            yield ("string", match.group()[1:-1].replace('\\"', '"'), line)
+        elif kind in ("symbol", "word"):
+            yield (kind, match.group(), line)
+        line += match.group().count("\n")
+        position = match.end()
+    yield ("end", "end of file", line)
+
+
+class _Parser:
+
+    def __init__(self):
+        self.tokens = []
+        self.index = 0
+        self.stack = []
+
+    def at(self, symbol):
+        kind, value, _ = self.tokens[self.index]
+        return kind == "symbol" and value == symbol
+
+    def value(self):
+        kind, value, line = self.tokens[self.index]
+        if kind not in ("word", "string"):
+            raise _ParseError(line, f"expected a name, number or string, found '{value}'")
+        self.index += 1
+        return value
+
+    def symbol(self, symbol, after=""):
+        kind, value, line = self.tokens[self.index]
+        if not self.at(symbol):
+            raise _ParseError(line, f"expected '{symbol}'{after}, found '{value}'")
+        self.index += 1
+
+    def library(self, text):
+        self.tokens = list(_tokens(text))
+        kind, value, line = self.tokens[0]
+        if value != "library" or kind != "word":
+            raise _ParseError(line, f"expected a library group, found '{value}'")
+        self.index = 1
+        self.symbol("(")
+        top = Group("library", self.arguments(), line)
+        self.symbol("{")
+        self.body(top)
+        kind, value, line = self.tokens[self.index]
+        if kind != "end":
+            raise _ParseError(line, f"text after the library group: '{value}'")
+        return top
+
+    def arguments(self):
+        args = []
+        while not self.at(")"):
+            args.append(self.value())
+            if self.at(","):
+                self.symbol(",")
+        self.symbol(")")
+        return args
+
+    def body(self, group):
+        self.stack.append(group)
+        while not self.at("}"):
+            kind, name, line = self.tokens[self.index]
+            if kind != "word":
+                raise _ParseError(line, f"expected an attribute or group, found '{name}'")
+            self.index += 1
+            if self.at(":"):
+                self.symbol(":")
+                group.attributes[name] = self.value()
+                self.symbol(";", f" after attribute '{name}'")
+            elif self.at("("):
+                self.symbol("(")
+                args = self.arguments()
+                if self.at("{"):
+                    self.symbol("{")
+                    child = Group(name, args, line)
+                    group.groups.append(child)
+                    self.body(child)
+                else:
+                    self.symbol(";", f" or '{{' after '{name} (...)'")
+                    group.complex.setdefault(name, []).append(args)
+            else:
+                raise _ParseError(line, f"expected ':' or '(' after '{name}'")
+        self.symbol("}")
+        self.stack.pop()
+
+
+def parse(path):
+    """The library group of a Liberty file."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(path, "library", "Liberty file not found")
+    parser = _Parser()
+    try:
+        return parser.library(path.read_text())
+    except _ParseError as error:
+        where = "/".join(group.label for group in parser.stack) or "library"
+        raise LibertyError(path, where, f"line {error.line}: {error}") from None
+    except UnicodeDecodeError:
+        raise LibertyError(path, "library", "not a text file") from None
 
 
 # ----------------------------------------------------------------------

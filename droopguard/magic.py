@@ -3,14 +3,13 @@
 # Draws a slice's devices with the kit's Magic generators.
 # ----------------------------------------------------------------------
 
-import os
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-from droopguard import table
-from droopguard.kit import MODELS
+from droopguard import kit, table
+from droopguard.kit import KIT, MODELS
 
 MAGIC_TIMEOUT = 120
 
@@ -73,7 +72,7 @@ def run(cell, folder="build/devices"):
     magic = shutil.which("magic")
     if magic is None:
         raise RuntimeError("magic is not on PATH")
-    rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+    rcfile = kit.root() / "libs.tech" / "magic" / f"{KIT}.magicrc"
     if not rcfile.is_file():
         raise RuntimeError(f"{rcfile} not found")
 

@@ -9,6 +9,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from droopguard import kit
 from droopguard.kit import KIT
 
 NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -24,7 +25,7 @@ class SimulationError(Exception):
 
 
 def kit_root():
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT
+    root = kit.root()
     if not root.is_dir():
         raise SimulationError(f"no {KIT} under {root.parent}; set PDK_ROOT")
     return root

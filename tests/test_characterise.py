@@ -153,6 +153,13 @@ def test_kit_thresholds_are_read():
     assert levels["slew_upper_threshold_pct_fall"] == 80
 
 
+def test_garbled_kit_library_is_refused(tmp_path):
+    header = tmp_path / "cut.lib"
+    header.write_text("library (cut) {\n  input_threshold_pct_rise : 50\n")
+    with pytest.raises(characterise.CharacteriseError, match="cut.lib"):
+        characterise.thresholds(header)
+
+
 def test_header_without_a_threshold_is_refused(tmp_path):
     header = tmp_path / "cut.lib"
     header.write_text("library (cut) {\n  input_threshold_pct_rise : 50;\n}\n")

@@ -71,6 +71,21 @@ def test_two_cells(tmp_path):
     assert text.count("lu_table_template (delay_5x5)") == 1
 
 
+def test_written_file_parses_back(tmp_path):
+    path = liberty.write("tt", [CELL], RECORDS, tmp_path)
+    library = liberty.parse(path)
+    (cell,) = library.all("cell")
+    assert cell.args == [CELL]
+    assert {pin.args[0] for pin in cell.all("pin")} == {"A", "B", "CLK", "Y"}
+
+
+def test_garbled_liberty_is_refused(tmp_path):
+    path = tmp_path / "cut.lib"
+    path.write_text("library (cut) {\n  time_unit : \"1ns\"\n}\n")
+    with pytest.raises(liberty.LibertyError, match="expected ';'"):
+        liberty.parse(path)
+
+
 def test_rebuild_identical(tmp_path):
     first = liberty.write("tt", [CELL], RECORDS, tmp_path / "first")
     second = liberty.write("tt", [CELL], RECORDS, tmp_path / "second")

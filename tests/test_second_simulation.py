@@ -5,7 +5,7 @@
 
 import pytest
 
-from droopguard import spice, verilog
+from droopguard import liberty, spice
 
 from conftest import CASES, ROOT
 
@@ -22,7 +22,7 @@ LATE    = 0.02     # ns past a figure, where it must work
 
 
 def cell_group(name="dg_and3_1"):
-    library = verilog.read(LIBERTY)
+    library = liberty.parse(LIBERTY)
     for group in library.all("cell"):
         if group.args == [name]:
             return group

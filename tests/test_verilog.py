@@ -18,7 +18,7 @@ LIBERTY = VERILOG / "domino.lib"
 CELLS   = ("dg_and2_1", "dg_oa21_1")
 BENCHES = {"dg_and2_1": VERILOG / "and2_bench.v", "dg_oa21_1": VERILOG / "oa21_bench.v"}
 
-# Entries of domino.lib read by hand (ns). The largest constraint entry
+# Entries copied from the tables of domino.lib (ns). The largest constraint entry
 # sits first, in the middle and last across these tables.
 EXPECTED = {
     "dg_and2_1": {

@@ -217,7 +217,7 @@ The cases met while building the slices are listed in the following table.
      - OpenSTA reads the ``min_pulse_width`` group of CLK but does not check it in a design, because the combinational arc from CLK to Y makes CLK a clock-tree pin and not a clock end. Timing analysis of a block would then not see a short CLK phase.
      - moderate
      - Open. The Verilog model carries both widths as ``$width`` checks, which a simulator with timing checks reports. A block that uses the slices must check the CLK phases by its own constraints until the Liberty form is settled. Found by reading OpenSTA's source and by a run on a one-cell netlist; not covered by a test.
-     - None yet.
+     - None yet (``plan:view:pulse_width_in_sta``).
    * - D11
      - The characterised setups of ``dg_and3_1`` are negative (an input may fall up to 412 ps after CLK rises at tt with 641 ps edges), because the foot conducts only once CLK is well up. Verilog's ``$setup`` takes no negative limit.
      - minor

@@ -19,19 +19,23 @@ LIBRARY   := $(foreach cell,$(CELLS),$(BUILD)/lef/$(cell).lef)
 EXTRACTED := $(foreach cell,$(filter-out dg_end,$(CELLS)),$(BUILD)/extracted/$(cell).spice)
 
 # Cells with Liberty and Verilog views, and the Liberty file of each corner
-CHARACTERISED := dg_and3_1
+CHARACTERISED := dg_and3_1 dg_oa21_1 dg_oa211_1
 CORNERS       := tt ss
 LIBERTY_tt    := droopguard_tt_1p20V_25C.lib
 LIBERTY_ss    := droopguard_ss_1p08V_125C.lib
 LIBERTIES     := $(foreach corner,$(CORNERS),$(BUILD)/lib/$(LIBERTY_$(corner)))
 MODELS        := $(foreach cell,$(CHARACTERISED),$(BUILD)/verilog/$(cell).v)
 
-.PHONY: all layout views check signoff extract waveform clean $(addprefix cell-,$(CELLS))
+# Bench decks written from the cell records
+RECORDS := $(foreach cell,$(CELLS),$(BUILD)/records/$(cell).json)
+BENCHES := $(BUILD)/benches/stack_logic.sp
+
+.PHONY: all layout benches views check signoff extract waveform clean $(addprefix cell-,$(CELLS))
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
 
-all: layout $(EXTRACTED) $(LIBERTIES) $(MODELS)
+all: layout $(EXTRACTED) $(LIBERTIES) $(MODELS) $(BENCHES)
 
 layout: $(BUILD)/setup.done $(LIBRARY)
 
@@ -83,6 +87,15 @@ $(BUILD)/lib/droopguard_%.lib: $$(foreach cell,$$(CHARACTERISED),$(BUILD)/charac
 
 $(BUILD)/verilog/%.v: $(BUILD)/lib/$(LIBERTY_tt) droopguard/verilog.py
 	$(PYTHON) -m droopguard.verilog $< $* --out $(BUILD)/verilog
+
+# ----------------------------------------------------------------------
+# Bench decks
+# ----------------------------------------------------------------------
+
+benches: $(BENCHES)
+
+$(BENCHES) &: $(RECORDS) droopguard/benches.py droopguard/characterise.py | $(BUILD)/setup.done
+	$(PYTHON) -m droopguard.benches --out $(BUILD)/benches
 
 # Input edge of the kit's buffer; not part of all, its output is committed
 waveform: | $(BUILD)/setup.done

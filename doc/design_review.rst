@@ -228,3 +228,18 @@ The cases met while building the slices are listed in the following table.
      - moderate
      - Leakage is now the power of the supply and every input source at the operating point, as sign-off takes it. The input-pin energies are small beside an evaluate (25 fJ) and their state is not matched yet; the row ``plan:view:input_pin_energy`` stands for them.
      - Sign-off ``arcs`` (its item texts give both figures); ``plan:view:input_pin_energy``.
+   * - D13
+     - The VSS rail that ``dg_end`` completes at the end of a column was 3.4 % more resistive than a rail between two bits (ratio 1.0335 in the strip model of ``droopguard.end_slice``, at 0.110 ohm per square). Each bit draws Metal1 straps from its rail to its devices, which widen a rail between two bits, and the end slice drew only its 0.22 um half rail and the ring.
+     - moderate
+     - The end slice now draws a 0.41 um Metal1 strap across the inside of its ptap ring, joined to its rail. The strap stops 0.22 um short of the ring (M1.e); a first strap 0.42 um tall left 0.21 um and failed M1.e in sign-off's DRC. The ratio is 0.721 and the spine capacitance went from 0.140 to 0.144 fF (``signoff run`` of this change, tt and ss alike).
+     - Sign-off row ``end_rail_ratio``; ``tests/test_end_slice.py``.
+   * - D14
+     - In the netlist that sign-off extracts for ``dg_stack8``, the VSS rails of bits 1 to 7 reach the VSS port only through the substrate, about 0.7 Mohm, because every rail taps the substrate and Magic takes them as one net. The VDD rails, which share no conductor, are joined at the port in the same netlist. In the ``stack_logic`` bench the loose VSS rails rose to about 0.8 V, and the slices of bits 1 to 7 failed (Y at the end of precharge 0.63 VDD at tt).
+     - moderate
+     - Not a fault of the stack. The configuration declares VSS joined by the level above, as a block's grid joins every rail, but sign-off does not tie the pieces in its simulation. The three failing rows and the stack's logic item stand in ``signoff/pending`` as ``tool:`` rows. The own check that stands in runs the same deck on the same extraction at tt with each loose rail tied to VSS at one node through 1 ohm (``droopguard.benches.on_extraction``), where every row is met.
+     - ``tests/test_benches.py`` (stack8 on its extraction, at tt); ``tests/test_extracted.py``; the ``tool:`` rows.
+   * - D15
+     - The ``oa21_setup_parallel`` row applies the Liberty setup of C, which is the passing end of the characteriser's bisection with Y at most 0.1 VDD, so the row's figure stands just under its limit by design (0.0996 VDD at ss). A change of numerics between the characteriser and the bench could move it over by less than the bisection's step.
+     - minor
+     - The bench takes the characteriser's load, time step and timing for each grid point, one run a point, so that it repeats the characterised run apart from the supply header. The row's limit is not changed. Its worth is the state: a setup taken with A = 1 and B = 0 lets Y reach 0.12 to 0.2 VDD (second review, case 4).
+     - Sign-off row ``oa21_setup_parallel``; ``tests/test_setup_bench.py`` (40 ps short of the setup Y rises past 0.1 VDD).

@@ -192,14 +192,27 @@ def setup_state(cell, pin):
     return sorted(group), {name: 1 for name in cell.inputs if name not in group}
 
 
-def slowest(candidates, delays):
-    """Candidate with the largest delay; the first of equal ones."""
-    if not candidates or len(candidates) != len(delays):
-        raise CharacteriseError("side-state choice needs one delay per candidate")
-    if any(not math.isfinite(delay) for delay in delays):
-        raise CharacteriseError("side-state choice got a delay that is not a number")
-    best = max(range(len(delays)), key=lambda index: (delays[index], -index))
+def setup_candidates(cell, pin):
+    """States in which the pin's fall cuts the network, its whole group first."""
+    found = [setup_state(cell, pin)]
+    for side in input_states(cell, pin):
+        if ([pin], side) not in found:
+            found.append(([pin], side))
+    return found
+
+
+def greatest(candidates, values, what):
+    """Candidate with the greatest value; the first of equal ones."""
+    if not candidates or len(candidates) != len(values):
+        raise CharacteriseError(f"{what} choice needs one value per candidate")
+    if any(not math.isfinite(value) for value in values):
+        raise CharacteriseError(f"{what} choice got a value that is not a number")
+    best = max(range(len(values)), key=lambda index: (values[index], -index))
     return candidates[best]
+
+
+def slowest(candidates, delays):
+    return greatest(candidates, delays, "side-state")
 
 
 def when(state, lead=""):
@@ -289,6 +302,16 @@ class Edges:
                 values[f"k_{tag}"] = 1.0
                 values[f"d_{tag}"] = 0
         return values
+
+
+def setup_timing(edges, data_slew, clock_slew):
+    """Setup range, CLK reference and stop time of a setup run, in ns."""
+    data_lead, data_length = edges.span(data_slew)
+    clock_lead, clock_length = edges.span(clock_slew)
+    early = SETUP_MARGIN + data_length
+    late = SETUP_MARGIN + data_length + clock_length
+    clock = 0.2 + data_lead + early + clock_lead
+    return early, late, clock, clock + late + 1.0 + clock_length
 
 
 # ----------------------------------------------------------------------
@@ -449,6 +472,15 @@ class Bench:
         delays = [measure(state, SLEWS[2], LOADS[2])["cell_rise"] for state in candidates]
         return slowest(candidates, delays)
 
+    def pick_setup(self, pin):
+        """State of the largest setup, by the middle of the constraint grid."""
+        candidates = setup_candidates(self.cell, pin)
+        if len(candidates) == 1:
+            return candidates[0]
+        middle = CONSTRAINT_SLEWS[1]
+        setups = [self.setup(group, state, middle, middle) for group, state in candidates]
+        return greatest(candidates, setups, "setup-state")
+
     def grid(self, measure, state, names):
         tables = {name: [] for name in names}
         for slew in SLEWS:
@@ -549,12 +581,7 @@ class Bench:
 
     def setup(self, group, state, data_slew, clock_slew):
         """Least time from the group's fall to CLK rising with Y kept low."""
-        data_lead, data_length = self.edges.span(data_slew)
-        clock_lead, clock_length = self.edges.span(clock_slew)
-        early = SETUP_MARGIN + data_length
-        late = SETUP_MARGIN + data_length + clock_length
-        clock = 0.2 + data_lead + early + clock_lead
-        stop = clock + late + 1.0 + clock_length
+        early, late, clock, stop = setup_timing(self.edges, data_slew, clock_slew)
 
         def passes(time):
             sources = self.steady(state)
@@ -656,7 +683,7 @@ def characterise(cell, corner, netlist, folder, points=None):
         low = [round(bench.low_width(everything, slew), 6) for slew in CONSTRAINT_SLEWS]
         constraints = []
         for pin in cell.inputs:
-            group, state = setup_state(cell, pin)
+            group, state = bench.pick_setup(pin)
             setup = [[round(bench.setup(group, state, data, clock), 6) for clock in CONSTRAINT_SLEWS]
                      for data in CONSTRAINT_SLEWS]
             hold = [[round(bench.hold(pin, side_states[pin], data, clock, width), 6)

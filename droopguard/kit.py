@@ -59,6 +59,7 @@ ACTIV_SPACE   = 0.21    # Act.b
 POLY_SPACE    = 0.18    # Gat.b
 POLY_ENDCAP   = 0.18    # Gat.c
 METAL1_SPACE  = 0.18    # M1.b
+METAL1_WIDE   = 0.22    # M1.e, a wide line with a parallel run over 1 um
 METAL_SPACE   = 0.21    # Mn.b, Metal2 and Metal3
 METAL1_WIDTH  = 0.16    # M1.a
 METAL2_WIDTH  = 0.20    # Mn.a

@@ -62,6 +62,91 @@ def test_setup_states_fall_with_the_parallel_group():
     assert characterise.setup_state(nested, "A") == (["A", "C"], {"B": 1, "D": 1})
 
 
+class Measured:
+    """Delays or setups by state, standing in for the simulations."""
+
+    def __init__(self, values):
+        self.values = values
+        self.calls = []
+
+    def __call__(self, state, *point):
+        self.calls.append((dict(state), point))
+        return {"cell_rise": self.values[tuple(sorted(state.items()))]}
+
+
+def key(**levels):
+    return tuple(sorted(levels.items()))
+
+
+def test_clock_arc_takes_the_slower_branch_in_both_orders():
+    cell = network("(A+B)*C", ["A", "B", "C"])
+    candidates = characterise.clock_states(cell)
+    for slow, fast in (({"A": 0, "B": 1}, {"A": 1, "B": 0}), ({"A": 1, "B": 0}, {"A": 0, "B": 1})):
+        measure = Measured({key(**slow, C=1): 0.251, key(**fast, C=1): 0.244, key(A=1, B=1, C=1): 0.230})
+        assert characterise.Bench.pick(None, candidates, measure) == {**slow, "C": 1}
+        assert len(measure.calls) == 3
+        assert all(point == (characterise.SLEWS[2], characterise.LOADS[2]) for _, point in measure.calls)
+
+
+def test_input_arc_of_the_oa211_takes_the_slower_branch_in_both_orders():
+    cell = network("A*(B+C)*D", ["A", "B", "C", "D"])
+    candidates = characterise.input_states(cell, "A")
+    assert candidates == [{"B": 0, "C": 1, "D": 1}, {"B": 1, "C": 0, "D": 1}, {"B": 1, "C": 1, "D": 1}]
+    for slow, fast in (((0, 1), (1, 0)), ((1, 0), (0, 1))):
+        measure = Measured({key(B=slow[0], C=slow[1], D=1): 0.310, key(B=fast[0], C=fast[1], D=1): 0.300,
+                            key(B=1, C=1, D=1): 0.280})
+        assert characterise.Bench.pick(None, candidates, measure) == {"B": slow[0], "C": slow[1], "D": 1}
+
+
+def test_single_side_state_is_not_simulated():
+    cell = network("A*B*C", ["A", "B", "C"])
+    measure = Measured({})
+    assert characterise.Bench.pick(None, characterise.clock_states(cell), measure) == {"A": 1, "B": 1, "C": 1}
+    assert measure.calls == []
+
+
+def test_setup_candidates_put_the_whole_group_first():
+    oa21 = network("(A+B)*C", ["A", "B", "C"])
+    assert characterise.setup_candidates(oa21, "A") == [(["A", "B"], {"C": 1}), (["A"], {"B": 0, "C": 1})]
+    assert characterise.setup_candidates(oa21, "C") == [
+        (["C"], {"A": 1, "B": 1}), (["C"], {"A": 0, "B": 1}), (["C"], {"A": 1, "B": 0})]
+    swapped = network("(B+A)*C", ["A", "B", "C"])
+    assert characterise.setup_candidates(swapped, "A")[0] == (["A", "B"], {"C": 1})
+    and3 = network("A*B*C", ["A", "B", "C"])
+    assert characterise.setup_candidates(and3, "B") == [(["B"], {"A": 1, "C": 1})]
+
+
+class SetupBench:
+    """A bench whose setup is looked up by the state, for pick_setup."""
+
+    def __init__(self, cell, setups):
+        self.cell = cell
+        self.setups = setups
+        self.points = []
+
+    def setup(self, group, state, data_slew, clock_slew):
+        self.points.append((data_slew, clock_slew))
+        return self.setups[(tuple(group), tuple(sorted(state.items())))]
+
+
+def test_setup_state_of_the_largest_setup_in_both_orders():
+    cell = network("(A+B)*C", ["A", "B", "C"])
+    group, alone = (("A", "B"), key(C=1)), (("A",), key(B=0, C=1))
+    for larger, smaller in ((group, alone), (alone, group)):
+        bench = SetupBench(cell, {larger: 0.067, smaller: -0.021})
+        chosen = characterise.Bench.pick_setup(bench, "A")
+        assert (tuple(chosen[0]), tuple(sorted(chosen[1].items()))) == larger
+        middle = characterise.CONSTRAINT_SLEWS[1]
+        assert bench.points == [(middle, middle)] * 2
+
+
+def test_setup_state_refuses_a_broken_setup():
+    cell = network("(A+B)*C", ["A", "B", "C"])
+    bench = SetupBench(cell, {(("A", "B"), key(C=1)): 0.05, (("A",), key(B=0, C=1)): float("nan")})
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.Bench.pick_setup(bench, "A")
+
+
 def test_function_of_each_network():
     assert characterise.function(network("A*B*C", ["A", "B", "C"])) == "CLK&A&B&C"
     assert characterise.function(network("(A+B)*C", ["A", "B", "C"])) == "CLK&(A|B)&C"

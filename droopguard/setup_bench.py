@@ -1,0 +1,187 @@
+# ----------------------------------------------------------------------
+# setup_bench.py
+# A pin's Liberty setup applied in its fastest-discharging state.
+# ----------------------------------------------------------------------
+
+import glob
+import os
+import sys
+import tomllib
+from pathlib import Path
+
+from droopguard import characterise, liberty, spice, table, waveform
+from droopguard.characterise import CharacteriseError, Edges
+
+CONFIG = Path("signoff/droopguard.toml")
+
+# The runs take the characteriser's load, step and timing, because the
+# Liberty setup is the passing end of its bisection and Y then stands
+# close to 0.1 VDD by design.
+LOAD = characterise.LOADS[0]
+STEP = characterise.CONSTRAINT_STEP
+
+
+class BenchError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Sign-off environment and Liberty
+# ----------------------------------------------------------------------
+
+def environment(names=("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")):
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; run this bench from signoff")
+    return {name: os.environ[name] for name in names}
+
+
+def corner_library(corner, cell, config=CONFIG):
+    """The Liberty file of a corner that holds the cell."""
+    config = Path(config)
+    if not config.is_file():
+        raise BenchError(f"{config} is missing")
+    raw = tomllib.loads(config.read_text())
+    for entry in raw.get("corner", []):
+        if entry.get("name") != corner:
+            continue
+        for pattern in entry.get("lib", []):
+            for path in sorted(glob.glob(pattern)):
+                library = liberty.parse(path)
+                if any(group.args == [cell] for group in library.all("cell")):
+                    return Path(path), library
+        raise BenchError(f"no Liberty of corner {corner} holds {cell}")
+    raise BenchError(f"corner {corner!r} is not configured in {config}")
+
+
+def setup_table(library, cell, pin, path):
+    """Index and values of the pin's setup_rising fall_constraint."""
+    cells = [group for group in library.all("cell") if group.args == [cell]]
+    if not cells:
+        raise BenchError(f"{path}: no cell {cell}")
+    pins = [group for group in cells[0].all("pin") if group.args == [pin]]
+    if not pins:
+        raise BenchError(f"{path}: {cell} has no pin {pin}")
+    for timing in pins[0].all("timing"):
+        if timing.attributes.get("timing_type") != "setup_rising":
+            continue
+        tables = timing.all("fall_constraint")
+        if not tables:
+            break
+
+        # A table without its own index takes its template's.
+        found = tables[0]
+        templates = [group for group in library.all("lu_table_template") if group.args == found.args]
+        indices = dict(templates[0].complex) if templates else {}
+        indices.update(found.complex)
+        try:
+            data = [float(entry) for entry in indices["index_1"][0][0].split(",")]
+            clock = [float(entry) for entry in indices["index_2"][0][0].split(",")]
+            values = [[float(entry) for entry in row.split(",")] for row in found.complex["values"][0]]
+        except (KeyError, IndexError, ValueError) as error:
+            raise BenchError(f"{path}: {cell} pin {pin} setup table is garbled ({error})") from error
+        if len(values) != len(data) or any(len(row) != len(clock) for row in values):
+            raise BenchError(f"{path}: {cell} pin {pin} setup table does not match its index")
+        return data, clock, values
+    raise BenchError(f"{path}: {cell} pin {pin} has no setup_rising fall_constraint")
+
+
+# ----------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------
+
+def edge(edges, reference, slew, falling, vdd):
+    """PWL points of one edge whose input threshold is at reference."""
+    lead, _ = edges.span(slew)
+    scale = slew / edges.unit
+    start = reference - lead
+    if start <= 0:
+        raise BenchError(f"an edge at {reference:.4f} ns starts before time 0")
+    points = ["0 " + (f"{vdd:.4f}" if falling else "0")]
+    for time, share in zip(edges.times, edges.shares):
+        level = vdd * (1 - share) if falling else vdd * share
+        points.append(f"{(start + time * scale):.6f}n {level:.5f}")
+    return "PWL(" + " ".join(points) + ")"
+
+
+def deck(cell, pin, data_slew, clock_slew, setup, edges, vdd, header, netlist):
+    """One grid point: the pin's group falls at its setup before CLK rises."""
+    group, state = characterise.setup_state(cell, pin)
+    _, _, clock, stop = characterise.setup_timing(edges, data_slew, clock_slew)
+    nodes = {name: name.lower() if name in group else ("high" if state[name] else "vss") for name in cell.inputs}
+    lines = [
+        f"setup of {cell.name} pin {pin}, data slew {data_slew:g} ns, clock slew {clock_slew:g} ns",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        f"* {' '.join(group)} falling {setup:g} ns before CLK rises, the other inputs high",
+        "Vdd   vdd   0  {vdd}",
+        "Vss   vss   0  0",
+        "Vhigh high  0  {vdd}",
+        f"Vclk  clk   0  {edge(edges, clock, clock_slew, False, vdd)}",
+    ]
+    for name in group:
+        lines.append(f"V{name.lower():<4} {name.lower():<5} 0  {edge(edges, clock - setup, data_slew, True, vdd)}")
+    ports = [nodes[name] for name in cell.inputs] + ["clk", "y", "vdd", "vss"]
+    lines += [
+        f"Xcell {' '.join(ports)} {cell.name}",
+        f"Cload y 0 {LOAD * 1000:g}f",
+        "",
+        f".tran {STEP} {stop + 0.05:.6f}n",
+        f".meas tran y_peak MAX v(y) FROM=0 TO={stop:.6f}n",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def peaks(cell, pin, data_slews, clock_slews, values, edges, vdd, header, netlist, folder):
+    """Y peak of every grid point, share of VDD, by (data slew, clock slew)."""
+    folder = Path(folder)
+    found = {}
+    for row, data in enumerate(data_slews):
+        for column, clock in enumerate(clock_slews):
+            name = f"setup_{row}{column}"
+            path = folder / f"{name}.sp"
+            path.write_text(deck(cell, pin, data, clock, values[row][column], edges, vdd, header, netlist))
+            found[data, clock] = spice.run_deck(path, folder / name, ["y_peak"])["y_peak"] / vdd
+    return found
+
+
+# ----------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------
+
+def run(cell_name, pin, config=CONFIG):
+    settings = environment()
+    vdd = float(settings["SIGNOFF_VDD"])
+    _, cells = table.load()
+    cell = table.find(cells, cell_name)
+    if pin not in cell.inputs:
+        raise BenchError(f"{cell_name} has no input {pin}")
+    path, library = corner_library(settings["SIGNOFF_CORNER"], cell_name, config)
+    data, clock, values = setup_table(library, cell_name, pin, path)
+    edges = Edges(waveform.load(), characterise.thresholds(path))
+    return peaks(cell, pin, data, clock, values, edges, vdd, settings["SIGNOFF_HEADER"],
+                 settings["SIGNOFF_NETLIST"], settings["SIGNOFF_DIR"])
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        print("usage: python -m droopguard.setup_bench CELL PIN", file=sys.stderr)
+        return 2
+    try:
+        found = run(*argv)
+    except (BenchError, CharacteriseError, liberty.LibertyError, spice.SimulationError,
+            table.TableError, waveform.WaveformError, tomllib.TOMLDecodeError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for (data, clock), value in found.items():
+        print(f"* data slew {data:g} ns, clock slew {clock:g} ns: Y peak {value:.6f} of VDD")
+    print(f"y_peak_vdd = {max(found.values()):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,108 @@
+# ----------------------------------------------------------------------
+# test_setup_bench.py
+# Liberty setup applied again in the fastest-discharging state.
+# ----------------------------------------------------------------------
+
+import pytest
+
+from droopguard import characterise, liberty, setup_bench, spice, table, waveform
+
+from conftest import CASES, ROOT
+
+LIBERTY = ROOT / "lib" / "droopguard_tt_1p20V_25C.lib"
+CONFIG  = ROOT / "signoff" / "droopguard.toml"
+GARBLED = CASES / "setup_bench"
+VDD     = 1.2
+SHORT   = 0.04     # ns short of the setup, where Y must rise past 0.1 VDD
+
+
+@pytest.fixture(scope="module")
+def oa21(cells):
+    return table.find(cells, "dg_oa21_1")
+
+
+@pytest.fixture(scope="module")
+def edges():
+    return characterise.Edges(waveform.load(ROOT / "signoff" / "waveform.toml"), characterise.thresholds(LIBERTY))
+
+
+def header(folder, vdd=VDD):
+    path = folder / "header.spice"
+    path.write_text("\n".join([spice.model_library("tt"), ".temp 25", f".param vdd={vdd}", ""]))
+    return path
+
+
+# ----------------------------------------------------------------------
+# Liberty and environment
+# ----------------------------------------------------------------------
+
+def test_setup_table_of_the_oa21_is_read():
+    library = liberty.parse(LIBERTY)
+    data, clock, values = setup_bench.setup_table(library, "dg_oa21_1", "C", LIBERTY)
+    assert data == clock == characterise.CONSTRAINT_SLEWS
+    assert len(values) == 3 and all(len(row) == 3 for row in values)
+
+
+@pytest.mark.parametrize("case, text", [
+    ("no_setup.lib", "no setup_rising"),
+    ("short_row.lib", "does not match its index"),
+    ("word_value.lib", "garbled"),
+])
+def test_broken_setup_table_fails(case, text):
+    library = liberty.parse(GARBLED / case)
+    with pytest.raises(setup_bench.BenchError, match=text):
+        setup_bench.setup_table(library, "dg_case_1", "A", GARBLED / case)
+
+
+def test_missing_pin_fails():
+    library = liberty.parse(LIBERTY)
+    with pytest.raises(setup_bench.BenchError, match="no pin D"):
+        setup_bench.setup_table(library, "dg_oa21_1", "D", LIBERTY)
+
+
+def test_unconfigured_corner_fails(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(setup_bench.BenchError, match="not configured"):
+        setup_bench.corner_library("ff", "dg_oa21_1", CONFIG)
+
+
+def test_missing_environment_fails(monkeypatch):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    with pytest.raises(setup_bench.BenchError, match="SIGNOFF_VDD"):
+        setup_bench.environment()
+    assert setup_bench.main(["dg_oa21_1", "C"]) == 1
+
+
+# ----------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------
+
+def test_falling_edge_crosses_half_at_the_setup(oa21, edges):
+    setup, slew = 0.0672, 0.174
+    text = setup_bench.deck(oa21, "C", slew, slew, setup, edges, VDD, "h.spice", "n.spice")
+    _, _, clock, _ = characterise.setup_timing(edges, slew, slew)
+    source = next(line for line in text.splitlines() if line.startswith("Vc "))
+    points = source[source.index("PWL(") + 4:-1].split()
+    pairs = [(float(time.rstrip("n")), float(level)) for time, level in zip(points[2::2], points[3::2])]
+    crossing = next(t0 + (t1 - t0) * (v0 - VDD / 2) / (v0 - v1)
+                    for (t0, v0), (t1, v1) in zip(pairs, pairs[1:]) if v0 >= VDD / 2 > v1)
+    assert crossing == pytest.approx(clock - setup, abs=1e-4)
+    assert "Xcell high high c clk y vdd vss dg_oa21_1" in text
+
+
+def test_y_rises_when_c_falls_short_of_its_setup(oa21, edges, built, tmp_path):
+    """One grid point at tt: the Liberty setup holds Y low, 40 ps less does not."""
+    netlist = built("build/extracted/dg_oa21_1.spice")
+    library = liberty.parse(LIBERTY)
+    _, _, values = setup_bench.setup_table(library, "dg_oa21_1", "C", LIBERTY)
+    slew = characterise.CONSTRAINT_SLEWS[1]
+    found = []
+    for shift in (0.0, SHORT):
+        folder = tmp_path / f"shift_{shift:g}"
+        folder.mkdir()
+        peaks = setup_bench.peaks(oa21, "C", [slew], [slew], [[values[1][1] - shift]], edges, VDD,
+                                  header(tmp_path), netlist, folder)
+        found.append(peaks[slew, slew])
+    assert found[0] <= characterise.GLITCH_LEVEL < found[1]

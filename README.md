@@ -2,7 +2,7 @@
 
 droopguard lays out upset-tolerant footed domino gates for IHP SG13G2 at 1.2 V and signs them off. Each gate is a bit slice of a pitch-matched datapath. Slices are drawn from `sg13_lv_nmos` and `sg13_lv_pmos` devices, carry their own closed ptap and ntap rings, and tile by abutment, every second bit mirrored about the horizontal axis.
 
-The cells, their layout, CDL and LEF views, the Liberty and Verilog views of `dg_and3_1` at tt and ss, and the hold bench of the AND3 are built. The views of the other cells, the other benches, the sizing loop and the studies of the plan are not built yet; each stands as a row in `signoff/pending`.
+The cells, their layout, CDL and LEF views, the Liberty and Verilog views of `dg_and3_1`, `dg_oa21_1` and `dg_oa211_1` at tt and ss, the hold bench of the AND3, the setup bench of the OA21 and the benches that stand in for the logic of the stack and the end slice are built. The other benches, the other cells, the sizing loop and the studies of the plan are not built yet; each stands as a row in `signoff/pending`.
 
 ## 1. Design
 
@@ -68,36 +68,91 @@ The Liberty and Verilog views carry these rules as a setup against CLK rising, a
 
 `droopguard.characterise` runs one ngspice session per cell and corner on the netlist that `signoff extract` writes, with R and C. The corners are those of the sign-off configuration, tt (`mos_tt`, 1.20 V, 25 C) and ss (`mos_ss`, 1.08 V, 125 C), and the thresholds are read from the header of the kit's standard-cell Liberty of the same corner (delay at 50 %, slew from 20 % to 80 %). Every input edge has the shape of the output of the kit's `sg13g2_buf_4`, taken once by `benches/waveform_buf4.sp` into `signoff/waveform.toml`, which sign-off reads as its `[models] waveform`.
 
-Delay, slew and energy tables are 5 by 5, over the kit's own input slews (18.6 to 640.8 ps) and loads (1 to 108 fF). Each arc is taken in its slowest side state, which is chosen by simulation where a cell has more than one. Constraint tables are 3 by 3 (data slew by CLK slew, 18.6, 174 and 640.8 ps), and each entry is found by bisection in 8 steps. The constraints are defined in the following table.
+Delay, slew and energy tables are 5 by 5, over the kit's own input slews (18.6 to 640.8 ps) and loads (1 to 108 fF). Each arc is taken in its slowest side state, which is chosen by simulation at the middle of the grid where a cell has more than one (one branch of a parallel group on, for example A = 1, B = 0, C = 1 for CLK to Y of the OA21). Constraint tables are 3 by 3 (data slew by CLK slew, 18.6, 174 and 640.8 ps), and each entry is found by bisection in 8 steps. The constraints are defined in the following table.
 
 | Check | Liberty form | Definition |
 |-------|--------------|------------|
-| setup | `setup_rising`, `fall_constraint` | least time from the fall of the input's group to CLK rising with Y staying below 0.1 VDD, at 1 fF, every input of the falling input's parallel group falling together and every other input high |
+| setup | `setup_rising`, `fall_constraint` | least time from the fall of the input's group to CLK rising with Y staying below 0.1 VDD, at 1 fF, in the state of the largest setup (see below) |
 | hold | `hold_falling`, `fall_constraint` | least time from CLK falling to the input's fall at 108 fF, in a CLK high phase of the least high width, with Y still reaching 0.9 VDD |
 | CLK high | `min_pulse_width`, `rise_constraint` | least high phase in which Y reaches 0.95 VDD at 108 fF |
 | CLK low | `min_pulse_width`, `fall_constraint` | least low phase after a true evaluate, the inputs kept high, at whose end X and every precharged node are at 0.95 VDD or more |
+
+The setup of an input is taken in the fastest-discharging state, which is the state that needs the largest setup. The candidates are the input's whole parallel group falling with every other input high, and the input falling alone in each state in which it alone decides Y. Where there is more than one, each is bisected at 174 ps edges and the largest is kept. At every input of the three cells and at both corners the state kept was the whole group falling with every other input high, as the plan expects (for the OA21, C falls with A = B = 1, and A and B fall together with C = 1).
 
 Y's own fall is not part of the least low width. It is timed by the CLK fall arc and by the setup of the stage that Y drives, as a path from CLK falling.
 
 Pin capacitance is the charge over the swing at 96.6 ps with Y still, leakage is the power drawn from the supply and the input sources in three states at an operating point, and internal energy is the supply energy less leakage and the load's CV2. `droopguard.liberty` writes `lib/droopguard_CORNER.lib`, and `droopguard.verilog` writes `verilog/CELL.v` from the tt Liberty. Each model holds Y once evaluated until CLK falls, and drives Y unknown when a true input falls while CLK is high. Its specify delays are the table entries at 96.6 ps and 23.4 fF, and its setup, hold and pulse widths are the largest entries of their tables. A negative setup or hold is written as 0 in `$setup` and `$hold`, with the Liberty value beside it in a comment.
 
-The main figures of `dg_and3_1` are given in the following table, from the Liberty files committed in `lib/`, which `make` writes with `droopguard.characterise` (723 ngspice runs per corner). Delays are at 96.6 ps input slew and 23.4 fF, constraints and widths at 174 ps edges, and the energy is that of one whole cycle at the same point. The kit's `sg13g2_and3_1` is given beside for its A to X rise at the same point, from its own typical and slow Liberty files.
+The main figures of the three cells are given in the following two tables, from the Liberty files committed in `lib/`, which `make` writes with `droopguard.characterise` (723, 799 and 1,042 ngspice runs per corner for the AND3, OA21 and OA211). Delays are at 96.6 ps input slew and 23.4 fF, constraints and widths at 174 ps edges, and the energy is that of one whole cycle at the same point. The slowest input is named with its delay, and setup and hold are the largest over the inputs. The kit's `sg13g2_and3_1` is given beside the AND3 for its A to X rise at the same point, from its own typical and slow Liberty files.
 
-| Figure                         | tt      | ss      | `sg13g2_and3_1` tt / ss |
-|--------------------------------|---------|---------|-------------------------|
-| CLK to Y rise (ps)             | 230.8   | 356.3   |                         |
-| C to Y rise (ps)               | 228.7   | 350.6   | 197.8 / 295.6 (A to X)  |
-| CLK to Y fall (ps)             | 260.0   | 397.7   |                         |
-| setup of A (ps)                | -195.4  | -256.8  |                         |
-| hold of A (ps)                 | -474.1  | -737.5  |                         |
-| least CLK high width (ps)      | 898.4   | 1377.0  |                         |
-| least CLK low width (ps)       | 293.0   | 361.3   |                         |
-| energy per evaluate (fJ)       | 60.6    | 48.9    |                         |
-| leakage, mean of 3 states (pW) | 140.6   | 553.0   |                         |
+The figures at tt (1.20 V, 25 C) are the following.
+
+| Figure                         | `dg_and3_1` | `dg_oa21_1`  | `dg_oa211_1` | `sg13g2_and3_1`   |
+|--------------------------------|-------------|--------------|--------------|-------------------|
+| CLK to Y rise (ps)             | 230.8       | 204.9        | 246.7        |                   |
+| slowest input to Y rise (ps)   | 228.7 (C)   | 203.9 (C)    | 245.9 (D)    | 197.8 (A to X)    |
+| CLK to Y fall (ps)             | 260.0       | 260.5        | 267.6        |                   |
+| largest setup (ps)             | -169.0 (C)  | -151.5 (A, B) | -169.0 (B, C) |                  |
+| largest hold (ps)              | -474.1 (A)  | -481.0 (A, B) | -464.1 (A)   |                   |
+| least CLK high width (ps)      | 898.4       | 869.1        | 908.2        |                   |
+| least CLK low width (ps)       | 293.0       | 302.7        | 322.3        |                   |
+| energy per evaluate (fJ)       | 60.6        | 60.4         | 63.2         |                   |
+| leakage, mean of 3 states (pW) | 140.6       | 142.2        | 152.5        |                   |
+
+The figures at ss (1.08 V, 125 C) are the following.
+
+| Figure                         | `dg_and3_1` | `dg_oa21_1`  | `dg_oa211_1` | `sg13g2_and3_1`   |
+|--------------------------------|-------------|--------------|--------------|-------------------|
+| CLK to Y rise (ps)             | 356.3       | 311.6        | 382.1        |                   |
+| slowest input to Y rise (ps)   | 350.6 (C)   | 306.7 (C)    | 378.3 (D)    | 295.6 (A to X)    |
+| CLK to Y fall (ps)             | 397.7       | 399.4        | 409.0        |                   |
+| largest setup (ps)             | -230.5 (C)  | -204.1 (A, B) | -230.5 (B, C) |                  |
+| largest hold (ps)              | -737.5 (A)  | -748.6 (A, B) | -728.9 (A)   |                   |
+| least CLK high width (ps)      | 1377.0      | 1328.1       | 1396.5       |                   |
+| least CLK low width (ps)       | 361.3       | 371.1        | 419.9        |                   |
+| energy per evaluate (fJ)       | 48.9        | 48.9         | 51.1         |                   |
+| leakage, mean of 3 states (pW) | 553.0       | 561.3        | 556.7        |                   |
+
+The OA21 is the fastest of the three because its pull-down has two input devices in series above the foot, where the others have three.
 
 The CLK high width is long because the 1.2 um inverter PMOS must lift 108 fF to 0.95 VDD. A negative hold allows a true input to fall before CLK falls, provided that the high phase lasts at least its least width.
 
 Sign-off re-simulates delays, slews, capacitances, leakage and energies, and it notes that it does not simulate the setup, hold and pulse widths of these cells. One point of each of those, and the energy of a whole cycle, is simulated again with straight ramps by `tests/test_second_simulation.py`.
+
+### 2.2 Benches
+
+Sign-off runs the project's benches on the extracted netlists at tt and ss and judges their rows. The benches built so far are listed in the following table.
+
+| Bench          | Cell         | Written by                   | Rows and what they hold |
+|----------------|--------------|------------------------------|-------------------------|
+| `hold_and3`    | `dg_and3_1`  | `benches/hold_and3.sp`       | X and Y held through 10 us of evaluate at 125 C (`and3_hold`, `and3_hold_evaluated`) |
+| `setup_oa21`   | `dg_oa21_1`  | `droopguard.setup_bench`     | C falling at its Liberty setup with A = B = 1 keeps Y at most 0.1 VDD at every point of the 3 by 3 grid (`oa21_setup_parallel`) |
+| `stack_logic`  | `dg_stack8`  | `droopguard.benches`, into `build/benches/` | every slice of every column precharges and follows its column's truth table (`stack_precharge_x`, `stack_precharge_y`, `stack_evaluate_true`, `stack_evaluate_false`) |
+| `end_slice`    | `dg_end`     | `droopguard.end_slice`       | the end slice's capacitance on the spine and the strength of the VSS rail that it completes (`end_spine_capacitance`, `end_rail_ratio`) |
+
+The stack and the end slice have no Liberty view, so their benches stand in for sign-off's `logic` and `arcs`, with the reason written in the configuration.
+
+`stack_logic` drives one clock into the three spines, with a 4 ns cycle (1.9 ns low and 1.9 ns high, 100 ps edges), and moves the inputs only while CLK is low. The input patterns are computed from the networks: over 16 cycles every slice of every column sees every row of its column's truth table, the inputs fed by an earlier column included, and each bit takes the sequence turned by its index, so that neighbouring bits differ. X and Y of every slice are judged in the 50 ps before CLK rises, and Y against its truth table in the 50 ps before CLK falls.
+
+`end_slice` takes the spine capacitance as the charge that a CLK ramp draws over its swing, on the extraction. The rail ratio is the resistance across the slice of the end slice's VSS Metal1 beside the half rail of the bit it abuts, over that of a rail between two bits, in a strip model along the rail (Metal1 at 0.110 ohm per square, the kit's typical value), taken against every column of the stack. A ratio at most 1 means the column's VSS rail has no weak end.
+
+The figures of the benches are given in the following table, from the whole `signoff run signoff/droopguard.toml` of this release.
+
+| Row                     | Limit           | tt        | ss        |
+|-------------------------|-----------------|-----------|-----------|
+| `and3_hold` (125 C)     | at least 0.9    | 0.99998   | 1.0000    |
+| `and3_hold_evaluated` (125 C) | at most 0.05 | 0.00004 | 0.00018   |
+| `oa21_setup_parallel`   | at most 0.1     | 0.0778    | 0.0996    |
+| `stack_precharge_x`     | at least 0.95   | 0.9998    | 0.9997    |
+| `stack_precharge_y`     | at most 0.05    | 0.633     | 0.616     |
+| `stack_evaluate_true`   | at least 0.9    | 0.487     | 0.415     |
+| `stack_evaluate_false`  | at most 0.1     | 0.728     | 0.713     |
+| `end_spine_capacitance` | at most 1.0 fF  | 0.144 fF  | 0.144 fF  |
+| `end_rail_ratio`        | at most 1.0     | 0.721     | 0.721     |
+
+The setup row stands close to its limit by design, because the Liberty setup is the passing end of a bisection on the same 0.1 VDD. Its worth is the state: a setup taken with A = 1 and B = 0 would let Y reach 0.12 to 0.2 VDD.
+
+The stack's rows fail in sign-off for a reason outside the stack. Every VSS rail taps the substrate, so the extraction takes the rails as one net and joins the rails of bits 1 to 7 to the VSS port through about 0.7 Mohm only, and in the bench they float up to about 0.8 V. The configuration declares VSS joined by the level above, as the block's grid joins it, but sign-off does not tie the pieces. These rows stand in `signoff/pending` as `tool:` rows, and `tests/test_benches.py` runs the same deck on the same extraction at tt with each loose rail tied to VSS through 1 ohm, where every row is met.
 
 ## 3. Use
 
@@ -113,13 +168,14 @@ Further targets are given in the following table.
 | Command        | Effect                                                            |
 |----------------|-------------------------------------------------------------------|
 | `make layout`  | builds every cell up to its LEF, without extraction or characterisation |
+| `make benches` | writes the bench decks of `droopguard.benches` into `build/benches/` |
 | `make views`   | copies the built CDL, LEF, Liberty and Verilog into `cdl/`, `lef/`, `lib/` and `verilog/` |
 | `make extract` | writes `build/extracted/CELL.spice` with `signoff extract`        |
 | `make waveform` | measures the input edge of `sg13g2_buf_4` again into `signoff/waveform.toml` |
 | `make signoff` | runs `signoff run signoff/droopguard.toml`                         |
 | `make clean`   | removes `build/`                                                   |
 
-Characterisation takes about 3.5 minutes per cell and corner on one core (723 ngspice runs), and `make -j4` runs the two corners side by side, as CI does.
+Characterisation takes 3 to 7 minutes per cell and corner on one core (723 to 1,042 ngspice runs), and `make -j` runs the cells and corners side by side. CI runs one job a core.
 
 Editing one cell's entry in `cells/cells.toml` remakes that cell alone, because the Makefile splits the table into one record file per cell and rewrites only the records that changed.
 
@@ -138,6 +194,7 @@ Each cell is built in the steps of the following table. Only sources and the vie
 | 7    | `droopguard.characterise` | `build/characterise/CORNER/CELL.json`, one ngspice session per cell and corner |
 | 8    | `droopguard.liberty`  | `build/lib/droopguard_CORNER.lib` |
 | 9    | `droopguard.verilog`  | `build/verilog/CELL.v`, from the tt Liberty |
+| 10   | `droopguard.benches`  | `build/benches/*.sp`, bench decks written from the cell records |
 
 The layout sources are written in the placer's vocabulary. `droopguard.slice` places a device by an anchor of its Activ box and a column of series devices whose diffusion strips take their nets from the cell record. `droopguard.domino` draws the parts shared by the logic slices (rings, input gates, the output inverter, the PMOS row and the wiring of X, `n1` and Y), and `droopguard.stack` is the placer's array mode. Layers and rule values of the kit are in `droopguard.kit`. The stack is remade when one of its slices is, from the prerequisites in `build/records/parts.mk`.
 
@@ -170,7 +227,7 @@ The tools in the following table must be on the machine. `make` installs the Pyt
 | `layout/`       | one layout source per slice and the stack               |
 | `cdl/`, `lef/`, `lib/`, `verilog/` | committed views, generated and compared with the built ones by sign-off |
 | `signoff/`      | sign-off configuration and pending list                 |
-| `benches/`      | ngspice benches that sign-off runs on the extracted cells, and the input edge bench |
+| `benches/`      | ngspice decks kept as sources (the AND3 hold bench and the input edge bench); the decks written from the cell table go to `build/benches/` |
 | `doc/`          | design review table                                     |
 | `reports/`      | short reports of runs                                   |
 | `tests/`        | pytest, with `cases/` and `faults/`                     |

@@ -151,7 +151,7 @@ The findings made on the first landed slices are listed in the following table.
    * - F2
      - The first AND3 layout source placed devices by offsets that belong to one L and finger count, and built one series chain from every pull-down device, so a parallel group or a sizing point broke it.
      - moderate
-     - Fixed in part. Layers and rule values are in ``droopguard.kit``. The placer anchors a device on its Activ box, draws a column of series devices and names each diffusion strip's net from the cell record, and ``droopguard.domino`` holds the wiring shared by the logic slices. The AND3 source was rewritten this way, and KLayout's LayoutDiff found its GDS identical to the one built before, with an unchanged LEF; that comparison was run once, outside the test suite, and is not a test. The order of the devices in a column is still written in each layout source, and parallel groups are folded or split there by hand.
+     - Fixed in part. Layers and rule values are in ``droopguard.kit``. The placer anchors a device on its Activ box, draws a column of series devices and names each diffusion strip's net from the cell record, and ``droopguard.domino`` holds the wiring shared by the logic slices. The AND3 source was rewritten this way, and KLayout's LayoutDiff found its GDS identical to the one built before, with an unchanged LEF; that comparison was run once, outside the test suite, and is not a test. The order of the devices in a column is still written in each layout source, and parallel groups are folded or split in the layout source itself.
      - Sign-off ``drc`` and ``lvs`` on the three central cells; ``tests/test_slice.py`` (strip nets of series and folded columns). The sizing loop, which lays out every point, is not built yet (``plan:study:sizing``).
 
 5. Cases found while building

@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from droopguard import extracted, spice, table
-from droopguard.characterise import evaluate
+from droopguard.characterise import evaluate, states
 
 # ----------------------------------------------------------------------
 # Timing of the stack bench
@@ -70,11 +70,7 @@ def truth_table(cell):
     for pin in cell.inputs:
         if used.count(pin) != 1:
             raise BenchError(f"{cell.name}: input {pin} must appear exactly once in the network")
-    rows = []
-    for levels in itertools.product((0, 1), repeat=len(cell.inputs)):
-        state = tuple(zip(cell.inputs, levels))
-        rows.append(Row(state, int(evaluate(cell.network, dict(state)))))
-    return rows
+    return [Row(tuple(state.items()), int(evaluate(cell.network, state))) for state in states(cell.inputs)]
 
 
 # ----------------------------------------------------------------------
@@ -354,8 +350,8 @@ def on_extraction(deck, netlist, process, temp, vdd, joined=("VDD", "VSS")):
         raise BenchError(f"{netlist} is missing; run make extract")
     text = netlist.read_text()
     title, *body = deck.splitlines()
-    lines = [title, spice.model_library(process), f".temp {temp:g}", f".param vdd={vdd:g}",
-             f".include {netlist.resolve()}", "", "* Supplies joined by the level above"]
+    lines = [title, *spice.header(process, temp, vdd), f".include {netlist.resolve()}", "",
+             "* Supplies joined by the level above"]
     for net in joined:
         lines += extracted.ties(text, net, "xdut", net.lower())
     lines += [SCHEMATIC_NET.sub(r"\1.\2_\3", line) for line in body]

@@ -69,8 +69,8 @@ class Corner:
     temp:    float
 
 
-def load_corner(name, config=CONFIG):
-    """One corner of the sign-off configuration; others are refused."""
+def corner_entry(name, config=CONFIG):
+    """The [[corner]] table of one configured corner; others are refused."""
     config = Path(config)
     if not config.is_file():
         raise CharacteriseError(f"{config} is missing")
@@ -82,12 +82,18 @@ def load_corner(name, config=CONFIG):
         raise CharacteriseError(f"{config}: kit {raw.get('kit')!r} is not {KIT}")
     for entry in raw.get("corner", []):
         if entry.get("name") == name:
-            try:
-                return Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]))
-            except KeyError as error:
-                raise CharacteriseError(f"{config}: corner {name} has no {error}") from error
+            return entry
     known = ", ".join(entry.get("name", "?") for entry in raw.get("corner", []))
     raise CharacteriseError(f"{config}: corner {name!r} is not configured (corners: {known})")
+
+
+def load_corner(name, config=CONFIG):
+    """One corner of the sign-off configuration."""
+    entry = corner_entry(name, config)
+    try:
+        return Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]))
+    except KeyError as error:
+        raise CharacteriseError(f"{config}: corner {name} has no {error}") from error
 
 
 def kit_library(corner):
@@ -277,6 +283,19 @@ class Edges:
         pairs = [f"{{(t_{tag}+{time:.4f}*k_{tag})*1e-9}} {{d_{tag}*vdd*{share:.3f}}}"
                  for time, share in zip(self.times, self.shares)]
         return "PWL(0 0 " + " ".join(pairs) + ")"
+
+    def absolute(self, reference, slew, falling, vdd):
+        """Source text of one edge with fixed times, its reference point at reference."""
+        lead, _ = self.span(slew)
+        start = reference - lead
+        if start <= 0:
+            raise CharacteriseError(f"an edge at {reference:g} ns starts before time 0")
+        scale = slew / self.unit
+        points = ["0 " + (f"{vdd:.4f}" if falling else "0")]
+        for time, share in zip(self.times, self.shares):
+            level = vdd * (1 - share) if falling else vdd * share
+            points.append(f"{start + time * scale:.6f}n {level:.5f}")
+        return "PWL(" + " ".join(points) + ")"
 
     def parameters(self, pin, initial, edges):
         """Parameter values of a pin's base level and edges, as (reference, slew, sense)."""

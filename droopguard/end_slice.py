@@ -3,7 +3,6 @@
 # Spine capacitance and rail of the end slice.
 # ----------------------------------------------------------------------
 
-import os
 import re
 import sys
 from dataclasses import dataclass
@@ -12,7 +11,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from droopguard import spice, table
+from droopguard import extracted, spice, table
 from droopguard.kit import LAYERS
 
 END    = "dg_end"
@@ -47,11 +46,10 @@ def ports(netlist, cell=END):
     netlist = Path(netlist)
     if not netlist.is_file():
         raise spice.SimulationError(f"netlist {netlist} is missing")
-    for line in netlist.read_text().splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return [word for word in words[2:] if "=" not in word]
-    raise spice.SimulationError(f"{netlist} has no subcircuit {cell}")
+    try:
+        return extracted.ports(netlist.read_text(), cell)
+    except extracted.NetlistError as error:
+        raise spice.SimulationError(f"{netlist}: {error}") from error
 
 
 def spine_deck(netlist, header, vdd, cell=END):
@@ -222,20 +220,9 @@ def worst_rail(columns, folder, root):
 # Command
 # ----------------------------------------------------------------------
 
-def settings():
-    missing = [name for name in SETTINGS if not os.environ.get(name)]
-    if missing:
-        raise spice.SimulationError(f"{', '.join(missing)} not set; run under signoff sim")
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except ValueError as error:
-        raise spice.SimulationError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from error
-    return {name: os.environ[name] for name in SETTINGS} | {"SIGNOFF_VDD": vdd}
-
-
 def main():
     try:
-        values = settings()
+        values = spice.signoff_settings(SETTINGS)
 
         # every column of the stack that the end slice closes
         _, cells = table.load()

@@ -41,6 +41,15 @@ def lines(text):
     return joined
 
 
+def ports(text, cell):
+    """Port names of a subcircuit, in order."""
+    for line in lines(text):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return [word for word in words[2:] if "=" not in word]
+    raise NetlistError(f"no subcircuit {cell}")
+
+
 def resistors(text):
     """Every resistor as (name, node, node, ohms)."""
     found = []

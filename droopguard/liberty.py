@@ -199,6 +199,39 @@ def parse(path):
         raise LibertyError(path, "library", "not a text file") from None
 
 
+def _numbers(text):
+    try:
+        return [float(entry) for entry in text.replace(",", " ").split()]
+    except ValueError:
+        raise ValueError("values are not numbers") from None
+
+
+def table(group, library=None):
+    """Indices and value rows of a table group.
+
+    An index that the table leaves out is its template's, where the
+    library is given. A fault is a ValueError for the caller to place."""
+    rows = group.complex.get("values")
+    if not rows or not rows[0]:
+        raise ValueError("table has no values")
+    values = [_numbers(row) for row in rows[0]]
+    if not all(values) or len({len(row) for row in values}) != 1:
+        raise ValueError("values rows are empty or of unequal length")
+
+    templates = [entry for entry in library.all("lu_table_template") if entry.args == group.args] if library else []
+    template = templates[0].complex if templates else {}
+    indices = []
+    for name in ("index_1", "index_2"):
+        source = group.complex.get(name) or template.get(name)
+        if source and source[0]:
+            indices.append(_numbers(" ".join(source[0])))
+    if len(indices) == 2 and (len(values) != len(indices[0]) or len(values[0]) != len(indices[1])):
+        raise ValueError("values do not match the index")
+    if len(indices) == 1 and (len(values) != 1 or len(values[0]) != len(indices[0])):
+        raise ValueError("values do not match the index")
+    return indices, values
+
+
 # ----------------------------------------------------------------------
 # Checked fields
 # ----------------------------------------------------------------------

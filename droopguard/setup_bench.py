@@ -4,9 +4,7 @@
 # ----------------------------------------------------------------------
 
 import glob
-import os
 import sys
-import tomllib
 from pathlib import Path
 
 from droopguard import characterise, liberty, spice, table, waveform
@@ -20,38 +18,25 @@ CONFIG = Path("signoff/droopguard.toml")
 LOAD = characterise.LOADS[0]
 STEP = characterise.CONSTRAINT_STEP
 
+SETTINGS = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+
 
 class BenchError(Exception):
     pass
 
 
 # ----------------------------------------------------------------------
-# Sign-off environment and Liberty
+# Liberty
 # ----------------------------------------------------------------------
-
-def environment(names=("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")):
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set; run this bench from signoff")
-    return {name: os.environ[name] for name in names}
-
 
 def corner_library(corner, cell, config=CONFIG):
     """The Liberty file of a corner that holds the cell."""
-    config = Path(config)
-    if not config.is_file():
-        raise BenchError(f"{config} is missing")
-    raw = tomllib.loads(config.read_text())
-    for entry in raw.get("corner", []):
-        if entry.get("name") != corner:
-            continue
-        for pattern in entry.get("lib", []):
-            for path in sorted(glob.glob(pattern)):
-                library = liberty.parse(path)
-                if any(group.args == [cell] for group in library.all("cell")):
-                    return Path(path), library
-        raise BenchError(f"no Liberty of corner {corner} holds {cell}")
-    raise BenchError(f"corner {corner!r} is not configured in {config}")
+    for pattern in characterise.corner_entry(corner, config).get("lib", []):
+        for path in sorted(glob.glob(pattern)):
+            library = liberty.parse(path)
+            if any(group.args == [cell] for group in library.all("cell")):
+                return Path(path), library
+    raise BenchError(f"no Liberty of corner {corner} holds {cell}")
 
 
 def setup_table(library, cell, pin, path):
@@ -68,41 +53,19 @@ def setup_table(library, cell, pin, path):
         tables = timing.all("fall_constraint")
         if not tables:
             break
-
-        # A table without its own index takes its template's.
-        found = tables[0]
-        templates = [group for group in library.all("lu_table_template") if group.args == found.args]
-        indices = dict(templates[0].complex) if templates else {}
-        indices.update(found.complex)
         try:
-            data = [float(entry) for entry in indices["index_1"][0][0].split(",")]
-            clock = [float(entry) for entry in indices["index_2"][0][0].split(",")]
-            values = [[float(entry) for entry in row.split(",")] for row in found.complex["values"][0]]
-        except (KeyError, IndexError, ValueError) as error:
-            raise BenchError(f"{path}: {cell} pin {pin} setup table is garbled ({error})") from error
-        if len(values) != len(data) or any(len(row) != len(clock) for row in values):
-            raise BenchError(f"{path}: {cell} pin {pin} setup table does not match its index")
-        return data, clock, values
+            indices, values = liberty.table(tables[0], library)
+        except ValueError as error:
+            raise BenchError(f"{path}: {cell} pin {pin} setup table: {error}") from error
+        if len(indices) != 2:
+            raise BenchError(f"{path}: {cell} pin {pin} setup table has no index")
+        return indices[0], indices[1], values
     raise BenchError(f"{path}: {cell} pin {pin} has no setup_rising fall_constraint")
 
 
 # ----------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------
-
-def edge(edges, reference, slew, falling, vdd):
-    """PWL points of one edge whose input threshold is at reference."""
-    lead, _ = edges.span(slew)
-    scale = slew / edges.unit
-    start = reference - lead
-    if start <= 0:
-        raise BenchError(f"an edge at {reference:.4f} ns starts before time 0")
-    points = ["0 " + (f"{vdd:.4f}" if falling else "0")]
-    for time, share in zip(edges.times, edges.shares):
-        level = vdd * (1 - share) if falling else vdd * share
-        points.append(f"{(start + time * scale):.6f}n {level:.5f}")
-    return "PWL(" + " ".join(points) + ")"
-
 
 def deck(cell, pin, data_slew, clock_slew, setup, edges, vdd, header, netlist):
     """One grid point: the pin's group falls at its setup before CLK rises."""
@@ -118,10 +81,10 @@ def deck(cell, pin, data_slew, clock_slew, setup, edges, vdd, header, netlist):
         "Vdd   vdd   0  {vdd}",
         "Vss   vss   0  0",
         "Vhigh high  0  {vdd}",
-        f"Vclk  clk   0  {edge(edges, clock, clock_slew, False, vdd)}",
+        f"Vclk  clk   0  {edges.absolute(clock, clock_slew, False, vdd)}",
     ]
     for name in group:
-        lines.append(f"V{name.lower():<4} {name.lower():<5} 0  {edge(edges, clock - setup, data_slew, True, vdd)}")
+        lines.append(f"V{name.lower():<4} {name.lower():<5} 0  {edges.absolute(clock - setup, data_slew, True, vdd)}")
     ports = [nodes[name] for name in cell.inputs] + ["clk", "y", "vdd", "vss"]
     lines += [
         f"Xcell {' '.join(ports)} {cell.name}",
@@ -153,8 +116,8 @@ def peaks(cell, pin, data_slews, clock_slews, values, edges, vdd, header, netlis
 # ----------------------------------------------------------------------
 
 def run(cell_name, pin, config=CONFIG):
-    settings = environment()
-    vdd = float(settings["SIGNOFF_VDD"])
+    settings = spice.signoff_settings(SETTINGS)
+    vdd = settings["SIGNOFF_VDD"]
     _, cells = table.load()
     cell = table.find(cells, cell_name)
     if pin not in cell.inputs:
@@ -174,7 +137,7 @@ def main(argv=None):
     try:
         found = run(*argv)
     except (BenchError, CharacteriseError, liberty.LibertyError, spice.SimulationError,
-            table.TableError, waveform.WaveformError, tomllib.TOMLDecodeError) as error:
+            table.TableError, waveform.WaveformError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for (data, clock), value in found.items():

@@ -39,6 +39,11 @@ def model_library(process):
     return f".lib {path} mos_{process}"
 
 
+def header(process, temp, vdd):
+    """Model, temperature and supply lines of a deck run outside sign-off."""
+    return [model_library(process), f".temp {temp:g}", f".param vdd={vdd:g}"]
+
+
 def prepare(folder):
     """Run folder with the kit's .spiceinit on one thread."""
     folder = Path(folder)
@@ -54,6 +59,20 @@ def environment():
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     return dict(os.environ, PDK=KIT, PDK_ROOT=str(kit_root().parent))
+
+
+def signoff_settings(names):
+    """Settings that sign-off gives a command bench, SIGNOFF_VDD as a number."""
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"{', '.join(missing)} not set; run this bench from signoff")
+    values = {name: os.environ[name] for name in names}
+    if "SIGNOFF_VDD" in values:
+        try:
+            values["SIGNOFF_VDD"] = float(values["SIGNOFF_VDD"])
+        except ValueError as error:
+            raise SimulationError(f"SIGNOFF_VDD is not a number: {values['SIGNOFF_VDD']!r}") from error
+    return values
 
 
 def measures(lines, names, context):

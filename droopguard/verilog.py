@@ -192,15 +192,10 @@ def _table(timing, kind, where, problem):
     tables = timing.all(kind)
     if not tables:
         raise problem(where, f"no {kind} table")
-    rows = tables[0].complex.get("values")
-    if not rows:
-        raise problem(where, "table has no values")
     try:
-        table = [[float(entry) for entry in row.replace(",", " ").split()] for row in rows[0]]
-    except ValueError:
-        raise problem(where, "values are not numbers") from None
-    if not all(table) or len({len(row) for row in table}) != 1:
-        raise problem(where, "values rows are empty or of unequal length")
+        _, table = liberty.table(tables[0])
+    except ValueError as error:
+        raise problem(where, str(error)) from None
     return table, where
 
 

@@ -211,8 +211,7 @@ def stack2(template, tmp_path_factory):
 def simulate(stack2, plan, name):
     cells, folder = stack2
     title, body = benches.stack_logic(cells["dg_stack2"], cells, plan).split("\n", 1)
-    header = [title, spice.model_library("tt"), f".include {folder / 'dg_stack2.spice'}",
-              ".param vdd=1.2", ".temp 25"]
+    header = [title, *spice.header("tt", 25, 1.2), f".include {folder / 'dg_stack2.spice'}"]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(header) + "\n" + body)
     return spice.run_deck(deck, folder / name, FIGURES)

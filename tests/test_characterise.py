@@ -266,6 +266,8 @@ def test_edges_must_alternate_and_start_after_zero():
         edges.parameters("A", 0, [(1.0, 0.1, 1), (2.0, 0.1, 1)])
     with pytest.raises(characterise.CharacteriseError, match="before time 0"):
         edges.parameters("A", 0, [(0.01, 0.1, 1)])
+    with pytest.raises(characterise.CharacteriseError, match="before time 0"):
+        edges.absolute(0.01, 0.1, True, 1.2)
 
 
 def test_waveform_file_without_points_is_refused(tmp_path):

@@ -69,3 +69,10 @@ def test_net_without_resistors_fails():
 def test_resistor_without_value_fails():
     with pytest.raises(extracted.NetlistError, match="without a value"):
         extracted.pieces((FOLDER / "no_value.spice").read_text(), "VSS")
+
+
+def test_ports_in_order():
+    text = (FOLDER / "rails.spice").read_text()
+    assert extracted.ports(text, "pair") == ["A", "Y", "VDD", "VSS"]
+    with pytest.raises(extracted.NetlistError, match="no subcircuit dg_none"):
+        extracted.ports(text, "dg_none")

@@ -86,6 +86,33 @@ def test_garbled_liberty_is_refused(tmp_path):
         liberty.parse(path)
 
 
+def test_table_takes_its_template_index():
+    library = liberty.parse(CASES / "verilog" / "no_hold.lib")
+    (cell,) = library.all("cell")
+    setup = next(group for group in cell.all("pin")[0].all("timing")
+                 if group.attributes["timing_type"] == "setup_rising")
+    (table,) = setup.all("fall_constraint")
+    indices, values = liberty.table(table, library)
+    assert indices == [[0.0186, 0.0966, 0.174]] * 2
+    assert values[2] == [0.0362, 0.0346, 0.0321]
+    assert liberty.table(table) == ([], values)
+
+
+@pytest.mark.parametrize("text, fault", [
+    ('index_1 ("1, 2"); index_2 ("1, 2"); values ("1, 2", "3, 4", "5, 6");', "do not match the index"),
+    ('index_1 ("1, 2, 3"); values ("1, 2");', "do not match the index"),
+    ('values ("1, 2", "3");', "unequal length"),
+    ('values ("1, x");', "not numbers"),
+    ('index_1 ("1, 2");', "no values"),
+])
+def test_broken_table_is_refused(tmp_path, text, fault):
+    path = tmp_path / "table.lib"
+    path.write_text(f"library (cut) {{\n  cell (c) {{\n    rise_power (t) {{ {text} }}\n  }}\n}}\n")
+    (cell,) = liberty.parse(path).all("cell")
+    with pytest.raises(ValueError, match=fault):
+        liberty.table(cell.groups[0])
+
+
 def test_rebuild_identical(tmp_path):
     first = liberty.write("tt", [CELL], RECORDS, tmp_path / "first")
     second = liberty.write("tt", [CELL], RECORDS, tmp_path / "second")

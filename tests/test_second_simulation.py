@@ -38,8 +38,7 @@ def pin(cell, name):
 
 def values(group, kind):
     (table,) = group.all(kind)
-    rows = table.complex["values"][0]
-    return [[float(entry) for entry in row.replace(",", " ").split()] for row in rows]
+    return liberty.table(table)[1]
 
 
 def timing(group, timing_type, related="CLK"):
@@ -57,10 +56,9 @@ def simulate(deck, folder, names, **parameters):
     settings = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
     (folder / "point.sp").write_text("\n".join([
         "* point under test",
-        spice.model_library("tt"),
-        ".temp 25",
+        *spice.header("tt", 25, VDD),
         f".include {netlist}",
-        f".param vdd={VDD} {settings}",
+        f".param {settings}",
         "",
     ]))
     return spice.run_deck(DECKS / deck, folder, names)

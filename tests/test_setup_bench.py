@@ -28,12 +28,12 @@ def edges():
 
 def header(folder, vdd=VDD):
     path = folder / "header.spice"
-    path.write_text("\n".join([spice.model_library("tt"), ".temp 25", f".param vdd={vdd}", ""]))
+    path.write_text("\n".join(spice.header("tt", 25, vdd) + [""]))
     return path
 
 
 # ----------------------------------------------------------------------
-# Liberty and environment
+# Liberty and settings
 # ----------------------------------------------------------------------
 
 def test_setup_table_of_the_oa21_is_read():
@@ -45,8 +45,8 @@ def test_setup_table_of_the_oa21_is_read():
 
 @pytest.mark.parametrize("case, text", [
     ("no_setup.lib", "no setup_rising"),
-    ("short_row.lib", "does not match its index"),
-    ("word_value.lib", "garbled"),
+    ("short_row.lib", "unequal length"),
+    ("word_value.lib", "not numbers"),
 ])
 def test_broken_setup_table_fails(case, text):
     library = liberty.parse(GARBLED / case)
@@ -62,16 +62,21 @@ def test_missing_pin_fails():
 
 def test_unconfigured_corner_fails(monkeypatch):
     monkeypatch.chdir(ROOT)
-    with pytest.raises(setup_bench.BenchError, match="not configured"):
+    with pytest.raises(characterise.CharacteriseError, match="not configured"):
         setup_bench.corner_library("ff", "dg_oa21_1", CONFIG)
+    with pytest.raises(setup_bench.BenchError, match="holds dg_nor4_1"):
+        setup_bench.corner_library("tt", "dg_nor4_1", CONFIG)
 
 
 def test_missing_environment_fails(monkeypatch):
     for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    with pytest.raises(setup_bench.BenchError, match="SIGNOFF_VDD"):
-        setup_bench.environment()
+    with pytest.raises(spice.SimulationError, match="SIGNOFF_VDD"):
+        spice.signoff_settings(setup_bench.SETTINGS)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2 V")
+    with pytest.raises(spice.SimulationError, match="not a number"):
+        spice.signoff_settings(["SIGNOFF_VDD"])
     assert setup_bench.main(["dg_oa21_1", "C"]) == 1
 
 

@@ -26,9 +26,10 @@ LIBERTY_ss    := droopguard_ss_1p08V_125C.lib
 LIBERTIES     := $(foreach corner,$(CORNERS),$(BUILD)/lib/$(LIBERTY_$(corner)))
 MODELS        := $(foreach cell,$(CHARACTERISED),$(BUILD)/verilog/$(cell).v)
 
-# Bench decks written from the cell records
+# Bench decks written from the cell records, the slices' CDL and the
+# committed Liberty, which sign-off reads
 RECORDS := $(foreach cell,$(CELLS),$(BUILD)/records/$(cell).json)
-BENCHES := $(BUILD)/benches/stack_logic.sp
+BENCHES := $(BUILD)/benches/written
 
 .PHONY: all layout benches views check signoff extract waveform clean $(addprefix cell-,$(CELLS))
 .DELETE_ON_ERROR:
@@ -94,8 +95,12 @@ $(BUILD)/verilog/%.v: $(BUILD)/lib/$(LIBERTY_tt) droopguard/verilog.py
 
 benches: $(BENCHES)
 
-$(BENCHES) &: $(RECORDS) droopguard/benches.py droopguard/characterise.py | $(BUILD)/setup.done
+$(BENCHES): $(RECORDS) $(foreach cell,$(CHARACTERISED),$(BUILD)/cdl/$(cell).cdl) \
+            $(foreach corner,$(CORNERS),lib/$(LIBERTY_$(corner))) signoff/waveform.toml signoff/droopguard.toml \
+            droopguard/benches.py droopguard/cycle_bench.py droopguard/patterns.py droopguard/characterise.py \
+            | $(BUILD)/setup.done
 	$(PYTHON) -m droopguard.benches --out $(BUILD)/benches
+	touch $@
 
 # Input edge of the kit's buffer; not part of all, its output is committed
 waveform: | $(BUILD)/setup.done

@@ -121,8 +121,8 @@ The cases of the second review of the plan are listed in the following table. Ea
    * - R3
      - No least CLK low width is specified. At 50 ps the AND3 ends precharge with X at 0.29 V and gives a wrong Y; the least width that meets the levels of section 5.1 and the droop limit was 162 ps at tt and 222 ps at ss on the extracted cell.
      - serious
-     - Least CLK low and high widths are characterised at the worst slew, load and input state and written in Liberty and Verilog; the precharge and droop benches run at the least low width.
-     - ``plan:view:min_pulse_width``, and the pending rows of the precharge and droop benches.
+     - Least CLK low and high widths are characterised and written in Liberty and Verilog; the precharge and droop benches run at the least low width. The low width is taken at every load of the index (D16) with every input high, and not yet in the worst input state (D19).
+     - Rows ``*_precharge_x`` of the cycle benches; the droop bench (``droopguard:spec:and3_droop``).
    * - R4
      - Setup found with one input falling is too short when a parallel group falls together: at that setup a NOR4 with four falling inputs latches Y high, and C of the OA21 with A = B = 1 lifts Y to 0.14 VDD at tt and 0.19 VDD at ss.
      - serious
@@ -146,13 +146,33 @@ The findings made on the first landed slices are listed in the following table.
    * - F1
      - On the extracted AND3, CLK and the rising inputs couple the floating ``n1`` to 1.66 V at tt and 1.78 V at ff, and X to 1.38 V at ff, forward-biasing the ``n1`` precharge drain into the N-well by up to 0.58 V.
      - serious
-     - A node-range row: every node between -0.3 V and VDD + 0.3 V at every corner. Where a cell misses it, the circuit or layout changes, not the limit.
-     - Node-range row of the 5.1 and 5.2 benches (``plan:bench:node_range``), not built yet.
+     - A node-range row: every node between -0.3 V and VDD + 0.3 V at every corner. Where a cell misses it, the circuit or layout changes, not the limit. The rows are built and every central cell misses them (``n1`` up to VDD + 0.44 V at tt on the OA21, in the cycle bench run of this change); the circuit change is open.
+     - Rows ``*_node_high`` of the cycle benches, pending with their measured values.
    * - F2
      - The first AND3 layout source placed devices by offsets that belong to one L and finger count, and built one series chain from every pull-down device, so a parallel group or a sizing point broke it.
      - moderate
      - Fixed in part. Layers and rule values are in ``droopguard.kit``. The placer anchors a device on its Activ box, draws a column of series devices and names each diffusion strip's net from the cell record, and ``droopguard.domino`` holds the wiring shared by the logic slices. The AND3 source was rewritten this way, and KLayout's LayoutDiff found its GDS identical to the one built before, with an unchanged LEF; that comparison was run once, outside the test suite, and is not a test. The order of the devices in a column is still written in each layout source, and parallel groups are folded or split in the layout source itself.
      - Sign-off ``drc`` and ``lvs`` on the three central cells; ``tests/test_slice.py`` (strip nets of series and folded columns). The sizing loop, which lays out every point, is not built yet (``plan:study:sizing``).
+   * - F3
+     - On the extracted AND3 at tt, C falling at its Liberty setup with A = B = 1 keeps Y at 0.045 VDD, but X falls to 0.57 VDD before the keeper restores it; X stays at or above 0.9 VDD only when C falls about 30 ps earlier.
+     - serious
+     - Open. The setup criterion is to hold X at or above 0.9 VDD as well as Y below 0.1 VDD; the characteriser still judges Y alone.
+     - ``plan:view:setup_on_x``.
+   * - F4
+     - The stack's VSS and VDD rails are cut at every bit edge, so its extraction joins bits 1 to 7 to the VSS port only through the substrate, and a block must reach 16 Metal1 pieces inside the macro to power it.
+     - moderate
+     - Open. The stack is to join its rails with power straps that a block's grid reaches; until then the configuration declares the rails joined by the level above (D14).
+     - ``plan:layout:stack_power_straps`` and the ``tool:`` rows of the stack.
+   * - F5
+     - With its ``n1`` precharge removed, the extracted OA211 droops at most 0.068 VDD at tt and 0.069 VDD at ss, against 0.025 VDD with the device, so the 0.1 VDD droop row would not catch the planted fault.
+     - moderate
+     - Open. The limit is the specification's and stays; the fault stays listed with its measured droop until layout and sizes make the internal precharge matter.
+     - ``plan:fault:oa211_precharge_removed``.
+   * - F6
+     - After a true evaluate, CLK falls and the inputs fall; ``n2`` and ``n3`` float low with the foot off and the falling gates couple them below ground (AND3 -0.44 V, OA211 -0.39 V at tt).
+     - serious
+     - The node range covers the whole cycle, the precharge phase and the input falls included. Every central cell misses it (``n2`` at -0.40 V on the AND3 at tt in the cycle bench run of this change); the circuit change is open.
+     - Rows ``*_node_low`` of the cycle benches, pending with their measured values.
 
 5. Cases found while building
 =============================
@@ -243,3 +263,38 @@ The cases met while building the slices are listed in the following table.
      - minor
      - The bench takes the characteriser's load, time step and timing for each grid point, one run a point, so that it repeats the characterised run apart from the supply header. The row's limit is not changed. Its worth is the state: a setup taken with A = 1 and B = 0 lets Y reach 0.12 to 0.2 VDD (second review, case 4).
      - Sign-off row ``oa21_setup_parallel``; ``tests/test_setup_bench.py`` (40 ps short of the setup Y rises past 0.1 VDD).
+   * - D16
+     - The first precharge bench found X at 0.90 VDD at the end of the characterised least CLK low width of the AND3 at tt with 174 ps edges and 5 fF on Y. The width (293 ps) had been taken at 108 fF alone. A light load lets Y fall inside the low phase, and Y's fall couples X down through the inverter's gate-drain capacitance before the keeper restores it. Over the five loads of the index the width was 322 ps at 1 fF, 303 ps at 23.4 fF and 293 ps from 39 fF up; at 640.8 ps edges the greatest was at 23.4 fF.
+     - serious
+     - The least low width is the greatest over every load of the index, about 120 more runs per cell and corner.
+     - Rows ``*_precharge_x``, which the bench takes at 1 fF and 108 fF; ``tests/test_second_simulation.py`` (low width at 174 ps and 1 fF).
+   * - D17
+     - The characteriser took X at the end of the low phase where an isolated rising edge passes 20 % of its swing. With a 174 ps edge the falling edge's tail still holds CLK at 0.09 V as the rising edge starts, so CLK itself passes 20 % 10 ps earlier, and X there was 0.949 VDD where the isolated edge's point gave 0.967 VDD. At 640.8 ps the characterised 732 ps low phase never took CLK below 20 % at all. Found by the second measurement of the cycle bench (ngspice's measure at CLK's own crossing).
+     - serious
+     - The characteriser and the benches take the crossing of the summed CLK waveform, and a low phase in which CLK never falls below 20 % does not pass. The AND3's widths at tt went from 156, 322 and 732 ps to 156, 332 and 889 ps.
+     - ``tests/test_cycle_bench.py`` (figures against ngspice's measures); rows ``*_precharge_x``.
+   * - D18
+     - Section 5.1 of the plan asks for Y at most 0.05 VDD after the least CLK low width, while section 4 leaves Y's fall out of that width (D9). At the least widths Y is still near 0.9 VDD as the next evaluate starts (1 fF and 108 fF alike, because the width ends as X reaches 0.95 VDD), and at 108 fF Y after a true evaluate is still 0.15 to 0.29 VDD when the next, false, evaluate ends.
+     - moderate
+     - Open. The rows keep the plan's limits and stand in ``signoff/pending`` with their values. Y's fall is timed by the CLK fall arc into the next stage's setup, which timing analysis checks; a width that waits for Y would grow with the load.
+     - Rows ``*_precharge_y`` and ``*_evaluate_false``, pending.
+   * - D19
+     - The least low width is characterised with every input held high. An input that falls as CLK falls, which the timing contract allows, couples X down through its gate-drain capacitance, so X ends the least low phase lower: 0.948 VDD on the AND3 at tt with every input falling (18.6 ps edges, 1 fF), 0.939 VDD on the OA211 at tt with A, B and D high and C falling, 0.943 VDD on the OA21 at ss with A falling.
+     - moderate
+     - Open. The width is to be taken in the row that ends lowest, which the precharge bench finds; picking that row by bisection adds about 100 to 160 runs per cell and corner to a characterisation that is already over its budget.
+     - Rows ``*_precharge_x``, pending where missed.
+   * - D20
+     - The monotonicity row takes any fall of Y below its running peak while CLK is high. As a slice evaluates true, X falls fast and pulls Y below ground through the inverter's gate-drain capacitance before the PMOS lifts it, by up to 0.11 V on the OA21 at tt with 18.6 ps edges. The row then reads 0.068 to 0.11 VDD, while no Y falls by more than 0.031 VDD once it has passed VDD/2.
+     - moderate
+     - Open. The limit and the figure are the specification's; the bench also reports the fall after VDD/2 (``y_fall_risen_vdd``), which no row judges.
+     - Rows ``*_monotonic_y``, pending with both figures.
+   * - D21
+     - A cascade with the second slice's other inputs all high makes the OA21's second slice true whatever its driven input does (B = C = 1 with A driven), and its X fell to 0 in the first run of the bench.
+     - moderate
+     - The second slice's other inputs take the highest states in which the driven input alone decides Y (for the OA21, B = 0 and C = 1 with A driven, A = B = 1 with C driven).
+     - ``tests/test_patterns.py`` (deciding states) and ``tests/test_cycle_bench.py`` (cascade deck).
+   * - D22
+     - With the output inverter removed, X and Y are one net, so the extraction has no net ``x``. A bench that probes ``x`` by name then stops with an error, which sign-off counts as no catch of the planted fault.
+     - moderate
+     - The benches take X as the drain of the precharge device ``MPRE`` in the slice's CDL, which the netlist writer made, and probe the Y port where that drain is Y.
+     - ``tests/test_cycle_bench.py`` (nets of a CDL without an inverter); sign-off ``faults`` (``inverter_removed``).

@@ -10,8 +10,11 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from droopguard import extracted, spice, table
-from droopguard.characterise import evaluate, states
+from droopguard import characterise, cycle_bench, extracted, liberty, spice, table, waveform
+from droopguard.characterise import CharacteriseError
+from droopguard.patterns import BenchError, truth_table
+
+CONFIG = Path("signoff/droopguard.toml")
 
 # ----------------------------------------------------------------------
 # Timing of the stack bench
@@ -27,50 +30,6 @@ STROBE_EDGE = 1       # ps
 TIME_STEP   = 50      # ps, print and largest step; every edge and strobe corner is a breakpoint
 MAX_CYCLES  = 32      # pattern cycles that the search may use
 OUTPUT_LOAD = "5f"    # on each output port of the last column
-
-
-class BenchError(Exception):
-    pass
-
-
-# ----------------------------------------------------------------------
-# Truth tables
-# ----------------------------------------------------------------------
-
-@dataclass(frozen=True)
-class Row:
-    state:  tuple     # (pin, level) pairs in input order
-    output: int
-
-    def level(self, pin):
-        return dict(self.state)[pin]
-
-    def text(self):
-        return " ".join(f"{pin}={level}" for pin, level in self.state)
-
-
-def _check_network(cell, tree):
-    if not isinstance(tree, tuple) or len(tree) != 2:
-        raise BenchError(f"{cell.name}: garbled network {tree!r}")
-    kind, body = tree
-    if kind == "input":
-        if body not in cell.inputs:
-            raise BenchError(f"{cell.name}: network names {body!r}, which is not an input")
-        return [body]
-    if kind not in ("series", "parallel") or not isinstance(body, list) or len(body) < 2:
-        raise BenchError(f"{cell.name}: garbled network {tree!r}")
-    return [pin for part in body for pin in _check_network(cell, part)]
-
-
-def truth_table(cell):
-    """Every input state of a domino slice and Y once CLK is high."""
-    if cell.kind != "domino":
-        raise BenchError(f"{cell.name}: a {cell.kind} cell has no truth table")
-    used = _check_network(cell, cell.network)
-    for pin in cell.inputs:
-        if used.count(pin) != 1:
-            raise BenchError(f"{cell.name}: input {pin} must appear exactly once in the network")
-    return [Row(tuple(state.items()), int(evaluate(cell.network, state))) for state in states(cell.inputs)]
 
 
 # ----------------------------------------------------------------------
@@ -367,16 +326,35 @@ BENCHES = {
     "stack_logic": ("dg_stack8", stack_logic),
 }
 
+EXTRACTED = Path("build/extracted")
 
-def write(folder, cells_path="cells/cells.toml", template_path="cells/template.toml"):
+
+def slice_decks(cell, config=CONFIG):
+    """Decks of one logic slice by file name: its hold deck, and every cycle deck at every corner."""
+    nets = cycle_bench.slice_nets(cell, cycle_bench.CDL / f"{cell.name}.cdl")
+    decks = {f"hold_{cell.name}.sp": cycle_bench.hold_deck(cell, nets)}
+    for name in characterise.corner_names(config):
+        corner = characterise.load_corner(name, config)
+        groups, edges = cycle_bench.corner_setup(name, cell, config)
+        header = spice.header(corner.process, corner.temp, corner.vdd)
+        header.append(f".include {(EXTRACTED / f'{cell.name}.spice').resolve()}")
+        for deck in cycle_bench.decks(cell, nets, groups, edges, corner.vdd, header, name):
+            decks[f"{deck.name}.{name}.sp"] = deck.text
+    return decks
+
+
+def write(folder, cells_path="cells/cells.toml", template_path="cells/template.toml", config=CONFIG):
     """Every bench deck, written into folder."""
     _, cells = table.load(cells_path, template_path)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    decks = {name: writer(table.find(cells, cell, cells_path), cells) for name, (cell, writer) in BENCHES.items()}
+    decks = {f"{name}.sp": writer(table.find(cells, cell, cells_path), cells) for name, (cell, writer) in BENCHES.items()}
+    for cell in cells.values():
+        if cell.kind == "domino":
+            decks.update(slice_decks(cell, config))
     written = []
     for name, text in decks.items():
-        path = folder / f"{name}.sp"
+        path = folder / name
         path.write_text(text)
         written.append(path)
     return written
@@ -391,7 +369,8 @@ def main(argv=None):
     try:
         for path in write(options.out, options.cells, options.template):
             print(path)
-    except (table.TableError, BenchError, OSError) as error:
+    except (table.TableError, BenchError, CharacteriseError, liberty.LibertyError, spice.SimulationError,
+            waveform.WaveformError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

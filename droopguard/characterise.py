@@ -87,6 +87,21 @@ def corner_entry(name, config=CONFIG):
     raise CharacteriseError(f"{config}: corner {name!r} is not configured (corners: {known})")
 
 
+def corner_names(config=CONFIG):
+    """Names of every configured corner, in order."""
+    config = Path(config)
+    if not config.is_file():
+        raise CharacteriseError(f"{config} is missing")
+    try:
+        raw = tomllib.loads(config.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CharacteriseError(f"{config}: {error}") from error
+    names = [entry.get("name") for entry in raw.get("corner", [])]
+    if not names or not all(isinstance(name, str) for name in names):
+        raise CharacteriseError(f"{config}: no named corners")
+    return names
+
+
 def load_corner(name, config=CONFIG):
     """One corner of the sign-off configuration."""
     entry = corner_entry(name, config)
@@ -283,6 +298,46 @@ class Edges:
         pairs = [f"{{(t_{tag}+{time:.4f}*k_{tag})*1e-9}} {{d_{tag}*vdd*{share:.3f}}}"
                  for time, share in zip(self.times, self.shares)]
         return "PWL(0 0 " + " ".join(pairs) + ")"
+
+    def train(self, slew, level, references):
+        """Times (ns) and levels (share of the swing) of a signal toggling at each reference.
+
+        The edges are added as the chained sources of a bench add them,
+        so the tail of a slow edge still moves the next one."""
+        lead, _ = self.span(slew)
+        scale = slew / self.unit
+        if any(later < earlier for earlier, later in zip(references, references[1:])):
+            raise CharacteriseError("edge references must not decrease")
+        if references and references[0] - lead <= 0:
+            raise CharacteriseError(f"an edge at {references[0]:g} ns starts before time 0")
+        shapes, sense = [], 1 if level == 0 else -1
+        for reference in references:
+            shapes.append(([time * scale + reference - lead for time in self.times], sense))
+            sense = -sense
+        grid = sorted({0.0, *(time for times, _ in shapes for time in times)})
+
+        def share(time, times):
+            if time <= times[0]:
+                return 0.0
+            if time >= times[-1]:
+                return 1.0
+            for (time_a, share_a), (time_b, share_b) in zip(zip(times, self.shares), zip(times[1:], self.shares[1:])):
+                if time_a <= time <= time_b:
+                    return share_a + (share_b - share_a) * (time - time_a) / (time_b - time_a)
+            raise CharacteriseError(f"time {time} lies outside an edge")
+
+        return grid, [level + sum(sense * share(time, times) for times, sense in shapes) for time in grid]
+
+    def crossing(self, slew, level, references, share, rising, count):
+        """Time (ns) of the count-th crossing of a share of the swing, or None where there is none."""
+        grid, values = self.train(slew, level, references)
+        seen = 0
+        for (time_a, value_a), (time_b, value_b) in zip(zip(grid, values), zip(grid[1:], values[1:])):
+            if (value_a < share <= value_b) if rising else (value_a > share >= value_b):
+                seen += 1
+                if seen == count:
+                    return time_a + (time_b - time_a) * (share - value_a) / (value_b - value_a)
+        return None
 
     def absolute(self, reference, slew, falling, vdd):
         """Source text of one edge with fixed times, its reference point at reference."""
@@ -576,27 +631,39 @@ class Bench:
     def low_width(self, state, clock_slew):
         """Least CLK low phase after which X and the precharged nodes are at their level.
 
-        The levels are taken where CLK leaves the lower slew threshold,
-        because the inputs stay high and the foot starts the next evaluate
-        as CLK rises. Y's own fall is left out. It is timed by the CLK fall
+        The levels are taken where CLK, rising again, passes the lower
+        slew threshold, because the inputs stay high and the foot starts
+        the next evaluate as CLK rises. The crossing is that of the CLK
+        waveform itself: the tail of the falling edge still pulls CLK down
+        as a slow rising edge starts, so it comes before the rising edge's
+        own threshold. A low phase in which CLK never falls below the
+        threshold does not pass. Y's own fall is left out. It is timed by the CLK fall
         arc and the setup of the stage that Y drives, as a path from CLK
-        falling."""
+        falling.
+
+        The width is the greatest over every load of the index. A light
+        load lets Y fall inside the low phase, and Y's fall couples X down
+        through the inverter's gate-drain capacitance before the keeper
+        restores it, so the largest load alone gives too short a width."""
         lead, length = self.edges.span(clock_slew)
         rise = 0.2 + lead
         fall = rise + 2.5 + 2 * length
         nodes = ["x"] + list(self.cell.precharged)
 
-        def passes(width):
+        def passes(width, load):
             again = fall + width
             stop = again + 0.1
             sources = self.steady(state)
             sources["CLK"] = (0, [(rise, clock_slew, 1), (fall, clock_slew, -1), (again, clock_slew, 1)])
-            end = again - self.edges.lower_to_middle(clock_slew)
+            end = self.edges.crossing(clock_slew, 0, [rise, fall, again], self.edges.lower, True, 2)
+            if end is None:
+                return False
             meas = [f"tran level_{node} FIND v(xcell.{node}) AT={end:.6f}n" for node in nodes]
-            values = self.run(sources, LOADS[-1], stop, meas, CONSTRAINT_STEP)
+            values = self.run(sources, load, stop, meas, CONSTRAINT_STEP)
             return all(values[f"level_{node}"] >= PRECHARGED * self.vdd for node in nodes)
 
-        return bisect(passes, *WIDTH_RANGE)
+        widths = [bisect(lambda width, load=load: passes(width, load), *WIDTH_RANGE) for load in LOADS]
+        return greatest(widths, widths, "low-width")
 
     def setup(self, group, state, data_slew, clock_slew):
         """Least time from the group's fall to CLK rising with Y kept low."""

@@ -91,21 +91,28 @@ def test_hold_point(tmp_path):
     assert peak(hold - EARLY, "early") < 0.9 * VDD
 
 
+# The high width is set at the largest load. The low width at 174 ps is
+# set at the smallest, where Y falls inside the low phase and couples X
+# down through the inverter's gate-drain capacitance.
+HIGH_LOAD = 0.108e-12
+LOW_LOAD  = 0.001e-12
+
+
 def test_pulse_width_points(tmp_path):
     widths = timing(pin(cell_group(), "CLK"), "min_pulse_width", "CLK")
     high = values(widths, "rise_constraint")[0][POINT]
     low = values(widths, "fall_constraint")[0][POINT]
     names = ["y_first", "x_open", "n1_open"]
 
-    def levels(shift, run):
-        return simulate("width_and3.sp", tmp_path / run, names, slew=0.174e-9,
+    def levels(shift, load, run):
+        return simulate("width_and3.sp", tmp_path / run, names, slew=0.174e-9, load=load,
                         high=(high + shift) * 1e-9, low=(low + shift) * 1e-9)
 
-    enough = levels(LATE, "late")
-    assert enough["y_first"] >= 0.95 * VDD
+    assert levels(LATE, HIGH_LOAD, "late_high")["y_first"] >= 0.95 * VDD
+    assert levels(-EARLY, HIGH_LOAD, "early_high")["y_first"] < 0.95 * VDD
+    enough = levels(LATE, LOW_LOAD, "late_low")
     assert min(enough["x_open"], enough["n1_open"]) >= 0.95 * VDD
-    short = levels(-EARLY, "early")
-    assert short["y_first"] < 0.95 * VDD
+    short = levels(-EARLY, LOW_LOAD, "early_low")
     assert min(short["x_open"], short["n1_open"]) < 0.95 * VDD
 
 

@@ -56,7 +56,7 @@ module dg_and3_1 (A, B, C, CLK, Y);
     $hold(negedge CLK, negedge B, 0.0000);  // Liberty gives -0.3602, written as 0
     $hold(negedge CLK, negedge C, 0.0000);  // Liberty gives -0.3841, written as 0
     $width(posedge CLK, 0.9668);
-    $width(negedge CLK, 0.7031);
+    $width(negedge CLK, 0.8887);
   endspecify
   /* verilator lint_on SPECIFYIGN */
 

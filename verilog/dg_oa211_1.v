@@ -60,7 +60,7 @@ module dg_oa211_1 (A, B, C, D, CLK, Y);
     $hold(negedge CLK, negedge C, 0.0000);  // Liberty gives -0.3510, written as 0
     $hold(negedge CLK, negedge D, 0.0000);  // Liberty gives -0.3750, written as 0
     $width(posedge CLK, 0.9766);
-    $width(negedge CLK, 0.7520);
+    $width(negedge CLK, 0.8984);
   endspecify
   /* verilator lint_on SPECIFYIGN */
 

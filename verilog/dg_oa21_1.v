@@ -56,7 +56,7 @@ module dg_oa21_1 (A, B, C, CLK, Y);
     $hold(negedge CLK, negedge B, 0.0000);  // Liberty gives -0.3666, written as 0
     $hold(negedge CLK, negedge C, 0.0000);  // Liberty gives -0.3785, written as 0
     $width(posedge CLK, 0.9473);
-    $width(negedge CLK, 0.7227);
+    $width(negedge CLK, 0.8984);
   endspecify
   /* verilator lint_on SPECIFYIGN */
 

@@ -23,7 +23,7 @@ Vclk  clk   0  PWL(0 0 {rise - ramp / 2} 0 {rise + ramp / 2} {vdd} {fall - ramp 
 +                  {open - ramp / 2} 0 {open + ramp / 2} {vdd})
 
 Xdut  high  high  high  clk  y  vdd  vss  dg_and3_1
-Cload y  0  108f
+Cload y  0  {load}
 
 .tran 5p {open + 0.5n}
 

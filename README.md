@@ -2,7 +2,7 @@
 
 droopguard lays out upset-tolerant footed domino gates for IHP SG13G2 at 1.2 V and signs them off. Each gate is a bit slice of a pitch-matched datapath. Slices are drawn from `sg13_lv_nmos` and `sg13_lv_pmos` devices, carry their own closed ptap and ntap rings, and tile by abutment, every second bit mirrored about the horizontal axis.
 
-The cells, their layout, CDL and LEF views, the Liberty and Verilog views of `dg_and3_1`, `dg_oa21_1` and `dg_oa211_1` at tt and ss, the hold bench of the AND3, the setup bench of the OA21 and the benches that stand in for the logic of the stack and the end slice are built. The other benches, the other cells, the sizing loop and the studies of the plan are not built yet; each stands as a row in `signoff/pending`.
+The cells, their layout, CDL and LEF views, the Liberty and Verilog views of `dg_and3_1`, `dg_oa21_1` and `dg_oa211_1` at tt and ss, the precharge, evaluate, cascade and hold benches of those three cells, the setup bench of the OA21 and the benches that stand in for the logic of the stack and the end slice are built. The other benches, the other cells, the sizing loop and the studies of the plan are not built yet; each stands as a row in `signoff/pending`.
 
 ## 1. Design
 
@@ -75,15 +75,15 @@ Delay, slew and energy tables are 5 by 5, over the kit's own input slews (18.6 t
 | setup | `setup_rising`, `fall_constraint` | least time from the fall of the input's group to CLK rising with Y staying below 0.1 VDD, at 1 fF, in the state of the largest setup (see below) |
 | hold | `hold_falling`, `fall_constraint` | least time from CLK falling to the input's fall at 108 fF, in a CLK high phase of the least high width, with Y still reaching 0.9 VDD |
 | CLK high | `min_pulse_width`, `rise_constraint` | least high phase in which Y reaches 0.95 VDD at 108 fF |
-| CLK low | `min_pulse_width`, `fall_constraint` | least low phase after a true evaluate, the inputs kept high, at whose end X and every precharged node are at 0.95 VDD or more |
+| CLK low | `min_pulse_width`, `fall_constraint` | least low phase after a true evaluate, the inputs kept high, at whose end X and every precharged node are at 0.95 VDD or more, the greatest over the five loads of the index |
 
 The setup of an input is taken in the fastest-discharging state, which is the state that needs the largest setup. The candidates are the input's whole parallel group falling with every other input high, and the input falling alone in each state in which it alone decides Y. Where there is more than one, each is bisected at 174 ps edges and the largest is kept. At every input of the three cells and at both corners the state kept was the whole group falling with every other input high, as the plan expects (for the OA21, C falls with A = B = 1, and A and B fall together with C = 1).
 
-Y's own fall is not part of the least low width. It is timed by the CLK fall arc and by the setup of the stage that Y drives, as a path from CLK falling.
+Y's own fall is not part of the least low width. It is timed by the CLK fall arc and by the setup of the stage that Y drives, as a path from CLK falling. The end of the low phase is where CLK itself, rising again, passes 20 % of its swing. With slow edges the tail of the falling edge still pulls CLK down as the rising edge starts, so this point comes before the rising edge's own 20 % point, and a low phase in which CLK never falls below 20 % does not pass. The width is taken at every load of the index, because a light load lets Y fall inside the low phase and Y's fall couples X down through the inverter's gate-drain capacitance. At 174 ps edges the width of the AND3 at tt is set by 1 fF, and at 640.8 ps by 23.4 fF.
 
 Pin capacitance is the charge over the swing at 96.6 ps with Y still, leakage is the power drawn from the supply and the input sources in three states at an operating point, and internal energy is the supply energy less leakage and the load's CV2. `droopguard.liberty` writes `lib/droopguard_CORNER.lib`, and `droopguard.verilog` writes `verilog/CELL.v` from the tt Liberty. Each model holds Y once evaluated until CLK falls, and drives Y unknown when a true input falls while CLK is high. Its specify delays are the table entries at 96.6 ps and 23.4 fF, and its setup, hold and pulse widths are the largest entries of their tables. A negative setup or hold is written as 0 in `$setup` and `$hold`, with the Liberty value beside it in a comment.
 
-The main figures of the three cells are given in the following two tables, from the Liberty files committed in `lib/`, which `make` writes with `droopguard.characterise` (723, 799 and 1,042 ngspice runs per corner for the AND3, OA21 and OA211). Delays are at 96.6 ps input slew and 23.4 fF, constraints and widths at 174 ps edges, and the energy is that of one whole cycle at the same point. The slowest input is named with its delay, and setup and hold are the largest over the inputs. The kit's `sg13g2_and3_1` is given beside the AND3 for its A to X rise at the same point, from its own typical and slow Liberty files.
+The main figures of the three cells are given in the following two tables, from the Liberty files committed in `lib/`, which `make` writes with `droopguard.characterise` (800 to 813, 876 to 891 and 1,127 to 1,142 ngspice runs per corner for the AND3, OA21 and OA211). Delays are at 96.6 ps input slew and 23.4 fF, constraints and widths at 174 ps edges, and the energy is that of one whole cycle at the same point. The slowest input is named with its delay, and setup and hold are the largest over the inputs. The kit's `sg13g2_and3_1` is given beside the AND3 for its A to X rise at the same point, from its own typical and slow Liberty files.
 
 The figures at tt (1.20 V, 25 C) are the following.
 
@@ -95,7 +95,7 @@ The figures at tt (1.20 V, 25 C) are the following.
 | largest setup (ps)             | -169.0 (C)  | -151.5 (A, B) | -169.0 (B, C) |                  |
 | largest hold (ps)              | -474.1 (A)  | -481.0 (A, B) | -464.1 (A)   |                   |
 | least CLK high width (ps)      | 898.4       | 869.1        | 908.2        |                   |
-| least CLK low width (ps)       | 293.0       | 302.7        | 322.3        |                   |
+| least CLK low width (ps)       | 332.0       | 332.0        | 341.8        |                   |
 | energy per evaluate (fJ)       | 60.6        | 60.4         | 63.2         |                   |
 | leakage, mean of 3 states (pW) | 140.6       | 142.2        | 152.5        |                   |
 
@@ -109,7 +109,7 @@ The figures at ss (1.08 V, 125 C) are the following.
 | largest setup (ps)             | -230.5 (C)  | -204.1 (A, B) | -230.5 (B, C) |                  |
 | largest hold (ps)              | -737.5 (A)  | -748.6 (A, B) | -728.9 (A)   |                   |
 | least CLK high width (ps)      | 1377.0      | 1328.1       | 1396.5       |                   |
-| least CLK low width (ps)       | 361.3       | 371.1        | 419.9        |                   |
+| least CLK low width (ps)       | 419.9       | 419.9        | 429.7        |                   |
 | energy per evaluate (fJ)       | 48.9        | 48.9         | 51.1         |                   |
 | leakage, mean of 3 states (pW) | 553.0       | 561.3        | 556.7        |                   |
 
@@ -125,23 +125,68 @@ Sign-off runs the project's benches on the extracted netlists at tt and ss and j
 
 | Bench          | Cell         | Written by                   | Rows and what they hold |
 |----------------|--------------|------------------------------|-------------------------|
-| `hold_and3`    | `dg_and3_1`  | `benches/hold_and3.sp`       | X and Y held through 10 us of evaluate at 125 C (`and3_hold`, `and3_hold_evaluated`) |
+| `cycle_and3`, `cycle_oa21`, `cycle_oa211` | the central cells | `droopguard.cycle_bench`, a command that sign-off runs | precharge and evaluate, monotonicity, cascade and node range (rows `*_precharge_x`, `*_precharge_y`, `*_evaluate_true`, `*_evaluate_false`, `*_monotonic_y`, `*_cascade_x`, `*_node_high`, `*_node_low`) |
+| `hold_and3`, `hold_oa21`, `hold_oa211` | the central cells | `droopguard.benches`, into `build/benches/hold_CELL.sp` | X and Y held through 10 us of evaluate at 125 C (`*_hold`, `*_hold_evaluated`) |
 | `setup_oa21`   | `dg_oa21_1`  | `droopguard.setup_bench`     | C falling at its Liberty setup with A = B = 1 keeps Y at most 0.1 VDD at every point of the 3 by 3 grid (`oa21_setup_parallel`) |
 | `stack_logic`  | `dg_stack8`  | `droopguard.benches`, into `build/benches/` | every slice of every column precharges and follows its column's truth table (`stack_precharge_x`, `stack_precharge_y`, `stack_evaluate_true`, `stack_evaluate_false`) |
 | `end_slice`    | `dg_end`     | `droopguard.end_slice`       | the end slice's capacitance on the spine and the strength of the VSS rail that it completes (`end_spine_capacitance`, `end_rail_ratio`) |
 
 The stack and the end slice have no Liberty view, so their benches stand in for sign-off's `logic` and `arcs`, with the reason written in the configuration.
 
+The decks of the logic slices are written from the cell record, so a new cell needs none of its own. The input patterns come from the pull-down network, and the nets that a deck probes come from the slice's CDL: X is the drain of the precharge device, and every other net that is no port is an internal node. `make benches` writes every deck at every corner into `build/benches/`, and the cycle bench writes the same decks again into its sign-off folder with sign-off's models and netlist.
+
+#### 2.2.1 Precharge and evaluate
+
+Each cell has one precharge deck per CLK slew of the Liberty constraint index (18.6, 174 and 640.8 ps), with CLK and data edges of the `sg13g2_buf_4` shape. CLK rises for a true evaluate of the least high width with every input high, falls for a precharge of the least low width and rises for a second evaluate of the least high width. Every row of the truth table is one slice, at 1 fF and at 108 fF on Y, the ends of the load index. The inputs that are low in the row fall as CLK first falls, their 50 % points together, which the timing contract allows.
+
+X and Y are judged where CLK, rising again, passes 20 % of its swing. Y of a false row is judged where CLK, falling again, passes 80 %, and Y of a true row at its highest after the second evaluate starts, as the least high width is characterised. The bench prints the level of X, every internal node and Y of every row at both points.
+
+#### 2.2.2 Cascade and monotonicity
+
+Each cell has one cascade deck per CLK slew. A first slice, for every row in which it stays low, drives one input of a second slice, and the second slice's other inputs take the highest states in which that input alone decides Y (every other input high for the AND3; B = 0 and C = 1 with A driven for the OA21). The first slice evaluates true, precharges for the least low width and 1 ns more, so that its Y is low before the second evaluate, and then its inputs that are high in the row rise 20 ps after CLK, after the internal nodes were left low. This is the second timing of the droop study. A Y still falling as CLK rises is the setup of the stage it drives, which the setup bench and timing analysis judge.
+
+The cascade row is the least X of every second slice between the two judging points of its evaluate. The monotonicity row is the greatest fall of any Y below its own running peak while CLK is above 80 % of its swing. The bench also prints the same fall counted only once Y has passed VDD/2, which no row judges.
+
+#### 2.2.3 Node range and hold
+
+The node range is the highest and the lowest voltage of X, every internal node and Y in every deck of the cycle bench over the whole run, the precharge phases and the input falls included.
+
+The hold deck takes every false row in which each low input, raised alone, makes Y true, which holds the leakiest row of the cell, and one slice with every input high. CLK rises after 2 ns and stays high for 10 us at 125 C.
+
+#### 2.2.4 Other benches
+
 `stack_logic` drives one clock into the three spines, with a 4 ns cycle (1.9 ns low and 1.9 ns high, 100 ps edges), and moves the inputs only while CLK is low. The input patterns are computed from the networks: over 16 cycles every slice of every column sees every row of its column's truth table, the inputs fed by an earlier column included, and each bit takes the sequence turned by its index, so that neighbouring bits differ. X and Y of every slice are judged in the 50 ps before CLK rises, and Y against its truth table in the 50 ps before CLK falls.
 
 `end_slice` takes the spine capacitance as the charge that a CLK ramp draws over its swing, on the extraction. The rail ratio is the resistance across the slice of the end slice's VSS Metal1 beside the half rail of the bit it abuts, over that of a rail between two bits, in a strip model along the rail (Metal1 at 0.110 ohm per square, the kit's typical value), taken against every column of the stack. A ratio at most 1 means the column's VSS rail has no weak end.
 
-The figures of the benches are given in the following table, from the whole `signoff run signoff/droopguard.toml` of this release.
+#### 2.2.5 Figures
+
+The figures of the cycle and hold benches are given in the following table, from the whole `signoff run signoff/droopguard.toml` of this change. Shares are of VDD.
+
+| Row              | Limit          | `dg_and3_1` tt / ss | `dg_oa21_1` tt / ss | `dg_oa211_1` tt / ss |
+|------------------|----------------|---------------------|---------------------|----------------------|
+| `precharge_x`    | at least 0.95  | 0.9477 / 0.9497     | 0.9514 / 0.9430     | 0.9392 / 0.9468      |
+| `precharge_y`    | at most 0.05   | 0.898 / 0.899       | 0.899 / 0.907       | 0.905 / 0.908        |
+| `evaluate_true`  | at least 0.9   | 0.991 / 1.000       | 0.991 / 1.000       | 0.991 / 1.000        |
+| `evaluate_false` | at most 0.1    | 0.160 / 0.219       | 0.216 / 0.289       | 0.147 / 0.197        |
+| `monotonic_y`    | at most 0.05   | 0.068 / 0.076       | 0.099 / 0.110       | 0.076 / 0.099        |
+| `cascade_x`      | at least 0.8   | 0.983 / 0.983       | 0.970 / 0.968       | 0.982 / 0.982        |
+| `node_high`      | at most 0.3 V  | 0.396 / 0.369       | 0.442 / 0.394       | 0.424 / 0.387        |
+| `node_low`       | at least -0.3 V | -0.404 / -0.403    | -0.367 / -0.362     | -0.423 / -0.416      |
+| `hold` (125 C)   | at least 0.9   | 1.000 / 1.000       | 1.000 / 1.000       | 1.000 / 1.000        |
+| `hold_evaluated` (125 C) | at most 0.05 | 0.00004 / 0.00018 | 0.00001 / 0.00007 | 0.00001 / 0.00019 |
+
+Only the evaluate, cascade and hold rows are met. The others stand in `signoff/pending` with these values, for the following reasons.
+
+- `precharge_x` is missed by up to 0.011 VDD in a row whose inputs fall as CLK falls. The least low width is characterised with every input held high, and a falling input couples X down through its gate-drain capacitance.
+- `precharge_y` and `evaluate_false` are missed because the least low width leaves Y's own fall out, as section 2.1 describes. Y is still near 0.9 VDD as the next evaluate starts, and at 108 fF the fall of Y after a true evaluate outlasts both least widths.
+- `monotonic_y` is missed as a true evaluate starts. X falls fast and pulls Y below ground through the inverter's gate-drain capacitance before the PMOS lifts it. Once Y has passed VDD/2 it falls by at most 0.031 VDD.
+- `node_high` is missed on `n1`, which floats high in evaluate while CLK and the inputs rising just after it couple it up. `node_low` is missed on `n2`, which floats low in precharge while the falling inputs couple it down. The circuit change is open.
+
+The other figures of this run are given in the following table.
 
 | Row                     | Limit           | tt        | ss        |
 |-------------------------|-----------------|-----------|-----------|
-| `and3_hold` (125 C)     | at least 0.9    | 0.99998   | 1.0000    |
-| `and3_hold_evaluated` (125 C) | at most 0.05 | 0.00004 | 0.00018   |
 | `oa21_setup_parallel`   | at most 0.1     | 0.0778    | 0.0996    |
 | `stack_precharge_x`     | at least 0.95   | 0.9998    | 0.9997    |
 | `stack_precharge_y`     | at most 0.05    | 0.633     | 0.616     |
@@ -153,6 +198,10 @@ The figures of the benches are given in the following table, from the whole `sig
 The setup row stands close to its limit by design, because the Liberty setup is the passing end of a bisection on the same 0.1 VDD. Its worth is the state: a setup taken with A = 1 and B = 0 would let Y reach 0.12 to 0.2 VDD.
 
 The stack's rows fail in sign-off for a reason outside the stack. Every VSS rail taps the substrate, so the extraction takes the rails as one net and joins the rails of bits 1 to 7 to the VSS port through about 0.7 Mohm only, and in the bench they float up to about 0.8 V. The configuration declares VSS joined by the level above, as the block's grid joins it, but sign-off does not tie the pieces. These rows stand in `signoff/pending` as `tool:` rows, and `tests/test_benches.py` runs the same deck on the same extraction at tt with each loose rail tied to VSS through 1 ohm, where every row is met.
+
+#### 2.2.6 Checks of the benches
+
+`tests/test_cycle_bench.py` runs the cycle bench of each central cell on its extraction at tt and judges each row by the limits of the sign-off configuration. The misses above are listed there as expected failures with their causes, and the met rows must pass. The same file runs the hold deck of each cell at tt and 125 C, and checks the figures of the AND3 against ngspice's own measures on the same decks, taken at CLK's own crossings. `tests/test_patterns.py` checks the patterns against lists worked out from the networks, among them the ground-isolating rows of the OA211. Sign-off's `faults` check plants the removed output inverter in `dg_and3_1`, and the cascade row catches it (X of the second slice at 0.056 VDD at ss).
 
 ## 3. Use
 
@@ -168,14 +217,14 @@ Further targets are given in the following table.
 | Command        | Effect                                                            |
 |----------------|-------------------------------------------------------------------|
 | `make layout`  | builds every cell up to its LEF, without extraction or characterisation |
-| `make benches` | writes the bench decks of `droopguard.benches` into `build/benches/` |
+| `make benches` | writes the bench decks of `droopguard.benches` and `droopguard.cycle_bench` into `build/benches/`, every corner's from the committed Liberty |
 | `make views`   | copies the built CDL, LEF, Liberty and Verilog into `cdl/`, `lef/`, `lib/` and `verilog/` |
 | `make extract` | writes `build/extracted/CELL.spice` with `signoff extract`        |
 | `make waveform` | measures the input edge of `sg13g2_buf_4` again into `signoff/waveform.toml` |
 | `make signoff` | runs `signoff run signoff/droopguard.toml`                         |
 | `make clean`   | removes `build/`                                                   |
 
-Characterisation takes 3 to 7 minutes per cell and corner on one core (723 to 1,042 ngspice runs), and `make -j` runs the cells and corners side by side. CI runs one job a core.
+Characterisation takes 6 to 9 minutes per cell and corner on one core (800 to 1,142 ngspice runs, timed with six running side by side on an eight-core machine), and `make -j` runs the cells and corners side by side. CI runs one job a core.
 
 Editing one cell's entry in `cells/cells.toml` remakes that cell alone, because the Makefile splits the table into one record file per cell and rewrites only the records that changed.
 
@@ -194,7 +243,7 @@ Each cell is built in the steps of the following table. Only sources and the vie
 | 7    | `droopguard.characterise` | `build/characterise/CORNER/CELL.json`, one ngspice session per cell and corner |
 | 8    | `droopguard.liberty`  | `build/lib/droopguard_CORNER.lib` |
 | 9    | `droopguard.verilog`  | `build/verilog/CELL.v`, from the tt Liberty |
-| 10   | `droopguard.benches`  | `build/benches/*.sp`, bench decks written from the cell records |
+| 10   | `droopguard.benches`  | `build/benches/*.sp`, bench decks written from the cell records, the CDL and the committed Liberty |
 
 The layout sources are written in the placer's vocabulary. `droopguard.slice` places a device by an anchor of its Activ box and a column of series devices whose diffusion strips take their nets from the cell record. `droopguard.domino` draws the parts shared by the logic slices (rings, input gates, the output inverter, the PMOS row and the wiring of X, `n1` and Y), and `droopguard.stack` is the placer's array mode. Layers and rule values of the kit are in `droopguard.kit`. The stack is remade when one of its slices is, from the prerequisites in `build/records/parts.mk`.
 
@@ -227,7 +276,7 @@ The tools in the following table must be on the machine. `make` installs the Pyt
 | `layout/`       | one layout source per slice and the stack               |
 | `cdl/`, `lef/`, `lib/`, `verilog/` | committed views, generated and compared with the built ones by sign-off |
 | `signoff/`      | sign-off configuration and pending list                 |
-| `benches/`      | ngspice decks kept as sources (the AND3 hold bench and the input edge bench); the decks written from the cell table go to `build/benches/` |
+| `benches/`      | the input edge bench, kept as a source; the decks written from the cell table go to `build/benches/` |
 | `doc/`          | design review table                                     |
 | `reports/`      | short reports of runs                                   |
 | `tests/`        | pytest, with `cases/` and `faults/`                     |

@@ -69,8 +69,8 @@ class Corner:
     temp:    float
 
 
-def corner_entry(name, config=CONFIG):
-    """The [[corner]] table of one configured corner; others are refused."""
+def _corners(config):
+    """Every [[corner]] table of the configuration."""
     config = Path(config)
     if not config.is_file():
         raise CharacteriseError(f"{config} is missing")
@@ -80,23 +80,22 @@ def corner_entry(name, config=CONFIG):
         raise CharacteriseError(f"{config}: {error}") from error
     if raw.get("kit") != KIT:
         raise CharacteriseError(f"{config}: kit {raw.get('kit')!r} is not {KIT}")
-    for entry in raw.get("corner", []):
+    return raw.get("corner", [])
+
+
+def corner_entry(name, config=CONFIG):
+    """The [[corner]] table of one configured corner; others are refused."""
+    entries = _corners(config)
+    for entry in entries:
         if entry.get("name") == name:
             return entry
-    known = ", ".join(entry.get("name", "?") for entry in raw.get("corner", []))
+    known = ", ".join(entry.get("name", "?") for entry in entries)
     raise CharacteriseError(f"{config}: corner {name!r} is not configured (corners: {known})")
 
 
 def corner_names(config=CONFIG):
     """Names of every configured corner, in order."""
-    config = Path(config)
-    if not config.is_file():
-        raise CharacteriseError(f"{config} is missing")
-    try:
-        raw = tomllib.loads(config.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise CharacteriseError(f"{config}: {error}") from error
-    names = [entry.get("name") for entry in raw.get("corner", [])]
+    names = [entry.get("name") for entry in _corners(config)]
     if not names or not all(isinstance(name, str) for name in names):
         raise CharacteriseError(f"{config}: no named corners")
     return names

@@ -443,24 +443,24 @@ class Extreme:
         return f"{self.value:.6g} ({self.where})"
 
 
+def _pick(items, choose, what):
+    if not items:
+        raise BenchError(f"no value to take the {what} of")
+    for value, where in items:
+        if not math.isfinite(value):
+            raise BenchError(f"{where}: value is not a number")
+    value, where = choose(items, key=lambda item: item[0])
+    return Extreme(value, where)
+
+
 def least(items):
     """Least (value, where) pair; the first of equal ones."""
-    if not items:
-        raise BenchError("no value to take the least of")
-    value, where = min(items, key=lambda item: item[0])
-    if not math.isfinite(value):
-        raise BenchError(f"{where}: value is not a number")
-    return Extreme(value, where)
+    return _pick(items, min, "least")
 
 
 def greatest(items):
     """Greatest (value, where) pair; the first of equal ones."""
-    if not items:
-        raise BenchError("no value to take the greatest of")
-    value, where = max(items, key=lambda item: item[0])
-    if not math.isfinite(value):
-        raise BenchError(f"{where}: value is not a number")
-    return Extreme(value, where)
+    return _pick(items, max, "greatest")
 
 
 def at(time, trace, when):

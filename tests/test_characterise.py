@@ -229,6 +229,42 @@ def test_other_kit_is_refused(tmp_path):
     config.write_text(CONFIG.read_text().replace('"ihp-sg13g2"', '"nokit"'))
     with pytest.raises(characterise.CharacteriseError, match="nokit"):
         characterise.load_corner("tt", config)
+    with pytest.raises(characterise.CharacteriseError, match="nokit"):
+        characterise.corner_names(config)
+
+
+def test_corner_names_in_order(tmp_path):
+    assert characterise.corner_names(CONFIG) == ["tt", "ss"]
+    config = tmp_path / "none.toml"
+    config.write_text('kit = "ihp-sg13g2"\n')
+    with pytest.raises(characterise.CharacteriseError, match="no named corners"):
+        characterise.corner_names(config)
+    with pytest.raises(characterise.CharacteriseError, match="missing"):
+        characterise.corner_names(tmp_path / "absent.toml")
+
+
+# ----------------------------------------------------------------------
+# Edge trains and CLK crossings
+# ----------------------------------------------------------------------
+
+def test_crossing_of_overlapping_edges():
+    # The tail of a 640.8 ps fall still pulls CLK down as the rise starts,
+    # so CLK passes 20 % on the way up before the rise's own 20 % point.
+    edges = characterise.Edges(waveform.load(ROOT / "signoff" / "waveform.toml"),
+                               characterise.thresholds(ROOT / "lib" / "droopguard_tt_1p20V_25C.lib"))
+    slew = 0.6408
+    own = 5.0 - edges.lower_to_middle(slew)
+    found = edges.crossing(slew, 0, [1.0, 4.0, 5.0], edges.lower, True, 2)
+    assert 4.0 < found < own
+    alone = edges.crossing(slew, 0, [1.0, 4.0, 9.0], edges.lower, True, 2)
+    assert alone == pytest.approx(9.0 - edges.lower_to_middle(slew), abs=1e-6)
+
+
+def test_no_crossing_where_clk_stays_up():
+    edges = characterise.Edges(waveform.load(ROOT / "signoff" / "waveform.toml"),
+                               characterise.thresholds(ROOT / "lib" / "droopguard_tt_1p20V_25C.lib"))
+    assert edges.crossing(0.6408, 0, [1.0, 4.0, 4.3], edges.lower, True, 2) is None
+    assert edges.crossing(0.174, 0, [1.0, 4.0, 4.0], edges.lower, True, 2) is None
 
 
 def test_kit_thresholds_are_read():

@@ -165,8 +165,9 @@ def test_least_and_greatest_in_both_orders(items):
 def test_pick_refuses_nothing_and_nan(function):
     with pytest.raises(patterns.BenchError):
         function([])
-    with pytest.raises(patterns.BenchError, match="not a number"):
-        function([(math.nan, "a")])
+    for items in ([(math.nan, "a"), (0.1, "b")], [(0.1, "b"), (math.nan, "a")]):
+        with pytest.raises(patterns.BenchError, match="a: value is not a number"):
+            function(items)
 
 
 def test_largest_fall_is_taken_below_the_running_peak():

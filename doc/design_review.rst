@@ -274,17 +274,17 @@ The cases met while building the slices are listed in the following table.
      - The characteriser and the benches take the crossing of the summed CLK waveform, and a low phase in which CLK never falls below 20 % does not pass. The AND3's widths at tt went from 156, 322 and 732 ps to 156, 332 and 889 ps.
      - ``tests/test_cycle_bench.py`` (figures against ngspice's measures); rows ``*_precharge_x``.
    * - D18
-     - Section 5.1 of the plan asks for Y at most 0.05 VDD after the least CLK low width, while section 4 leaves Y's fall out of that width (D9). At the least widths Y is still near 0.9 VDD as the next evaluate starts (1 fF and 108 fF alike, because the width ends as X reaches 0.95 VDD), and at 108 fF Y after a true evaluate is still 0.15 to 0.29 VDD when the next, false, evaluate ends.
+     - Section 5.1 of the plan asks for Y at most 0.05 VDD after the least CLK low width, while section 4 leaves Y's fall out of that width (D9). At the least widths Y is still near 0.9 VDD as the next evaluate starts (1 fF and 108 fF alike, because the width ends as X reaches 0.95 VDD), and at 108 fF Y after a true evaluate is still 0.14 to 0.29 VDD when the next, false, evaluate ends.
      - moderate
      - Open. The rows keep the plan's limits and stand in ``signoff/pending`` with their values. Y's fall is timed by the CLK fall arc into the next stage's setup, which timing analysis checks; a width that waits for Y would grow with the load.
      - Rows ``*_precharge_y`` and ``*_evaluate_false``, pending.
    * - D19
-     - The least low width is characterised with every input held high. An input that falls as CLK falls, which the timing contract allows, couples X down through its gate-drain capacitance, so X ends the least low phase lower: 0.948 VDD on the AND3 at tt with every input falling (18.6 ps edges, 1 fF), 0.939 VDD on the OA211 at tt with A, B and D high and C falling, 0.943 VDD on the OA21 at ss with A falling.
+     - The least low width is characterised with every input held high. An input that falls as CLK falls, which the timing contract allows, couples X down through its gate-drain capacitance, so X ends the least low phase lower: 0.948 VDD on the AND3 at tt with every input falling (18.6 ps edges, 1 fF), 0.938 VDD on the OA211 at tt with A, B and D high and C falling, 0.943 VDD on the OA21 at ss with A falling.
      - moderate
      - Open. The width is to be taken in the row that ends lowest, which the precharge bench finds; picking that row by bisection adds about 100 to 160 runs per cell and corner to a characterisation that is already over its budget.
      - Rows ``*_precharge_x``, pending where missed.
    * - D20
-     - The monotonicity row takes any fall of Y below its running peak while CLK is high. As a slice evaluates true, X falls fast and pulls Y below ground through the inverter's gate-drain capacitance before the PMOS lifts it, by up to 0.11 V on the OA21 at tt with 18.6 ps edges. The row then reads 0.068 to 0.11 VDD, while no Y falls by more than 0.031 VDD once it has passed VDD/2.
+     - The monotonicity row takes any fall of Y below its running peak while CLK is high. As a slice evaluates true, X falls fast and pulls Y below ground through the inverter's gate-drain capacitance before the PMOS lifts it, by up to 0.12 V on the OA21 with 18.6 ps edges. In the sign-off run of this change the row reads 0.065 to 0.104 VDD, while no Y falls by more than 0.031 VDD once it has passed VDD/2.
      - moderate
      - Open. The limit and the figure are the specification's; the bench also reports the fall after VDD/2 (``y_fall_risen_vdd``), which no row judges.
      - Rows ``*_monotonic_y``, pending with both figures.

@@ -636,9 +636,9 @@ class Bench:
         waveform itself: the tail of the falling edge still pulls CLK down
         as a slow rising edge starts, so it comes before the rising edge's
         own threshold. A low phase in which CLK never falls below the
-        threshold does not pass. Y's own fall is left out. It is timed by the CLK fall
-        arc and the setup of the stage that Y drives, as a path from CLK
-        falling.
+        threshold does not pass. Y's own fall is left out. It is timed by
+        the CLK fall arc and the setup of the stage that Y drives, as a
+        path from CLK falling.
 
         The width is the greatest over every load of the index. A light
         load lets Y fall inside the low phase, and Y's fall couples X down

@@ -161,24 +161,24 @@ The hold deck takes every false row in which each low input, raised alone, makes
 
 #### 2.2.5 Figures
 
-The figures of the cycle and hold benches are given in the following table, from the whole `signoff run signoff/droopguard.toml` of this change. Shares are of VDD.
+The figures of the cycle and hold benches are given in the following table, from the whole `signoff run signoff/droopguard.toml` that `.ci/run` made on a clean clone of this change. Shares are of VDD.
 
 | Row              | Limit          | `dg_and3_1` tt / ss | `dg_oa21_1` tt / ss | `dg_oa211_1` tt / ss |
 |------------------|----------------|---------------------|---------------------|----------------------|
-| `precharge_x`    | at least 0.95  | 0.9477 / 0.9497     | 0.9514 / 0.9430     | 0.9392 / 0.9468      |
-| `precharge_y`    | at most 0.05   | 0.898 / 0.899       | 0.899 / 0.907       | 0.905 / 0.908        |
-| `evaluate_true`  | at least 0.9   | 0.991 / 1.000       | 0.991 / 1.000       | 0.991 / 1.000        |
-| `evaluate_false` | at most 0.1    | 0.160 / 0.219       | 0.216 / 0.289       | 0.147 / 0.197        |
-| `monotonic_y`    | at most 0.05   | 0.068 / 0.076       | 0.099 / 0.110       | 0.076 / 0.099        |
+| `precharge_x`    | at least 0.95  | 0.9480 / 0.9501     | 0.9498 / 0.9433     | 0.9381 / 0.9468      |
+| `precharge_y`    | at most 0.05   | 0.899 / 0.899       | 0.900 / 0.907       | 0.907 / 0.909        |
+| `evaluate_true`  | at least 0.9   | 0.991 / 1.000       | 0.991 / 0.999       | 0.991 / 1.000        |
+| `evaluate_false` | at most 0.1    | 0.157 / 0.216       | 0.212 / 0.286       | 0.144 / 0.197        |
+| `monotonic_y`    | at most 0.05   | 0.065 / 0.074       | 0.097 / 0.104       | 0.075 / 0.094        |
 | `cascade_x`      | at least 0.8   | 0.983 / 0.983       | 0.970 / 0.968       | 0.982 / 0.982        |
-| `node_high`      | at most 0.3 V  | 0.396 / 0.369       | 0.442 / 0.394       | 0.424 / 0.387        |
+| `node_high`      | at most 0.3 V  | 0.396 / 0.369       | 0.442 / 0.394       | 0.425 / 0.388        |
 | `node_low`       | at least -0.3 V | -0.404 / -0.403    | -0.367 / -0.362     | -0.423 / -0.416      |
 | `hold` (125 C)   | at least 0.9   | 1.000 / 1.000       | 1.000 / 1.000       | 1.000 / 1.000        |
 | `hold_evaluated` (125 C) | at most 0.05 | 0.00004 / 0.00018 | 0.00001 / 0.00007 | 0.00001 / 0.00019 |
 
-Only the evaluate, cascade and hold rows are met. The others stand in `signoff/pending` with these values, for the following reasons.
+Only the evaluate, cascade and hold rows are met, and `precharge_x` of the AND3 at ss. The others stand in `signoff/pending` with these values, for the following reasons.
 
-- `precharge_x` is missed by up to 0.011 VDD in a row whose inputs fall as CLK falls. The least low width is characterised with every input held high, and a falling input couples X down through its gate-drain capacitance.
+- `precharge_x` is missed by up to 0.012 VDD in a row whose inputs fall as CLK falls. The least low width is characterised with every input held high, and a falling input couples X down through its gate-drain capacitance.
 - `precharge_y` and `evaluate_false` are missed because the least low width leaves Y's own fall out, as section 2.1 describes. Y is still near 0.9 VDD as the next evaluate starts, and at 108 fF the fall of Y after a true evaluate outlasts both least widths.
 - `monotonic_y` is missed as a true evaluate starts. X falls fast and pulls Y below ground through the inverter's gate-drain capacitance before the PMOS lifts it. Once Y has passed VDD/2 it falls by at most 0.031 VDD.
 - `node_high` is missed on `n1`, which floats high in evaluate while CLK and the inputs rising just after it couple it up. `node_low` is missed on `n2`, which floats low in precharge while the falling inputs couple it down. The circuit change is open.

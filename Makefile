@@ -98,6 +98,7 @@ benches: $(BENCHES)
 $(BENCHES): $(RECORDS) $(foreach cell,$(CHARACTERISED),$(BUILD)/cdl/$(cell).cdl) \
             $(foreach corner,$(CORNERS),lib/$(LIBERTY_$(corner))) signoff/waveform.toml signoff/droopguard.toml \
             droopguard/benches.py droopguard/cycle_bench.py droopguard/patterns.py droopguard/characterise.py \
+            droopguard/setup_bench.py droopguard/liberty.py \
             | $(BUILD)/setup.done
 	$(PYTHON) -m droopguard.benches --out $(BUILD)/benches
 	touch $@

@@ -13,7 +13,7 @@ import numpy
 from droopguard import characterise, extracted, liberty, patterns, spice, table, waveform
 from droopguard.characterise import CharacteriseError, Edges
 from droopguard.patterns import BenchError
-from droopguard.setup_bench import corner_library
+from droopguard.setup_bench import corner_library, pin_group
 
 CONFIG = Path("signoff/droopguard.toml")
 CDL    = Path("build/cdl")
@@ -48,13 +48,7 @@ class Group:
 
 def pulse_widths(library, cell, path):
     """CLK slews with the least low and high widths of the cell."""
-    found = [group for group in library.all("cell") if group.args == [cell]]
-    if not found:
-        raise BenchError(f"{path}: no cell {cell}")
-    pins = [group for group in found[0].all("pin") if group.args == ["CLK"]]
-    if not pins:
-        raise BenchError(f"{path}: {cell} has no pin CLK")
-    for timing in pins[0].all("timing"):
+    for timing in pin_group(library, cell, "CLK", path).all("timing"):
         if timing.attributes.get("timing_type") != "min_pulse_width":
             continue
         tables = {}
@@ -234,10 +228,15 @@ class Deck:
     vdd:      float
 
     def vectors(self):
-        names = ["clk"]
-        for probe in self.probes:
-            names += [probe.vector(node) for node in probe.nodes]
-        return names
+        return vectors(self.probes)
+
+
+def vectors(probes):
+    """Vector names that a deck saves: CLK and every probed node."""
+    names = ["clk"]
+    for probe in probes:
+        names += [probe.vector(node) for node in probe.nodes]
+    return names
 
 
 def _title(name, cell, corner):
@@ -275,9 +274,7 @@ def _opening(name, cell, corner, timeline, vdd, header):
 
 
 def _closing(probes, timeline):
-    saved = ["v(clk)"]
-    for probe in probes:
-        saved += [f"v({probe.vector(node)})" for node in probe.nodes]
+    saved = [f"v({name})" for name in vectors(probes)]
     lines = ["", ".options method=gear"]
     for start in range(0, len(saved), 8):
         lines.append(".save " + " ".join(saved[start:start + 8]))

@@ -5,7 +5,6 @@
 
 from dataclasses import dataclass
 
-from droopguard import table
 from droopguard.characterise import evaluate, input_states, states
 
 
@@ -62,32 +61,26 @@ def truth_table(cell):
 # Nodes joined to X
 # ----------------------------------------------------------------------
 
-def edges(cell):
-    """Pull-down devices as (input, drain, source), the foot's drain last among the nodes."""
-    truth_table(cell)
-    counter = [0]
-    found = table.expand_network(cell.network, "x", "bottom", counter)
-    bottom = f"n{counter[0] + 1}"
-    return [(pin, bottom if drain == "bottom" else drain, bottom if source == "bottom" else source)
-            for pin, drain, source in found], bottom
-
-
 def joined(cell, row):
     """Internal nodes that conduct to X in evaluate, and whether the foot's node is among them."""
-    devices, bottom = edges(cell)
+    truth_table(cell)
+    pulldown = [device for device in cell.devices if device.role == "pulldown"]
+    foot = [device for device in cell.devices if device.role == "foot"]
+    if not pulldown or len(foot) != 1:
+        raise BenchError(f"{cell.name}: the record has no pull-down devices and foot")
     reached = {"x"}
     grown = True
     while grown:
         grown = False
-        for pin, drain, source in devices:
-            if not row.level(pin):
+        for device in pulldown:
+            if not row.level(device.gate):
                 continue
-            for near, far in ((drain, source), (source, drain)):
+            for near, far in ((device.drain, device.source), (device.source, device.drain)):
                 if near in reached and far not in reached:
                     reached.add(far)
                     grown = True
     nodes = sorted(reached - {"x"}, key=lambda node: int(node[1:]))
-    return nodes, bottom in reached
+    return nodes, foot[0].drain in reached
 
 
 # ----------------------------------------------------------------------

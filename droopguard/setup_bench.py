@@ -9,6 +9,7 @@ from pathlib import Path
 
 from droopguard import characterise, liberty, spice, table, waveform
 from droopguard.characterise import CharacteriseError, Edges
+from droopguard.patterns import BenchError
 
 CONFIG = Path("signoff/droopguard.toml")
 
@@ -19,10 +20,6 @@ LOAD = characterise.LOADS[0]
 STEP = characterise.CONSTRAINT_STEP
 
 SETTINGS = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
-
-
-class BenchError(Exception):
-    pass
 
 
 # ----------------------------------------------------------------------
@@ -39,15 +36,20 @@ def corner_library(corner, cell, config=CONFIG):
     raise BenchError(f"no Liberty of corner {corner} holds {cell}")
 
 
-def setup_table(library, cell, pin, path):
-    """Index and values of the pin's setup_rising fall_constraint."""
+def pin_group(library, cell, pin, path):
+    """The Liberty group of one pin of one cell."""
     cells = [group for group in library.all("cell") if group.args == [cell]]
     if not cells:
         raise BenchError(f"{path}: no cell {cell}")
     pins = [group for group in cells[0].all("pin") if group.args == [pin]]
     if not pins:
         raise BenchError(f"{path}: {cell} has no pin {pin}")
-    for timing in pins[0].all("timing"):
+    return pins[0]
+
+
+def setup_table(library, cell, pin, path):
+    """Index and values of the pin's setup_rising fall_constraint."""
+    for timing in pin_group(library, cell, pin, path).all("timing"):
         if timing.attributes.get("timing_type") != "setup_rising":
             continue
         tables = timing.all("fall_constraint")

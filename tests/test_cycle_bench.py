@@ -107,6 +107,11 @@ def test_broken_widths_fail(case, text):
         cycle_bench.pulse_widths(liberty.parse(path), "dg_case_1", path)
 
 
+def test_corner_without_the_cell_fails(cells):
+    with pytest.raises(patterns.BenchError, match="no Liberty of corner tt holds dg_end"):
+        cycle_bench.corner_setup("tt", cells["dg_end"], CONFIG)
+
+
 def test_widths_of_a_missing_cell():
     with pytest.raises(patterns.BenchError, match="no cell dg_nor4_1"):
         cycle_bench.pulse_widths(liberty.parse(LIBERTY), "dg_nor4_1", LIBERTY)

@@ -96,6 +96,11 @@ def test_garbled_network_fails(network, text):
             function(cell)
 
 
+def test_record_without_devices_fails():
+    with pytest.raises(patterns.BenchError, match="no pull-down devices and foot"):
+        patterns.ground_isolating(domino("dg_and3_1", "ABC", "A*B*C"))
+
+
 def test_cell_that_is_no_slice(cells):
     with pytest.raises(patterns.BenchError, match="a end cell has no truth table"):
         patterns.ground_isolating(cells["dg_end"])

@@ -31,7 +31,7 @@ MODELS        := $(foreach cell,$(CHARACTERISED),$(BUILD)/verilog/$(cell).v)
 RECORDS := $(foreach cell,$(CELLS),$(BUILD)/records/$(cell).json)
 BENCHES := $(BUILD)/benches/written
 
-.PHONY: all layout benches views check signoff extract waveform clean $(addprefix cell-,$(CELLS))
+.PHONY: all layout benches views check signoff report extract waveform clean $(addprefix cell-,$(CELLS))
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
@@ -125,6 +125,10 @@ check: all
 
 signoff: all
 	signoff run $(SIGNOFF)
+
+# Droop and keeper report from the last sign-off run; not part of all
+report:
+	$(PYTHON) -m droopguard.droop_report $(BUILD)/signoff/droopguard reports/droop.rst
 
 clean:
 	rm -rf $(BUILD)

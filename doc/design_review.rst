@@ -298,3 +298,23 @@ The cases met while building the slices are listed in the following table.
      - moderate
      - The benches take X as the drain of the precharge device ``MPRE`` in the slice's CDL, which the netlist writer made, and probe the Y port where that drain is Y.
      - ``tests/test_cycle_bench.py`` (nets of a CDL without an inverter); sign-off ``faults`` (``inverter_removed``).
+   * - D23
+     - With the internal precharge of ``n1`` removed from the OA211's record, the layout left ``n1`` in two pieces: the folded column has ``n1`` on two strips, and only the precharge device's jumper joined them. The extraction then gave C's drain a net of its own, and the droop bench stopped with no device joining ``n1`` to X.
+     - moderate
+     - ``droopguard.domino`` joins the strips of ``n1`` on the same track where the cell has no ``n1`` precharge. The layouts of the committed cells do not change (compared shape by shape in KLayout). The patched OA211 passed ``signoff run --only drc,lvs`` in a copy of the project.
+     - Sign-off ``faults`` (``oa211_precharge_removed``); that copy's DRC and LVS run.
+   * - D24
+     - The droop row takes VDD less the least X in the evaluate, so it holds the precharge shortfall at the least low width (D19) as well as the charge sharing. The worst slice of the AND3 at tt (0.052 VDD) never falls below its level as CLK rises; its figure is all shortfall.
+     - minor
+     - Kept: the specification bounds X in the evaluate, and a droop taken from X's start would pass a slice whose X never reached VDD. The bench and ``reports/droop.rst`` give the fall below the start beside it.
+     - Rows ``*_droop``; ``reports/droop.rst``.
+   * - D25
+     - At 108 fF on Y, Y is still high from the true evaluate as CLK rises, and its fall couples X down through the inverter's gate-drain capacitance before the keeper is on: X falls below its start by up to 0.053 VDD in the set timing of the droop bench (OA21, ss), as much in rows that join only the precharged ``n1`` as in those that also join ``n2``.
+     - moderate
+     - Open, with D18: the row is met with 0.046 VDD to spare at worst, but the loss adds to the charge sharing of a cell with an exposed node and grows with the load on Y.
+     - Rows ``*_droop`` at 108 fF; the bench prints every slice.
+   * - D26
+     - The droop formula and the charge balance stand far from the bench in these cells. The formula gives 0.18 to 0.25 VDD for the rows that join ``n2``, where the bench's fall of X below its start is no larger than in the rows that join only the precharged ``n1``, and the balance gives a rise of X in the late timing. In the late timing CLK and the rising inputs lift the precharged ``n1`` above VDD (F1) before it shares with ``n2``, and the balance leaves out the channel charge of a device that turns on.
+     - minor
+     - Reported, not gated, as the specification asks. ``reports/droop.rst`` says how each term is taken; ``tests/test_droop_bench.py`` checks both against hand calculations on a netlist written for the test.
+     - ``reports/droop.rst``; ``tests/test_droop_bench.py``.

@@ -177,6 +177,13 @@ def output(s, spine, x_strip, n1_strips, plan=DEFAULT):
             if strip is not lowest:
                 s.via1(plan.n1_up, strip.y, lower=None, upper=None)
 
+    # n1 strips joined on the same track where n1 has no precharge
+    elif len(n1_strips) > 1:
+        ordered = sorted(n1_strips, key=lambda strip: strip.y)
+        s.jumper(plan.n1_up, ordered[0].y, ordered[-1].y)
+        for strip in ordered[1:-1]:
+            s.via1(plan.n1_up, strip.y, lower=None, upper=None)
+
     # Y: inverter drains, keeper gate and the output pin
     y_drain = inverter_p.strips[1]
     s.via1(plan.y_up, y_drain.y, lower=None, upper=None)

@@ -5,6 +5,7 @@
 
 import re
 from collections import defaultdict
+from dataclasses import dataclass
 
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
           "f": 1e-15, "a": 1e-18}
@@ -110,3 +111,92 @@ def ties(text, net, instance, top, limit=WIRE_LIMIT):
         node = tie_node(text, group, limit)
         found.append(f"Rjoin_{net.lower()}_{index} {top} {instance}.{node} {TIE}")
     return found
+
+
+# ----------------------------------------------------------------------
+# Devices and capacitors
+# ----------------------------------------------------------------------
+
+MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def net(node):
+    """The net of a node; Magic names a net's pieces NET__piece."""
+    return node.split("__")[0]
+
+
+@dataclass(frozen=True)
+class Device:
+    name:   str        # instance inside the subcircuit
+    model:  str
+    drain:  str        # nets, not pieces
+    gate:   str
+    source: str
+    bulk:   str
+
+    def terminals(self):
+        return {"drain": self.drain, "gate": self.gate, "source": self.source}
+
+    def path(self, instance):
+        """ngspice path of the PSP device inside the kit's MOS subcircuit."""
+        return f"@n.{instance}.{self.name}.n{self.model}".lower()
+
+
+def body(text, cell):
+    """Lines of one subcircuit, its .subckt and .ends left out."""
+    found, inside = None, False
+    for line in lines(text):
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            if inside:
+                found = []
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside:
+            found.append(line)
+    if found is None:
+        raise NetlistError(f"no subcircuit {cell}")
+    return found
+
+
+def devices(text, cell):
+    """MOS devices of a subcircuit with the nets of their terminals."""
+    found = []
+    for line in body(text, cell):
+        words = line.split()
+        if words[0][0] not in "Xx":
+            continue
+        if len(words) < 6 or words[5] not in MODELS:
+            raise NetlistError(f"{cell}: garbled device line {line.strip()!r}")
+        drain, gate, source, bulk = (net(word) for word in words[1:5])
+        found.append(Device(words[0], words[5], drain, gate, source, bulk))
+    if not found:
+        raise NetlistError(f"{cell}: no devices")
+    return found
+
+
+def capacitors(text, cell):
+    """Two-terminal capacitors of a subcircuit as (net, net, farads)."""
+    found = []
+    for line in body(text, cell):
+        words = line.split()
+        if words[0][0] in "Cc":
+            if len(words) < 4:
+                raise NetlistError(f"{cell}: capacitor line without a value: {line.strip()}")
+            found.append((net(words[1]), net(words[2]), value(words[3])))
+    return found
+
+
+def coupling(found, first, second):
+    """Capacitance between two nets, or from a net to every other net when second is None."""
+    total = 0.0
+    for one, other, farads in found:
+        if one == other:
+            continue
+        if second is None:
+            if first in (one, other):
+                total += farads
+        elif {one, other} == {first, second}:
+            total += farads
+    return total

@@ -117,6 +117,21 @@ def leakiest(cell):
     return found
 
 
+def weakest(cell):
+    """True rows in which each high input, lowered alone, makes Y false.
+
+    Lowering an input never strengthens a pull-down network, so the
+    weakest conducting path of a cell is one of these."""
+    found = []
+    for row in truth_table(cell):
+        if not row.output:
+            continue
+        highs = [pin for pin, level in row.state if level]
+        if not any(evaluate(cell.network, {**dict(row.state), pin: 0}) for pin in highs):
+            found.append(row)
+    return found
+
+
 def deciding(cell, pin):
     """States of the other inputs in which the pin alone decides Y, with no other input that could also be high."""
     truth_table(cell)

@@ -7,12 +7,13 @@ from pathlib import Path
 
 import pytest
 
-from droopguard import table
+from droopguard import characterise, cycle_bench, liberty, table, waveform
 
 ROOT     = Path(__file__).resolve().parents[1]
 CASES    = ROOT / "tests" / "cases"
 CELLS    = ROOT / "cells" / "cells.toml"
 TEMPLATE = ROOT / "cells" / "template.toml"
+LIBERTY  = ROOT / "lib" / "droopguard_tt_1p20V_25C.lib"
 
 
 @pytest.fixture(scope="session")
@@ -41,3 +42,15 @@ def built():
         return path
 
     return find
+
+
+@pytest.fixture(scope="session")
+def edges():
+    """Input edges of the tt corner."""
+    return characterise.Edges(waveform.load(ROOT / "signoff" / "waveform.toml"), characterise.thresholds(LIBERTY))
+
+
+@pytest.fixture(scope="session")
+def groups():
+    """CLK slews and least widths of dg_and3_1 at tt."""
+    return cycle_bench.pulse_widths(liberty.parse(LIBERTY), "dg_and3_1", LIBERTY)

@@ -12,26 +12,15 @@ import tomllib
 import numpy
 import pytest
 
-from droopguard import characterise, cycle_bench, liberty, patterns, spice, waveform
+from droopguard import characterise, cycle_bench, liberty, patterns, spice
 
-from conftest import CASES, ROOT
+from conftest import CASES, LIBERTY, ROOT
 
-LIBERTY = ROOT / "lib" / "droopguard_tt_1p20V_25C.lib"
 CONFIG  = ROOT / "signoff" / "droopguard.toml"
 NETS    = CASES / "cycle_bench"
 CENTRAL = ["dg_and3_1", "dg_oa21_1", "dg_oa211_1"]
 SHORT   = {"dg_and3_1": "and3", "dg_oa21_1": "oa21", "dg_oa211_1": "oa211"}
 VDD     = 1.2
-
-
-@pytest.fixture(scope="module")
-def edges():
-    return characterise.Edges(waveform.load(ROOT / "signoff" / "waveform.toml"), characterise.thresholds(LIBERTY))
-
-
-@pytest.fixture(scope="module")
-def groups():
-    return cycle_bench.pulse_widths(liberty.parse(LIBERTY), "dg_and3_1", LIBERTY)
 
 
 def nets_of(cell):

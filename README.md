@@ -127,6 +127,8 @@ Sign-off runs the project's benches on the extracted netlists at tt and ss and j
 |----------------|--------------|------------------------------|-------------------------|
 | `cycle_and3`, `cycle_oa21`, `cycle_oa211` | the central cells | `droopguard.cycle_bench`, a command that sign-off runs | precharge and evaluate, monotonicity, cascade and node range (rows `*_precharge_x`, `*_precharge_y`, `*_evaluate_true`, `*_evaluate_false`, `*_monotonic_y`, `*_cascade_x`, `*_node_high`, `*_node_low`) |
 | `hold_and3`, `hold_oa21`, `hold_oa211` | the central cells | `droopguard.benches`, into `build/benches/hold_CELL.sp` | X and Y held through 10 us of evaluate at 125 C (`*_hold`, `*_hold_evaluated`) |
+| `droop_and3`, `droop_oa21`, `droop_oa211` | the central cells | `droopguard.droop_bench`, a command that sign-off runs | charge-sharing droop on X in both timings of the plan, with the formula study beside it (`*_droop`) |
+| `keeper_and3`, `keeper_oa21`, `keeper_oa211` | the central cells | `droopguard.keeper_bench`, a command that sign-off runs | keeper against the weakest pull-down path, at the sign-off corner and four skewed ones (`*_keeper_ratio`, `*_keeper_settle`) |
 | `setup_oa21`   | `dg_oa21_1`  | `droopguard.setup_bench`     | C falling at its Liberty setup with A = B = 1 keeps Y at most 0.1 VDD at every point of the 3 by 3 grid (`oa21_setup_parallel`) |
 | `stack_logic`  | `dg_stack8`  | `droopguard.benches`, into `build/benches/` | every slice of every column precharges and follows its column's truth table (`stack_precharge_x`, `stack_precharge_y`, `stack_evaluate_true`, `stack_evaluate_false`) |
 | `end_slice`    | `dg_end`     | `droopguard.end_slice`       | the end slice's capacitance on the spine and the strength of the VSS rail that it completes (`end_spine_capacitance`, `end_rail_ratio`) |
@@ -153,13 +155,23 @@ The node range is the highest and the lowest voltage of X, every internal node a
 
 The hold deck takes every false row in which each low input, raised alone, makes Y true, which holds the leakiest row of the cell, and one slice with every input high. CLK rises after 2 ns and stays high for 10 us at 125 C.
 
-#### 2.2.4 Other benches
+#### 2.2.4 Droop
+
+Each cell has one droop deck per CLK slew, with the edges and the least widths of the precharge deck. Every row that cuts X from ground while joining it to internal nodes is one slice in each of two timings, at 1 fF and at 108 fF on Y. Both start with a true evaluate and a precharge of the least low width. In the set timing the row's high inputs stay high, so the precharge reaches the joined nodes through them; in the late timing they fall as CLK falls and rise 20 ps after it, so the joined nodes that are not precharged start from the true evaluate, at ground. The row is VDD less the least X between the two judging points of the evaluate, as a share of VDD. It so holds any shortfall of the precharge as well as the charge sharing.
+
+Beside each measured droop the bench works out V_final = C_X VDD / (C_X + sum C_i) and a charge balance with the threshold stop and the gate coupling, from the extracted netlist and the kit's models at an operating point. Neither is judged. `make report` writes them from the last sign-off run into `reports/droop.rst`, which says how each term is taken.
+
+#### 2.2.5 Keeper
+
+The keeper bench finds the keeper in the extracted netlist as the PMOS from VDD to X with its gate on Y, and the pull-down devices as the NMOS at X with an input on the gate. With CLK high, port Y held low and the inputs of each weakest conducting row (a true row in which each high input, lowered alone, makes Y false), X is held at 0.2 VDD, and the drain currents give R_keep = 0.8 VDD / I_keep and R_pdn = 0.2 VDD / I_pdn. A second operating point lets X free and takes where it settles. Every sign-off corner runs its own models and `mos_sf` and `mos_fs` at 125 C and -40 C at 1.08 V, and prints the least ratio and the highest X.
+
+#### 2.2.6 Other benches
 
 `stack_logic` drives one clock into the three spines, with a 4 ns cycle (1.9 ns low and 1.9 ns high, 100 ps edges), and moves the inputs only while CLK is low. The input patterns are computed from the networks: over 16 cycles every slice of every column sees every row of its column's truth table, the inputs fed by an earlier column included, and each bit takes the sequence turned by its index, so that neighbouring bits differ. X and Y of every slice are judged in the 50 ps before CLK rises, and Y against its truth table in the 50 ps before CLK falls.
 
 `end_slice` takes the spine capacitance as the charge that a CLK ramp draws over its swing, on the extraction. The rail ratio is the resistance across the slice of the end slice's VSS Metal1 beside the half rail of the bit it abuts, over that of a rail between two bits, in a strip model along the rail (Metal1 at 0.110 ohm per square, the kit's typical value), taken against every column of the stack. A ratio at most 1 means the column's VSS rail has no weak end.
 
-#### 2.2.5 Figures
+#### 2.2.7 Figures
 
 The figures of the cycle and hold benches are given in the following table, from the whole `signoff run signoff/droopguard.toml` that `.ci/run` made on a clean clone of this change. Shares are of VDD.
 
@@ -183,6 +195,16 @@ Only the evaluate, cascade and hold rows are met, and `precharge_x` of the AND3 
 - `monotonic_y` is missed as a true evaluate starts. X falls fast and pulls Y below ground through the inverter's gate-drain capacitance before the PMOS lifts it. Once Y has passed VDD/2 it falls by at most 0.031 VDD.
 - `node_high` is missed on `n1`, which floats high in evaluate while CLK and the inputs rising just after it couple it up. `node_low` is missed on `n2`, which floats low in precharge while the falling inputs couple it down. The circuit change is open.
 
+The droop and keeper figures are given in the following table, from the whole `signoff run signoff/droopguard.toml` of this change that wrote `reports/droop.rst`. Every row is met. The keeper figures are the worst over the five conditions of each run, `mos_sf` at 125 C in every case, so tt and ss read the same.
+
+| Row              | Limit          | `dg_and3_1` tt / ss | `dg_oa21_1` tt / ss | `dg_oa211_1` tt / ss |
+|------------------|----------------|---------------------|---------------------|----------------------|
+| `droop`          | at most 0.1    | 0.0520 / 0.0507     | 0.0507 / 0.0541     | 0.0599 / 0.0523      |
+| `keeper_ratio`   | at least 4     | 6.81 / 6.81         | 8.94 / 8.94         | 6.76 / 6.76          |
+| `keeper_settle`  | at most 0.2    | 0.105 / 0.105       | 0.077 / 0.077       | 0.106 / 0.106        |
+
+The droop of these cells comes less from charge sharing than from two other effects. At the fastest CLK edge and 1 fF, X starts the evaluate short of VDD by the precharge shortfall of D19 and does not fall below that start. At 108 fF, Y is still high from the true evaluate as CLK rises, and its fall couples X down through the inverter's gate-drain capacitance before the keeper is on: X falls below its start by up to 0.053 VDD in the set timing and 0.024 VDD in the late one, and by as much in the rows that join only the precharged `n1` as in those that also join `n2`. In the late timing CLK and the rising inputs lift `n1` above VDD (design review, F1) before it shares with `n2`, which offsets the sharing. The formula, which starts `n2` at ground and counts no coupling, gives 0.18 VDD for the AND3's row 110 and 0.24 to 0.25 VDD for the OA211's rows with `n2` joined. The charge balance gives no droop in the set timing and a rise of X in the late one: 0.044 VDD on the OA211's row 1100 at tt, where X in the deck of the fastest edge reaches 1.255 V, 0.046 VDD above VDD.
+
 The other figures of this run are given in the following table.
 
 | Row                     | Limit           | tt        | ss        |
@@ -199,9 +221,11 @@ The setup row stands close to its limit by design, because the Liberty setup is 
 
 The stack's rows fail in sign-off for a reason outside the stack. Every VSS rail taps the substrate, so the extraction takes the rails as one net and joins the rails of bits 1 to 7 to the VSS port through about 0.7 Mohm only, and in the bench they float up to about 0.8 V. The configuration declares VSS joined by the level above, as the block's grid joins it, but sign-off does not tie the pieces. These rows stand in `signoff/pending` as `tool:` rows, and `tests/test_benches.py` runs the same deck on the same extraction at tt with each loose rail tied to VSS through 1 ohm, where every row is met.
 
-#### 2.2.6 Checks of the benches
+#### 2.2.8 Checks of the benches
 
-`tests/test_cycle_bench.py` runs the cycle bench of each central cell on its extraction at tt and judges each row by the limits of the sign-off configuration. The misses above are listed there as expected failures with their causes, and the met rows must pass. The same file runs the hold deck of each cell at tt and 125 C, and checks the figures of the AND3 against ngspice's own measures on the same decks, taken at CLK's own crossings. `tests/test_patterns.py` checks the patterns against lists worked out from the networks, among them the ground-isolating rows of the OA211. Sign-off's `faults` check plants the removed output inverter in `dg_and3_1`, and the cascade row catches it (X of the second slice at 0.056 VDD at ss).
+`tests/test_cycle_bench.py` runs the cycle bench of each central cell on its extraction at tt and judges each row by the limits of the sign-off configuration. The misses above are listed there as expected failures with their causes, and the met rows must pass. The same file runs the hold deck of each cell at tt and 125 C, and checks the figures of the AND3 against ngspice's own measures on the same decks, taken at CLK's own crossings. `tests/test_patterns.py` checks the patterns against lists worked out from the networks, among them the ground-isolating rows of the OA211. Sign-off's `faults` check plants the removed output inverter in `dg_and3_1`, and the cascade row catches it (X of the second slice at 0.056 VDD at ss). It also plants the OA211 with its `n1` precharge removed from the cell table, and the droop row catches it (0.446 VDD at tt and 0.466 VDD at ss, row 1100 in the late timing).
+
+`tests/test_droop_bench.py` checks the formula and the charge balance against hand calculations, among them the study of a small netlist written for the test, `tests/cases/droop_bench/share.spice`, whose wiring capacitances give V_final = 0.825 V. It runs the AND3's droop bench on its extraction at tt and takes the least X of the worst slice again with ngspice's own measure. `tests/test_keeper_bench.py` checks the ratio against a hand calculation and, on each central cell's extraction at tt, that the source holding X carries the pull-down's current less the keeper's to within 0.1 %, and that a ratio of at least 4 goes with a free X at most 0.2 VDD. `tests/test_droop_report.py` writes the report from study files copied from a run.
 
 ## 3. Use
 
@@ -222,6 +246,7 @@ Further targets are given in the following table.
 | `make extract` | writes `build/extracted/CELL.spice` with `signoff extract`        |
 | `make waveform` | measures the input edge of `sg13g2_buf_4` again into `signoff/waveform.toml` |
 | `make signoff` | runs `signoff run signoff/droopguard.toml`                         |
+| `make report`  | writes `reports/droop.rst` from the last sign-off run               |
 | `make clean`   | removes `build/`                                                   |
 
 Characterisation takes 6 to 9 minutes per cell and corner on one core (800 to 1,142 ngspice runs, timed with six running side by side on an eight-core machine), and `make -j` runs the cells and corners side by side. CI runs one job a core.
@@ -278,6 +303,6 @@ The tools in the following table must be on the machine. `make` installs the Pyt
 | `signoff/`      | sign-off configuration and pending list                 |
 | `benches/`      | the input edge bench, kept as a source; the decks written from the cell table go to `build/benches/` |
 | `doc/`          | design review table                                     |
-| `reports/`      | short reports of runs                                   |
+| `reports/`      | short reports of runs; `droop.rst` is generated by `droopguard.droop_report` |
 | `tests/`        | pytest, with `cases/` and `faults/`                     |
 | `.ci/run`       | continuous integration                                  |

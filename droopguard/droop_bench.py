@@ -187,22 +187,8 @@ def conducting(found, cell, row, node, joined):
     return result
 
 
-def bias_deck(cell, models, netlist, row, joined, levels, vdd):
-    """Operating point of the evaluate with X and the joined nodes forced."""
-    wiring = " ".join(["high" if level else "vss" for _, level in row.state])
-    lines = [f"bias {cell.name} {row.tag}", *models, f".include {netlist}",
-             "Vdd  vdd  0  {vdd}", "Vss  vss  0  0", "Vhigh high 0 {vdd}", "Vclk clk 0 {vdd}", "Vy y 0 0",
-             f"Xdut {wiring} clk y vdd vss {cell.name}"]
-    for node in joined:
-        lines.append(f"Vforce_{node} xdut.{node} 0 {levels[node]:.6f}")
-    lines += [".end", ""]
-    return "\n".join(lines)
-
-
-def operating_point(session, name, text, values):
-    path = session.folder / f"{name}.cir"
-    path.write_text(text)
-    spice.measures(session.command([f"source {path.name}"]), [], name)
+def operating_point(session, name, cell, models, netlist, row, levels, values):
+    session.load(name, cycle_bench.evaluate_point(cell, models, netlist, row, levels))
     return session.operating_point({}, values, name)
 
 
@@ -234,14 +220,12 @@ def sharing_of(cell, row, text, models, netlist, vdd, session):
 
     # Capacitances at X = VDD with the exposed nodes halfway, then the stops
     levels = {node: vdd for node in [joined[0], *precharged]} | {node: vdd / 2 for node in exposed}
-    first = operating_point(session, f"bias_{row.tag}_0", bias_deck(cell, models, netlist, row, joined, levels, vdd),
-                            values)
+    first = operating_point(session, f"bias_{row.tag}_0", cell, models, netlist, row, levels, values)
     stop = {}
     for node, devices in stops.items():
         stop[node] = vdd - max(first[f"d{found.index(device)}_vth"] for device in devices)
     levels |= stop
-    second = operating_point(session, f"bias_{row.tag}_1", bias_deck(cell, models, netlist, row, joined, levels, vdd),
-                             values)
+    second = operating_point(session, f"bias_{row.tag}_1", cell, models, netlist, row, levels, values)
     for node, devices in stops.items():
         stop[node] = vdd - max(second[f"d{found.index(device)}_vth"] for device in devices)
 

@@ -13,7 +13,7 @@ from droopguard.patterns import BenchError
 
 HELD     = 0.2         # share of VDD at which X is held, section 5.4 of the droopguard architecture
 STUDY    = "keeper_study.json"
-SETTINGS = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+SETTINGS = cycle_bench.SETTINGS
 
 # Contention is worst with a fast PMOS and a slow NMOS, so the skewed
 # corners run beside the library's own at every sign-off corner.
@@ -36,37 +36,25 @@ class Contention:
     pulldown: list     # devices with one end on X and an input on the gate
 
 
-def contention(cell, text, dynamic="x"):
+def contention(cell, text):
     """The keeper (PMOS from VDD to X, gate on Y) and the pull-down devices at X."""
     found = extracted.devices(text, cell.name)
     keepers = [device for device in found
                if device.model.endswith("pmos") and device.gate == "Y"
-               and {device.drain, device.source} == {dynamic, "VDD"}]
+               and {device.drain, device.source} == {"x", "VDD"}]
     if len(keepers) != 1:
         raise BenchError(f"{cell.name}: {len(keepers)} keepers in the extracted netlist, not one")
     pulldown = [device for device in found
                 if device.model.endswith("nmos") and device.gate in cell.inputs
-                and dynamic in (device.drain, device.source)]
+                and "x" in (device.drain, device.source)]
     if not pulldown:
-        raise BenchError(f"{cell.name}: no pull-down device at {dynamic} in the extracted netlist")
+        raise BenchError(f"{cell.name}: no pull-down device at x in the extracted netlist")
     return Contention(keepers[0], pulldown)
 
 
 # ----------------------------------------------------------------------
 # Operating points
 # ----------------------------------------------------------------------
-
-def deck(cell, models, netlist, row, held, dynamic="x"):
-    """Evaluate with CLK high, port Y held low and the row's inputs; X held at a level or free."""
-    wiring = " ".join(["high" if level else "vss" for _, level in row.state])
-    lines = [f"keeper {cell.name} {row.tag}", *models, f".include {netlist}",
-             "Vdd  vdd  0  {vdd}", "Vss  vss  0  0", "Vhigh high 0 {vdd}", "Vclk clk 0 {vdd}", "Vy y 0 0",
-             f"Xdut {wiring} clk y vdd vss {cell.name}"]
-    if held is not None:
-        lines.append(f"Vhold xdut.{dynamic} 0 {held:.6f}")
-    lines += [".end", ""]
-    return "\n".join(lines)
-
 
 @dataclass
 class Point:
@@ -86,20 +74,16 @@ class Point:
         return ((1 - HELD) * self.vdd / self.keep) / (HELD * self.vdd / self.pull)
 
 
-def point(session, cell, parts, models, netlist, row, vdd, condition, dynamic="x"):
+def point(session, cell, parts, models, netlist, row, vdd, condition):
     """Currents with X held at 0.2 VDD, and where X settles when free."""
-    values = {"keep": f"{parts.keeper.path('xdut')}[ids]", "source": "i(vhold)"}
+    values = {"keep": f"{parts.keeper.path('xdut')}[ids]", "source": "i(vforce_x)"}
     for index, device in enumerate(parts.pulldown):
         values[f"pull{index}"] = f"{device.path('xdut')}[ids]"
     name = f"{condition}_{row.tag}"
-    path = session.folder / f"{name}_held.cir"
-    path.write_text(deck(cell, models, netlist, row, HELD * vdd, dynamic))
-    spice.measures(session.command([f"source {path.name}"]), [], name)
+    session.load(f"{name}_held", cycle_bench.evaluate_point(cell, models, netlist, row, {"x": HELD * vdd}))
     held = session.operating_point({}, values, name)
-    path = session.folder / f"{name}_free.cir"
-    path.write_text(deck(cell, models, netlist, row, None, dynamic))
-    spice.measures(session.command([f"source {path.name}"]), [], name)
-    free = session.operating_point({}, {"settle": f"v(xdut.{dynamic})"}, name)
+    session.load(f"{name}_free", cycle_bench.evaluate_point(cell, models, netlist, row, {}))
+    free = session.operating_point({}, {"settle": "v(xdut.x)"}, name)
     pull = sum(abs(held[f"pull{index}"]) for index in range(len(parts.pulldown)))
     return Point(condition, row.tag, abs(held["keep"]), pull, held["source"], free["settle"], vdd)
 

@@ -156,8 +156,8 @@ The findings made on the first landed slices are listed in the following table.
    * - F3
      - On the extracted AND3 at tt, C falling at its Liberty setup with A = B = 1 keeps Y at 0.045 VDD, but X falls to 0.57 VDD before the keeper restores it; X stays at or above 0.9 VDD only when C falls about 30 ps earlier.
      - serious
-     - Open. The setup criterion is to hold X at or above 0.9 VDD as well as Y below 0.1 VDD; the characteriser still judges Y alone.
-     - ``plan:view:setup_on_x``.
+     - Fixed. The characteriser's setup holds X at or above 0.9 VDD as well as Y at or below 0.1 VDD, and the tables were characterised again at tt and ss. The AND3's C setup at 174 ps edges moved from -169.0 to -107.6 ps at tt, where X's least is 0.909 VDD; at -139 ps X still falls to 0.74 VDD, so the shift is about 60 ps, not 30. The OA21 setup bench judges X as well (row ``oa21_setup_parallel_x``).
+     - ``tests/test_second_simulation.py`` (setup point with straight ramps, Y and X); ``tests/test_setup_bench.py`` (the binding level within 0.05 VDD of its bound at the setup, failed 40 ps short); row ``oa21_setup_parallel_x``.
    * - F4
      - The stack's VSS and VDD rails are cut at every bit edge, so its extraction joins bits 1 to 7 to the VSS port only through the substrate, and a block must reach 16 Metal1 pieces inside the macro to power it.
      - moderate
@@ -236,12 +236,12 @@ The cases met while building the slices are listed in the following table.
    * - D10
      - OpenSTA reads the ``min_pulse_width`` group of CLK but does not check it in a design, because the combinational arc from CLK to Y makes CLK a clock-tree pin and not a clock end. Timing analysis of a block would then not see a short CLK phase.
      - moderate
-     - Open. The Verilog model carries both widths as ``$width`` checks, which a simulator with timing checks reports. A block that uses the slices must check the CLK phases by its own constraints until the Liberty form is settled. Found by reading OpenSTA's source and by a run on a one-cell netlist; not covered by a test.
-     - None yet (``plan:view:pulse_width_in_sta``).
+     - Fixed. The evaluate is a ``rising_edge`` arc and the precharge a ``falling_edge`` arc from CLK to Y, and CLK carries ``clock : true``. OpenSTA then ends the clock at CLK, checks its pulse widths and times Y as data (D27).
+     - ``tests/test_sta_pipeline.py``.
    * - D11
      - The characterised setups of ``dg_and3_1`` are negative (an input may fall up to 412 ps after CLK rises at tt with 641 ps edges), because the foot conducts only once CLK is well up. Verilog's ``$setup`` takes no negative limit.
      - minor
-     - The model writes such a limit as 0 with the Liberty value beside it in a comment, which is safe. Icarus Verilog does not enforce ``$setup``, ``$hold`` or ``$width`` in any case.
+     - Replaced (D28). The limit written as 0 could never fire.
      - ``tests/test_verilog.py``.
    * - D12
      - Sign-off's ``arcs`` check passed leakage and input-pin energies of ``dg_and3_1`` that differ from its own re-simulation by more than its factor of 1.35: the evaluated state's leakage was 74.9 pW in Liberty and 213.4 pW in sign-off at tt, and the energy of C toggling alone 0.004 fJ against 0.27 fJ. The characteriser counted the supply alone, while sign-off counts every source, including the gate leakage drawn from the inputs.
@@ -259,10 +259,10 @@ The cases met while building the slices are listed in the following table.
      - Not a fault of the stack. The configuration declares VSS joined by the level above, as a block's grid joins every rail, but sign-off does not tie the pieces in its simulation. The three failing rows and the stack's logic item stand in ``signoff/pending`` as ``tool:`` rows. The own check that stands in runs the same deck on the same extraction at tt with each loose rail tied to VSS at one node through 1 ohm (``droopguard.benches.on_extraction``), where every row is met.
      - ``tests/test_benches.py`` (stack8 on its extraction, at tt); ``tests/test_extracted.py``; the ``tool:`` rows.
    * - D15
-     - The ``oa21_setup_parallel`` row applies the Liberty setup of C, which is the passing end of the characteriser's bisection with Y at most 0.1 VDD, so the row's figure stands just under its limit by design (0.0996 VDD at ss). A change of numerics between the characteriser and the bench could move it over by less than the bisection's step.
+     - The ``oa21_setup_parallel`` row applies the Liberty setup of C, which is the passing end of the characteriser's bisection with Y at most 0.1 VDD, so the row's figure stood just under its limit by design (0.0996 VDD at ss). A change of numerics between the characteriser and the bench could move it over by less than the bisection's step. Since the setup is judged on X as well (F3), X binds instead: ``oa21_setup_parallel_x`` stands at 0.906 VDD at ss and Y at 0.006 VDD.
      - minor
      - The bench takes the characteriser's load, time step and timing for each grid point, one run a point, so that it repeats the characterised run apart from the supply header. The row's limit is not changed. Its worth is the state: a setup taken with A = 1 and B = 0 lets Y reach 0.12 to 0.2 VDD (second review, case 4).
-     - Sign-off row ``oa21_setup_parallel``; ``tests/test_setup_bench.py`` (40 ps short of the setup Y rises past 0.1 VDD).
+     - Sign-off rows ``oa21_setup_parallel`` and ``oa21_setup_parallel_x``; ``tests/test_setup_bench.py`` (40 ps short of the setup Y or X passes its level).
    * - D16
      - The first precharge bench found X at 0.90 VDD at the end of the characterised least CLK low width of the AND3 at tt with 174 ps edges and 5 fF on Y. The width (293 ps) had been taken at 108 fF alone. A light load lets Y fall inside the low phase, and Y's fall couples X down through the inverter's gate-drain capacitance before the keeper restores it. Over the five loads of the index the width was 322 ps at 1 fF, 303 ps at 23.4 fF and 293 ps from 39 fF up; at 640.8 ps edges the greatest was at 23.4 fF.
      - serious
@@ -318,3 +318,18 @@ The cases met while building the slices are listed in the following table.
      - minor
      - Reported, not gated, as the specification asks. ``reports/droop.rst`` says how each term is taken; ``tests/test_droop_bench.py`` checks both against hand calculations on a netlist written for the test.
      - ``reports/droop.rst``; ``tests/test_droop_bench.py``.
+   * - D27
+     - In OpenSTA, with kit flops launching on the falling clock, the AND3 into the OA21 into the OA211 on one CLK and kit latches capturing the Ys, the combinational CLK to Y arc made every Y a clock net. At ss a 1.0 ns high phase broke the AND3's least high width (1.38 ns) with no report, and 0.5 pF on a Y was not listed by the capacitance check. Y had no ``max_capacitance`` and the library no ``default_max_transition``, so a load past 108 fF was extrapolated silently.
+     - serious
+     - The CLK arcs are edge arcs (D10). Y has a ``max_capacitance`` of 108 fF, each data input a ``max_transition`` of 640.8 ps, and the library takes the kit's ``default_*`` attributes of the same corner. Sign-off's ``liberty``, ``arcs`` and ``logic`` checks pass the edge form.
+     - ``tests/test_sta_pipeline.py``: the 1.0 ns high phase reports the AND3's high width, 1.6 ns reports none, 109 fF on the AND3's Y is listed and 100 fF is not; the test fails on the Liberty written before this change.
+   * - D28
+     - The AND3's ``hold_falling`` on A lets A fall up to 0.348 ns before CLK falls, but the model drove Y unknown when A fell 0.3 ns before CLK fell. Its ``$setup`` and ``$hold`` were written as 0 where Liberty is negative, so they could never fire.
+     - moderate
+     - Each data input has one ``$nochange(posedge CLK, negedge P, setup, hold)`` with Liberty's signed limits. A ``$setuphold`` binds both limits to one CLK edge, and sign-off reads its second limit as a check on that edge (a hold of A to CLK rising, which Liberty does not have), so it was not used. Icarus and Verilator run no timing checks, so the model's body follows the same window: a fall inside the setup takes the evaluate back, a later one holds Y, and Y becomes unknown if CLK is still high when the hold has run out. ``$nochange`` is stricter than the body where another input keeps the function true.
+     - ``tests/test_verilog.py`` (the three falls of this case on every pin of the test library, and falls 5 ps either side of each setup and hold); one listed miss: a fall after CLK falls inside a positive hold is seen only by ``$nochange``.
+   * - D29
+     - Two weaknesses found by planting small bugs in copies of the project, which every test passed. The OA21 setup bench with its side inputs at 0.9 VDD lowered the Y peak at the Liberty setup from 0.078 to 0.046 VDD at tt, because the tests bounded that peak from above only. The characteriser with the sign of the input sources' leakage terms flipped wrote a leakage of -63.6 pW for the AND3 at tt, which sign-off failed only on ``rebuilt``.
+     - moderate
+     - The setup bench's deck is checked for side inputs on a source at the supply, and its run at the Liberty setup must leave the binding level within 0.05 VDD of its bound. The characteriser stops on a leakage that is not a power drawn, and the Liberty writer refuses it in a record.
+     - ``tests/test_setup_bench.py``; ``tests/test_characterise.py`` (negative, zero and NaN leakage, and every leakage of the committed Liberty above zero); ``tests/test_liberty.py``.

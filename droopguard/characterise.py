@@ -35,6 +35,7 @@ CONSTRAINT_STEP = "10p"    # the same for constraint and pulse-width runs
 FULL_LEVEL   = 0.95     # Y fully up at the end of the least high width, share of VDD
 EVALUATED    = 0.9      # Y evaluated, share of VDD, within a tenth of its rail
 GLITCH_LEVEL = 0.1      # Y still low after a setup, share of VDD
+KEPT_LEVEL   = 0.9      # X still up after a setup, share of VDD
 PRECHARGED   = 0.95     # X and precharged nodes after the low phase
 SETTLED      = 0.01     # Y at the end of an energy window, off its rail
 
@@ -51,6 +52,7 @@ THRESHOLDS = [
     "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_fall",
     "slew_derate_from_library",
 ]
+
 
 
 class CharacteriseError(Exception):
@@ -123,21 +125,34 @@ def kit_library(corner):
     return path
 
 
-def thresholds(path):
-    """Threshold attributes of a Liberty library group."""
+def _header_numbers(path, names, what):
+    """Numeric attributes of a Liberty library group, every one required."""
     try:
         header = liberty.parse(path).attributes
-        found = {name: float(header[name]) for name in THRESHOLDS if name in header}
+        found = {name: float(header[name]) for name in names if name in header}
     except liberty.LibertyError as error:
         raise CharacteriseError(str(error)) from error
     except ValueError as error:
-        raise CharacteriseError(f"{path}: a threshold is not a number ({error})") from error
-    for name in THRESHOLDS:
+        raise CharacteriseError(f"{path}: a {what} is not a number ({error})") from error
+    for name in names:
         if name not in found:
             raise CharacteriseError(f"{path}: no {name} in the header")
+        if not math.isfinite(found[name]):
+            raise CharacteriseError(f"{path}: {name} is not finite")
+    return found
+
+
+def thresholds(path):
+    """Threshold attributes of a Liberty library group."""
+    found = _header_numbers(path, THRESHOLDS, "threshold")
     if found["slew_derate_from_library"] != 1.0:
         raise CharacteriseError(f"{path}: slew_derate_from_library other than 1 is not handled")
     return found
+
+
+def defaults(path):
+    """Default limits and loads of a Liberty library group."""
+    return _header_numbers(path, liberty.DEFAULTS, "default")
 
 
 # ----------------------------------------------------------------------
@@ -607,7 +622,11 @@ class Bench:
         terms += [f"-v({pin.lower()})*i(v{pin.lower()})" for pin in self.cell.inputs + ["CLK"]]
         values = self.session.operating_point(self.settings(sources, LOADS[0]), {"power": " + ".join(terms)},
                                               f"run {self.count}")
-        return values["power"] * 1e12
+        power = values["power"] * 1e12
+        if not power > 0:
+            raise CharacteriseError(f"{self.cell.name}: leakage of {when(state, 'CLK' if clock else '!CLK')} "
+                                    f"is {power:g} pW, not a power drawn by the cell")
+        return power
 
     # ------------------------------------------------------------------
     # Constraints
@@ -665,7 +684,11 @@ class Bench:
         return greatest(widths, widths, "low-width")
 
     def setup(self, group, state, data_slew, clock_slew):
-        """Least time from the group's fall to CLK rising with Y kept low."""
+        """Least time from the group's fall to CLK rising with Y kept low and X kept up.
+
+        Y alone is not enough. A late fall can leave Y below its glitch
+        level while X has dropped well below the inverter's threshold, and
+        the keeper restores X only after the next stage has seen it."""
         early, late, clock, stop = setup_timing(self.edges, data_slew, clock_slew)
 
         def passes(time):
@@ -673,9 +696,10 @@ class Bench:
             sources["CLK"] = (0, [(clock, clock_slew, 1)])
             for pin in group:
                 sources[pin] = (1, [(clock - time, data_slew, -1)])
-            values = self.run(sources, LOADS[0], stop, [f"tran y_most MAX v(y) FROM=0 TO={stop:.6f}n"],
+            values = self.run(sources, LOADS[0], stop, [f"tran y_most MAX v(y) FROM=0 TO={stop:.6f}n",
+                                                        f"tran x_least MIN v(xcell.x) FROM=0 TO={stop:.6f}n"],
                               CONSTRAINT_STEP)
-            return values["y_most"] <= GLITCH_LEVEL * self.vdd
+            return values["y_most"] <= GLITCH_LEVEL * self.vdd and values["x_least"] >= KEPT_LEVEL * self.vdd
 
         return bisect(passes, -late, early)
 
@@ -726,9 +750,12 @@ def characterise(cell, corner, netlist, folder, points=None):
         clock_state = bench.pick(clock_states(cell), lambda state, slew, load: bench.clock_arc(state, slew, load))
         names = ["cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power"]
         clock_tables = bench.grid(bench.clock_arc, clock_state, names)
-        arcs = [{"related_pin": "CLK", "timing_type": "combinational", "timing_sense": "positive_unate",
-                 "side_state": when(clock_state),
-                 **{name: clock_tables[name] for name in names[:4]}}]
+        # The evaluate and the precharge are edge arcs, so that timing
+        # analysis ends the clock network at CLK and times Y as data.
+        arcs = [{"related_pin": "CLK", "timing_type": "rising_edge", "side_state": when(clock_state),
+                 **{name: clock_tables[name] for name in names[:2]}},
+                {"related_pin": "CLK", "timing_type": "falling_edge", "side_state": when(clock_state),
+                 **{name: clock_tables[name] for name in names[2:4]}}]
         power = [{"pin": "Y", "related_pin": "CLK", "rise_power": clock_tables["rise_power"],
                   "fall_power": clock_tables["fall_power"]}]
         side_states = {}
@@ -787,6 +814,7 @@ def characterise(cell, corner, netlist, folder, points=None):
         "corner":         asdict(corner),
         "kit_library":    library.stem,
         "thresholds":     levels,
+        "defaults":       defaults(library),
         "area_um2":       round(cell.width * cell.height, 4),
         "function":       function(cell),
         "inputs":         cell.inputs + ["CLK"],

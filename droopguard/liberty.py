@@ -23,7 +23,21 @@ THRESHOLDS = (
     "slew_derate_from_library",
 )
 
+# Library defaults, taken as the kit gives them; its wire loads are left out
+DEFAULTS = (
+    "default_cell_leakage_power",
+    "default_fanout_load",
+    "default_inout_pin_cap",
+    "default_input_pin_cap",
+    "default_output_pin_cap",
+    "default_leakage_power_density",
+    "default_max_capacitance",
+    "default_max_fanout",
+    "default_max_transition",
+)
+
 ARC_TYPES    = ("combinational", "combinational_rise", "combinational_fall", "rising_edge", "falling_edge")
+EDGE_TYPES   = ("rising_edge", "falling_edge")
 SENSES       = ("positive_unate", "negative_unate", "non_unate")
 CHECK_TYPES  = ("setup_rising", "hold_falling")
 DELAY_TABLES = (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition"))
@@ -289,6 +303,12 @@ class _Fields:
     def number(self, parent, key, where=""):
         return self.finite(*self.get(parent, key, where))
 
+    def positive(self, parent, key, where=""):
+        value, item = self.get(parent, key, where)
+        if self.finite(value, item) <= 0:
+            self.fail(item, f"{value} is not above zero")
+        return float(value)
+
     def text(self, parent, key, where="", pattern=None):
         value, item = self.get(parent, key, where)
         if not isinstance(value, str):
@@ -377,11 +397,19 @@ def _arcs(fields, data, inputs, shape):
     for where, entry in fields.entries(data, "arcs"):
         arc = {
             "related_pin":  fields.choice(entry, "related_pin", where, inputs),
-            "timing_sense": fields.choice(entry, "timing_sense", where, SENSES),
             "timing_type":  fields.choice(entry, "timing_type", where, ARC_TYPES),
             "side_state":   fields.text(entry, "side_state", where, COMMENT),
             "tables":       _tables(fields, entry, where, [name for pair in DELAY_TABLES for name in pair], shape),
         }
+
+        # An edge arc has no sense; it launches Y from the edge.
+        if arc["timing_type"] in EDGE_TYPES:
+            if "timing_sense" in entry:
+                fields.fail(f"{where}.timing_sense", f"a {arc['timing_type']} arc has no sense")
+            if arc["related_pin"] != CLOCK:
+                fields.fail(f"{where}.related_pin", f"a {arc['timing_type']} arc starts at {CLOCK}")
+        else:
+            arc["timing_sense"] = fields.choice(entry, "timing_sense", where, SENSES)
         for delay, slew in DELAY_TABLES:
             if (delay in arc["tables"]) != (slew in arc["tables"]):
                 fields.fail(where, f"{delay} and {slew} must come together")
@@ -432,9 +460,9 @@ def _pulse_width(fields, data, size):
 
 def _leakage(fields, data, pins):
     leakage = fields.object(data, "leakage")
-    states = [(fields.expression(entry, "when", where, pins), fields.number(entry, "value_pw", where))
+    states = [(fields.expression(entry, "when", where, pins), fields.positive(entry, "value_pw", where))
               for where, entry in fields.entries(leakage, "states", "leakage")]
-    return {"cell": fields.number(leakage, "cell_pw", "leakage"), "states": states}
+    return {"cell": fields.positive(leakage, "cell_pw", "leakage"), "states": states}
 
 
 def _power(fields, data, inputs, output, sizes):
@@ -497,6 +525,12 @@ def read(path, corner_name, cell=None):
         if key not in THRESHOLDS:
             fields.fail(f"thresholds.{key}", "is not a Liberty threshold attribute")
 
+    # Library defaults
+    defaults = fields.object(data, "defaults")
+    for key in defaults:
+        if key not in DEFAULTS:
+            fields.fail(f"defaults.{key}", "is not a Liberty default attribute of the kit")
+
     # Pins and indices
     inputs, output = _pins(fields, data)
     index = fields.object(data, "index")
@@ -509,6 +543,7 @@ def read(path, corner_name, cell=None):
         "cell":        name,
         "corner":      corner,
         "thresholds":  {key: fields.number(thresholds, key, "thresholds") for key in THRESHOLDS},
+        "defaults":    {key: fields.number(defaults, key, "defaults") for key in DEFAULTS},
         "area":        fields.number(data, "area_um2"),
         "function":    fields.expression(data, "function", "", inputs),
         "inputs":      inputs,
@@ -615,6 +650,8 @@ def _header(writer, name, record, groups):
     writer.attribute("pulling_resistance_unit", '"1kohm"')
     writer.attribute("time_unit", '"1ns"')
     writer.attribute("voltage_unit", '"1V"')
+    for key in DEFAULTS:
+        writer.attribute(key, _value(record["defaults"][key]))
     for key in THRESHOLDS:
         writer.attribute(key, _value(record["thresholds"][key]))
     writer.attribute("nom_process", "1")
@@ -646,6 +683,10 @@ def _input_pin(writer, record, pin, names):
     capacitance = record["capacitance"][pin]
     writer.open(f"pin ({pin})")
     writer.attribute("direction", "input")
+    if pin == CLOCK:
+        writer.attribute("clock", "true")
+    else:
+        writer.attribute("max_transition", _value(index["slew"][-1]))
     writer.attribute("capacitance", _value((capacitance["rise"] + capacitance["fall"]) / 2))
     writer.attribute("rise_capacitance", _value(capacitance["rise"]))
     writer.attribute("fall_capacitance", _value(capacitance["fall"]))
@@ -681,13 +722,15 @@ def _output_pin(writer, record, names):
     indices = [record["index"]["slew"], record["index"]["load"]]
     writer.open(f"pin ({record['output']})")
     writer.attribute("direction", "output")
+    writer.attribute("max_capacitance", _value(record["index"]["load"][-1]))
     writer.attribute("function", f'"{record["function"]}"')
 
     # The arcs carry no when, so sign-off takes the slowest side state.
     for arc in record["arcs"]:
         writer.open("timing ()")
         writer.attribute("related_pin", f'"{arc["related_pin"]}"')
-        writer.attribute("timing_sense", arc["timing_sense"])
+        if "timing_sense" in arc:
+            writer.attribute("timing_sense", arc["timing_sense"])
         writer.attribute("timing_type", arc["timing_type"])
         _side_state(writer, arc)
         for pair in DELAY_TABLES:
@@ -739,7 +782,7 @@ def text(records):
     """Liberty text of the records, a dict from record path to record."""
     first = next(iter(records.values()))
     for path, record in records.items():
-        for key in ("corner", "thresholds", "index"):
+        for key in ("corner", "thresholds", "defaults", "index"):
             _agree(path, record, first, key)
 
     name = file_name(first["corner"]).removesuffix(".lib")

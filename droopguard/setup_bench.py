@@ -14,8 +14,8 @@ from droopguard.patterns import BenchError
 CONFIG = Path("signoff/droopguard.toml")
 
 # The runs take the characteriser's load, step and timing, because the
-# Liberty setup is the passing end of its bisection and Y then stands
-# close to 0.1 VDD by design.
+# Liberty setup is the passing end of its bisection, where Y or X stands
+# close to its level by design.
 LOAD = characterise.LOADS[0]
 STEP = characterise.CONSTRAINT_STEP
 
@@ -94,14 +94,15 @@ def deck(cell, pin, data_slew, clock_slew, setup, edges, vdd, header, netlist):
         "",
         f".tran {STEP} {stop + 0.05:.6f}n",
         f".meas tran y_peak MAX v(y) FROM=0 TO={stop:.6f}n",
+        f".meas tran x_least MIN v(xcell.x) FROM=0 TO={stop:.6f}n",
         ".end",
         "",
     ]
     return "\n".join(lines)
 
 
-def peaks(cell, pin, data_slews, clock_slews, values, edges, vdd, header, netlist, folder):
-    """Y peak of every grid point, share of VDD, by (data slew, clock slew)."""
+def levels(cell, pin, data_slews, clock_slews, values, edges, vdd, header, netlist, folder):
+    """Y peak and least X of every grid point, shares of VDD, by (data slew, clock slew)."""
     folder = Path(folder)
     found = {}
     for row, data in enumerate(data_slews):
@@ -109,7 +110,8 @@ def peaks(cell, pin, data_slews, clock_slews, values, edges, vdd, header, netlis
             name = f"setup_{row}{column}"
             path = folder / f"{name}.sp"
             path.write_text(deck(cell, pin, data, clock, values[row][column], edges, vdd, header, netlist))
-            found[data, clock] = spice.run_deck(path, folder / name, ["y_peak"])["y_peak"] / vdd
+            measured = spice.run_deck(path, folder / name, ["y_peak", "x_least"])
+            found[data, clock] = {key: value / vdd for key, value in measured.items()}
     return found
 
 
@@ -127,8 +129,8 @@ def run(cell_name, pin, config=CONFIG):
     path, library = corner_library(settings["SIGNOFF_CORNER"], cell_name, config)
     data, clock, values = setup_table(library, cell_name, pin, path)
     edges = Edges(waveform.load(), characterise.thresholds(path))
-    return peaks(cell, pin, data, clock, values, edges, vdd, settings["SIGNOFF_HEADER"],
-                 settings["SIGNOFF_NETLIST"], settings["SIGNOFF_DIR"])
+    return levels(cell, pin, data, clock, values, edges, vdd, settings["SIGNOFF_HEADER"],
+                  settings["SIGNOFF_NETLIST"], settings["SIGNOFF_DIR"])
 
 
 def main(argv=None):
@@ -143,8 +145,10 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     for (data, clock), value in found.items():
-        print(f"* data slew {data:g} ns, clock slew {clock:g} ns: Y peak {value:.6f} of VDD")
-    print(f"y_peak_vdd = {max(found.values()):.6g}")
+        print(f"* data slew {data:g} ns, clock slew {clock:g} ns: "
+              f"Y peak {value['y_peak']:.6f}, least X {value['x_least']:.6f} of VDD")
+    print(f"y_peak_vdd = {max(value['y_peak'] for value in found.values()):.6g}")
+    print(f"x_least_vdd = {min(value['x_least'] for value in found.values()):.6g}")
     return 0
 
 

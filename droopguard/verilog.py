@@ -154,12 +154,6 @@ def network(function):
 # ----------------------------------------------------------------------
 
 @dataclass
-class Limit:
-    value:    float
-    liberty:  float
-
-
-@dataclass
 class Cell:
     name:      str
     inputs:    list
@@ -168,8 +162,8 @@ class Cell:
     delays:    dict
     setup:     dict
     hold:      dict
-    high:      Limit
-    low:       Limit
+    high:      float
+    low:       float
 
     @property
     def data(self):
@@ -180,11 +174,25 @@ def _related(group):
     return group.attributes.get("related_pin", "").split()
 
 
+def _arcs(pin, related, timing_type):
+    return [group for group in pin.all("timing")
+            if related in _related(group) and group.attributes.get("timing_type") == timing_type]
+
+
 def _arc(pin, related, timing_type, problem):
-    for group in pin.all("timing"):
-        if related in _related(group) and group.attributes.get("timing_type") == timing_type:
-            return group
-    raise problem(f"{pin.label} timing({related}, {timing_type})", "no such timing group")
+    arcs = _arcs(pin, related, timing_type)
+    if not arcs:
+        raise problem(f"{pin.label} timing({related}, {timing_type})", "no such timing group")
+    return arcs[0]
+
+
+def _clock_arc(output, timing_type, problem):
+    if _arcs(output, CLOCK, timing_type):
+        return _arc(output, CLOCK, timing_type, problem)
+    text = "no such timing group"
+    if _arcs(output, CLOCK, "combinational"):
+        text += f"; a combinational {CLOCK} arc is not read, Liberty must give rising_edge and falling_edge"
+    raise problem(f"{output.label} timing({CLOCK}, {timing_type})", text)
 
 
 def _table(timing, kind, where, problem):
@@ -210,8 +218,7 @@ def _delay(timing, kind, where, problem):
 
 def _limit(timing, kind, where, problem):
     table, _ = _table(timing, kind, where, problem)
-    largest = max(max(row) for row in table)
-    return Limit(max(largest, 0.0), largest)
+    return max(max(row) for row in table)
 
 
 def load(path, name):
@@ -253,10 +260,11 @@ def load(path, name):
             raise problem(output.label, f"input {pin} is not in function \"{function}\"")
 
     # Path delays
-    clock_arc = _arc(output, CLOCK, "combinational", problem)
-    where = f"{output.label} timing({CLOCK}, combinational)"
-    delays = {CLOCK: (_delay(clock_arc, "cell_rise", where, problem),
-                      _delay(clock_arc, "cell_fall", where, problem))}
+    edges = {}
+    for timing_type, kind in (("rising_edge", "cell_rise"), ("falling_edge", "cell_fall")):
+        arc = _clock_arc(output, timing_type, problem)
+        edges[kind] = _delay(arc, kind, f"{output.label} timing({CLOCK}, {timing_type})", problem)
+    delays = {CLOCK: (edges["cell_rise"], edges["cell_fall"])}
     for pin in data:
         timing = _arc(output, pin, "combinational_rise", problem)
         rise = _delay(timing, "cell_rise", f"{output.label} timing({pin}, combinational_rise)", problem)
@@ -272,11 +280,14 @@ def load(path, name):
     # Pulse widths
     clock = pins[CLOCK]
     widths = [group for group in clock.all("timing") if group.attributes.get("timing_type") == "min_pulse_width"]
-    if not widths:
-        raise problem(f"{clock.label} timing({CLOCK}, min_pulse_width)", "no such timing group")
     where = f"{clock.label} timing({CLOCK}, min_pulse_width)"
+    if not widths:
+        raise problem(where, "no such timing group")
     high = _limit(widths[0], "rise_constraint", where, problem)
     low = _limit(widths[0], "fall_constraint", where, problem)
+    for kind, value in (("rise_constraint", high), ("fall_constraint", low)):
+        if round(value, 4) < 0:
+            raise problem(f"{where} {kind}", f"least width {number(value)} is below zero")
 
     return Cell(name, inputs, outputs[0], expression(tree), delays, setup, hold, high, low)
 
@@ -296,12 +307,6 @@ def _source(path):
     return Path(os.path.relpath(path, ROOT)).as_posix()
 
 
-def _checked(line, limit):
-    if limit.liberty < 0:
-        return f"{line}  // Liberty gives {number(limit.liberty)}, written as 0"
-    return line
-
-
 def _specify(cell):
     out = cell.output
     row, column = DELAY_ENTRY
@@ -311,14 +316,160 @@ def _specify(cell):
     for pin in [CLOCK] + cell.data:
         rise, fall = cell.delays[pin]
         lines.append(f"    ({pin:<{paths}} => {out}) = ({number(rise)}, {number(fall)});")
+    lines += [
+        "",
+        "    // Liberty puts the setup on the rising CLK edge and the hold on the",
+        "    // falling one, which a $setuphold cannot bind, and $setup and $hold",
+        "    // take no limit below zero, so one $nochange spans both.",
+    ]
     for pin in cell.data:
-        limit = cell.setup[pin]
-        lines.append(_checked(f"    $setup(negedge {pin + ',':<{data}} posedge {CLOCK}, {number(limit.value)});", limit))
-    for pin in cell.data:
-        limit = cell.hold[pin]
-        lines.append(_checked(f"    $hold(negedge {CLOCK}, negedge {pin + ',':<{data}} {number(limit.value)});", limit))
-    lines.append(_checked(f"    $width(posedge {CLOCK}, {number(cell.high.value)});", cell.high))
-    lines.append(_checked(f"    $width(negedge {CLOCK}, {number(cell.low.value)});", cell.low))
+        lines.append(f"    $nochange(posedge {CLOCK}, negedge {pin + ',':<{data}} "
+                     f"{number(cell.setup[pin]):>7}, {number(cell.hold[pin]):>7}, notifier);")
+    lines += [
+        "",
+        f"    $width(posedge {CLOCK}, {number(cell.high)});",
+        f"    $width(negedge {CLOCK}, {number(cell.low)});",
+    ]
+    return lines
+
+
+def _body(cell):
+    """Declarations and the always block that follow the Liberty windows."""
+    data = cell.data
+    setup = {pin: round(cell.setup[pin], 4) for pin in data}
+    hold = {pin: round(cell.hold[pin], 4) for pin in data}
+    early = [pin for pin in data if setup[pin] > 0]
+    name_width = max(len(f"settled_{pin}") for pin in data) + 1
+
+    # Limits and state
+    limits = [(f"SETUP_{pin}", setup[pin]) for pin in data if setup[pin] != 0]
+    limits += [(f"HOLD_{pin}", hold[pin]) for pin in data if hold[pin] < 0]
+    lines = []
+    if limits:
+        limit_width = max(len(name) for name, _ in limits)
+        lines.append("  // Liberty limits of the data pins (ns)")
+        lines += [f"  localparam real {name:<{limit_width}} = {number(value):>7};" for name, value in limits]
+        lines.append("")
+    groups = [["phase"], [f"settled_{pin}" for pin in data], [f"expired_{pin}" for pin in data if hold[pin] < 0],
+              [f"fallen_{pin}" for pin in early], [f"aged_{pin}" for pin in early]]
+    counters = [name for group in groups for name in group]
+    seen = ", ".join(f"seen_{pin}" for pin in data)
+    lines += [
+        "  reg     state;",
+        f"  reg     clock, {seen}, seen_notifier;",
+        "  reg     late, violated;",
+    ]
+    lines += [f"  integer {', '.join(group)};" for group in groups if group]
+    lines += [
+        "",
+        "  // Only timing checks drive the notifier, and Verilator runs none.",
+        "  /* verilator lint_off UNDRIVEN */",
+        "  reg     notifier;",
+        "  /* verilator lint_on UNDRIVEN */",
+        "",
+        "  initial begin",
+    ]
+    lines += [f"    {name:<{name_width}}= 0;" for name in counters]
+    lines += ["  end", ""]
+
+    # Sensitivity
+    expiring = [f"expired_{pin}" for pin in data if hold[pin] < 0]
+    lines.append(f"  always @({' or '.join(cell.inputs + ['notifier'] + expiring)}) begin")
+
+    # Falls ahead of the rise
+    if early:
+        lines += [
+            "",
+            "    // Falls that a positive setup counts back from the next CLK rise",
+        ]
+        for pin in early:
+            lines += [
+                f"    if (seen_{pin} === 1'b1 && {pin} === 1'b0) begin",
+                f"      fallen_{pin} = fallen_{pin} + 1;",
+                f"      aged_{pin} <= #(SETUP_{pin}) fallen_{pin};",
+                "    end",
+            ]
+
+    # Clock edges
+    lines += [
+        "",
+        "    // Clock edges",
+        f"    if ({CLOCK} !== clock) begin",
+        "      phase = phase + 1;",
+        f"      if ({CLOCK} === 1'b1) begin",
+        f"        state = {cell.network};",
+    ]
+    for pin in early:
+        lines.append(f"        if (state === 1'b0 && aged_{pin} != fallen_{pin})")
+        lines.append("          state = 1'bx;")
+    for pin in data:
+        if setup[pin] < 0:
+            lines.append(f"        settled_{pin} <= #(-SETUP_{pin}) phase;")
+        else:
+            lines.append(f"        settled_{pin} = phase;")
+    lines += [
+        "      end",
+        f"      else if ({CLOCK} === 1'b0)",
+        "        state = 1'b0;",
+        f"      else if (state !== 1'b0 || ({cell.network}) !== 1'b0)",
+        "        state = 1'bx;",
+        "    end",
+    ]
+
+    # Evaluate
+    lines += [
+        "",
+        "    // Inputs during evaluate. A fall that turns the network false inside",
+        "    // every fallen pin's setup takes the evaluate back. Any later fall",
+        "    // keeps Y high until that pin's hold runs out.",
+        f"    else if ({CLOCK} === 1'b1) begin",
+        "      if (state === 1'b0)",
+        f"        state = {cell.network};",
+        f"      else if (state === 1'b1 && ({cell.network}) !== 1'b1) begin",
+        "        late = 1'b0;",
+        f"        violated = ({cell.network}) !== 1'b0;",
+    ]
+    for pin in data:
+        lines.append(f"        if (seen_{pin} === 1'b1 && {pin} === 1'b0 && settled_{pin} == phase) begin")
+        lines.append("          late = 1'b1;")
+        if hold[pin] < 0:
+            lines.append(f"          expired_{pin} <= #(-HOLD_{pin}) phase;")
+        else:
+            lines.append("          violated = 1'b1;")
+        lines.append("        end")
+    lines += [
+        "        if (violated)",
+        "          state = 1'bx;",
+        "        else if (!late)",
+        "          state = 1'b0;",
+        "      end",
+        "    end",
+        "",
+        "    // Inputs while CLK is unknown",
+        f"    else if ({CLOCK} !== 1'b0 && (state !== 1'b0 || ({cell.network}) !== 1'b0))",
+        "      state = 1'bx;",
+    ]
+
+    # Holds and timing checks
+    lines += ["", "    // Holds run out and timing-check violations"]
+    if expiring:
+        ended = " || ".join(f"{name} == phase" for name in expiring)
+        lines += [f"    if ({CLOCK} === 1'b1 && ({ended}))", "      state = 1'bx;"]
+    lines += [
+        "    if (notifier !== seen_notifier)",
+        "      state = 1'bx;",
+        "",
+        f"    clock = {CLOCK};",
+    ]
+    for pin in data:
+        lines.append(f"    seen_{pin} = {pin};")
+    lines += [
+        "    seen_notifier = notifier;",
+        "  end",
+        "",
+        f"  assign {cell.output} = state;",
+        "",
+    ]
     return lines
 
 
@@ -340,34 +491,8 @@ def model(cell, source):
     ]
     lines += [f"  {'input':<{width}} {pin};" for pin in cell.inputs]
     lines += [f"  {'output':<{width}} {cell.output};", ""]
-
+    lines += _body(cell)
     lines += [
-        "  reg state;",
-        "",
-        "  // Next output of the gate",
-        "  function next_state;",
-        "    input clock;",
-        "    input network;",
-        "    input previous;",
-        "    reg   evaluated;",
-        "    begin",
-        "      // Once a true input falls after an evaluate, X floats, so Y stays x",
-        "      // until the clock falls, whatever the inputs do.",
-        "      if (previous === 1'b0)",
-        "        evaluated = network;",
-        "      else if (previous === 1'b1 && network === 1'b1)",
-        "        evaluated = 1'b1;",
-        "      else",
-        "        evaluated = 1'bx;",
-        "      next_state = clock & evaluated;",
-        "    end",
-        "  endfunction",
-        "",
-        f"  always @({' or '.join(cell.inputs)})",
-        f"    state = next_state({CLOCK}, {cell.network}, state);",
-        "",
-        f"  assign {cell.output} = state;",
-        "",
         "  // Path delays are ignored by Verilator, which warns on them, so the",
         "  // warning is turned off around the block.",
         "  /* verilator lint_off SPECIFYIGN */",

@@ -8,7 +8,7 @@ import stat
 
 import pytest
 
-from droopguard import characterise, spice, table, waveform
+from droopguard import characterise, liberty, spice, table, waveform
 
 from conftest import ROOT
 
@@ -281,11 +281,78 @@ def test_garbled_kit_library_is_refused(tmp_path):
         characterise.thresholds(header)
 
 
-def test_header_without_a_threshold_is_refused(tmp_path):
+@pytest.mark.parametrize("reader, present, missing", [
+    (characterise.thresholds, "input_threshold_pct_rise : 50", "input_threshold_pct_fall"),
+    (characterise.defaults,   "default_max_transition : 2.5",  "default_cell_leakage_power"),
+])
+def test_header_without_an_attribute_is_refused(tmp_path, reader, present, missing):
     header = tmp_path / "cut.lib"
-    header.write_text("library (cut) {\n  input_threshold_pct_rise : 50;\n}\n")
-    with pytest.raises(characterise.CharacteriseError, match="input_threshold_pct_fall"):
-        characterise.thresholds(header)
+    header.write_text(f"library (cut) {{\n  {present};\n}}\n")
+    with pytest.raises(characterise.CharacteriseError, match=missing):
+        reader(header)
+
+
+def test_kit_defaults_are_read():
+    corner = characterise.load_corner("ss", CONFIG)
+    found = characterise.defaults(characterise.kit_library(corner))
+    assert list(found) == list(liberty.DEFAULTS)
+    assert found["default_max_transition"] == 2.5074
+    assert found["default_max_capacitance"] == 0.3
+
+
+def test_default_that_is_a_word_is_refused(tmp_path):
+    header = tmp_path / "cut.lib"
+    lines = [f"  {name} : 1;" for name in liberty.DEFAULTS if name != "default_max_fanout"]
+    header.write_text("library (cut) {\n" + "\n".join(lines) + "\n  default_max_fanout : many;\n}\n")
+    with pytest.raises(characterise.CharacteriseError, match="default is not a number"):
+        characterise.defaults(header)
+
+
+# ----------------------------------------------------------------------
+# Leakage
+
+class LeakageSession:
+    """An operating point that returns a set power, in W."""
+
+    def __init__(self, power):
+        self.power = power
+
+    def operating_point(self, settings, expressions, name):
+        assert list(expressions) == ["power"]
+        return {"power": self.power}
+
+
+def leakage_bench(power, edges):
+    bench = characterise.Bench.__new__(characterise.Bench)
+    bench.cell = network("A*B", ["A", "B"])
+    bench.session = LeakageSession(power)
+    bench.edges = edges
+    bench.vdd = 1.2
+    bench.count = 0
+    return bench
+
+
+@pytest.mark.parametrize("power", [-63.6e-12, 0.0, float("nan")])
+def test_leakage_that_is_not_drawn_is_refused(edges, power):
+    with pytest.raises(characterise.CharacteriseError, match="not a power drawn by the cell"):
+        leakage_bench(power, edges).leakage({"A": 1, "B": 1}, 0)
+
+
+def test_small_leakage_is_kept(edges):
+    assert leakage_bench(1e-15, edges).leakage({"A": 1, "B": 1}, 1) == pytest.approx(1e-3)
+
+
+def test_committed_leakage_is_drawn():
+    """Every leakage figure of the committed Liberty files is a power drawn."""
+    for path in sorted((ROOT / "lib").glob("*.lib")):
+        library = liberty.parse(path)
+        cells = library.all("cell")
+        assert cells, path
+        for cell in cells:
+            values = [float(cell.attributes["cell_leakage_power"])]
+            values += [float(group.attributes["value"]) for group in cell.all("leakage_power")]
+            assert len(values) == 4, (path, cell.args)
+            assert min(values) > 0, (path, cell.args, values)
 
 
 def test_edge_is_scaled_by_its_transition():

@@ -113,6 +113,38 @@ def test_broken_table_is_refused(tmp_path, text, fault):
         liberty.table(cell.groups[0])
 
 
+def test_small_leakage_is_kept(tmp_path):
+    data = record()
+    data["leakage"]["states"][0]["value_pw"] = 0.001
+    stage(tmp_path, data)
+    assert "value : 0.001;" in liberty.write("tt", [CELL], tmp_path, tmp_path / "lib").read_text()
+
+
+def test_clock_edges_and_limits_are_written(tmp_path):
+    library = liberty.parse(liberty.write("tt", [CELL], RECORDS, tmp_path))
+    assert library.attributes["default_max_transition"] == "2.5074"
+    assert library.attributes["default_max_capacitance"] == "0.3"
+    cell = library.all("cell")[0]
+    pins = {pin.args[0]: pin for pin in cell.all("pin")}
+    assert pins["CLK"].attributes["clock"] == "true"
+    assert "max_transition" not in pins["CLK"].attributes
+    for pin in ("A", "B"):
+        assert pins[pin].attributes["max_transition"] == "0.6408"
+        assert "clock" not in pins[pin].attributes
+    assert pins["Y"].attributes["max_capacitance"] == "0.108"
+
+    # Evaluate and precharge as edge arcs, each with its own edge's tables
+    arcs = {(timing.attributes["related_pin"].strip('"'), timing.attributes["timing_type"]): timing
+            for timing in pins["Y"].all("timing")}
+    assert set(arcs) == {("CLK", "rising_edge"), ("CLK", "falling_edge"),
+                         ("A", "combinational_rise"), ("B", "combinational_rise")}
+    rising, falling = arcs["CLK", "rising_edge"], arcs["CLK", "falling_edge"]
+    assert [group.kind for group in rising.groups] == ["cell_rise", "rise_transition"]
+    assert [group.kind for group in falling.groups] == ["cell_fall", "fall_transition"]
+    assert "timing_sense" not in rising.attributes and "timing_sense" not in falling.attributes
+    assert arcs["A", "combinational_rise"].attributes["timing_sense"] == "positive_unate"
+
+
 def test_rebuild_identical(tmp_path):
     first = liberty.write("tt", [CELL], RECORDS, tmp_path / "first")
     second = liberty.write("tt", [CELL], RECORDS, tmp_path / "second")
@@ -144,11 +176,66 @@ def other_corner(data):
     return [data]
 
 
+def edge_with_sense(data):
+    data["arcs"][0]["timing_sense"] = "positive_unate"
+    return [data]
+
+
+def edge_from_input(data):
+    data["arcs"][2]["timing_type"] = "rising_edge"
+    del data["arcs"][2]["timing_sense"]
+    return [data]
+
+
+def combinational_without_sense(data):
+    del data["arcs"][2]["timing_sense"]
+    return [data]
+
+
+def negative_leakage(data):
+    data["leakage"]["states"][1]["value_pw"] = -63.6
+    return [data]
+
+
+def zero_leakage(data):
+    data["leakage"]["states"][0]["value_pw"] = 0
+    return [data]
+
+
+def negative_cell_leakage(data):
+    data["leakage"]["cell_pw"] = -0.01
+    return [data]
+
+
+def no_defaults(data):
+    del data["defaults"]
+    return [data]
+
+
+def missing_default(data):
+    del data["defaults"]["default_max_transition"]
+    return [data]
+
+
+def unknown_default(data):
+    data["defaults"]["default_wire_load_mode"] = 1
+    return [data]
+
+
 @pytest.mark.parametrize("change, item", [
     (short_table,  r"arcs\[0\]\.cell_rise: expected 5x5 values, found 4x5"),
     (not_finite,   r"pulse_width\.low_ns\[1\]: nan is not finite"),
     (other_index,  r"index\.load_pf: dg_and2_2 differs from dg_and2_1"),
     (other_corner, r"corner\.name: ss is not the requested corner tt"),
+    (edge_with_sense,             r"arcs\[0\]\.timing_sense: a rising_edge arc has no sense"),
+    (edge_from_input,             r"arcs\[2\]\.related_pin: a rising_edge arc starts at CLK"),
+    (combinational_without_sense, r"arcs\[2\]\.timing_sense"),
+    (negative_leakage,            r"leakage\.states\[1\]\.value_pw: -63\.6 is not above zero"),
+    (zero_leakage,                r"leakage\.states\[0\]\.value_pw: 0 is not above zero"),
+    (negative_cell_leakage,       r"leakage\.cell_pw: -0\.01 is not above zero"),
+    (no_defaults,                 r"defaults"),
+    (missing_default,             r"defaults\.default_max_transition"),
+    (unknown_default,             r"defaults\.default_wire_load_mode: is not a Liberty default"),
 ])
 def test_refused(tmp_path, change, item):
     records = change(record())

@@ -69,13 +69,15 @@ def simulate(deck, folder, names, **parameters):
 # ----------------------------------------------------------------------
 
 def test_setup_point(tmp_path):
+    """Y stays below 0.1 VDD and X above 0.9 VDD at the setup, not short of it."""
     setup = values(timing(pin(cell_group(), "A"), "setup_rising"), "fall_constraint")[POINT][POINT]
 
-    def peak(time, run):
-        return simulate("setup_and3.sp", tmp_path / run, ["y_most"], slew=0.174e-9, setup=time * 1e-9)["y_most"]
+    def kept(time, run):
+        found = simulate("setup_and3.sp", tmp_path / run, ["y_most", "x_least"], slew=0.174e-9, setup=time * 1e-9)
+        return found["y_most"] <= 0.1 * VDD and found["x_least"] >= 0.9 * VDD
 
-    assert peak(setup + LATE, "late") <= 0.1 * VDD
-    assert peak(setup - EARLY, "early") > 0.1 * VDD
+    assert kept(setup + LATE, "late")
+    assert not kept(setup - EARLY, "early")
 
 
 def test_hold_point(tmp_path):

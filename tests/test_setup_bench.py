@@ -13,7 +13,8 @@ LIBERTY = ROOT / "lib" / "droopguard_tt_1p20V_25C.lib"
 CONFIG  = ROOT / "signoff" / "droopguard.toml"
 GARBLED = CASES / "setup_bench"
 VDD     = 1.2
-SHORT   = 0.04     # ns short of the setup, where Y must rise past 0.1 VDD
+SHORT   = 0.04     # ns short of the setup, where Y or X must pass its level
+NEAR    = 0.05     # share of VDD by which the binding level may clear its bound at the setup
 
 
 @pytest.fixture(scope="module")
@@ -97,8 +98,19 @@ def test_falling_edge_crosses_half_at_the_setup(oa21, edges):
     assert "Xcell high high c clk y vdd vss dg_oa21_1" in text
 
 
-def test_y_rises_when_c_falls_short_of_its_setup(oa21, edges, built, tmp_path):
-    """One grid point at tt: the Liberty setup holds Y low, 40 ps less does not."""
+def test_side_inputs_sit_at_the_supply(oa21, edges):
+    """The side inputs are tied to a source at the very supply of the cell."""
+    text = setup_bench.deck(oa21, "C", 0.174, 0.174, 0.0672, edges, VDD, "h.spice", "n.spice")
+    sources = {line.split()[0]: line.split()[1:] for line in text.splitlines() if line.startswith("V")}
+    assert sources["Vdd"] == ["vdd", "0", "{vdd}"]
+    assert sources["Vhigh"] == ["high", "0", "{vdd}"]
+    cell = next(line.split() for line in text.splitlines() if line.startswith("Xcell "))
+    assert cell[1:3] == ["high", "high"]
+
+
+def test_c_falling_at_and_short_of_its_setup(oa21, edges, built, tmp_path):
+    """One grid point at tt: the Liberty setup keeps Y low and X up, with
+    the binding level close to its bound; 40 ps less does not."""
     netlist = built("build/extracted/dg_oa21_1.spice")
     library = liberty.parse(LIBERTY)
     _, _, values = setup_bench.setup_table(library, "dg_oa21_1", "C", LIBERTY)
@@ -107,7 +119,12 @@ def test_y_rises_when_c_falls_short_of_its_setup(oa21, edges, built, tmp_path):
     for shift in (0.0, SHORT):
         folder = tmp_path / f"shift_{shift:g}"
         folder.mkdir()
-        peaks = setup_bench.peaks(oa21, "C", [slew], [slew], [[values[1][1] - shift]], edges, VDD,
-                                  header(tmp_path), netlist, folder)
-        found.append(peaks[slew, slew])
-    assert found[0] <= characterise.GLITCH_LEVEL < found[1]
+        levels = setup_bench.levels(oa21, "C", [slew], [slew], [[values[1][1] - shift]], edges, VDD,
+                                    header(tmp_path), netlist, folder)
+        found.append(levels[slew, slew])
+    at_setup, short = found
+    assert at_setup["y_peak"] <= characterise.GLITCH_LEVEL
+    assert at_setup["x_least"] >= characterise.KEPT_LEVEL
+    assert (at_setup["x_least"] - characterise.KEPT_LEVEL <= NEAR
+            or characterise.GLITCH_LEVEL - at_setup["y_peak"] <= NEAR)
+    assert short["y_peak"] > characterise.GLITCH_LEVEL or short["x_least"] < characterise.KEPT_LEVEL

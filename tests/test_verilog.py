@@ -3,13 +3,14 @@
 # Checks of the Verilog models written from Liberty.
 # ----------------------------------------------------------------------
 
+import itertools
 import re
 import shutil
 import subprocess
 
 import pytest
 
-from droopguard import verilog
+from droopguard import liberty, verilog
 
 from conftest import CASES
 
@@ -23,22 +24,21 @@ BENCHES = {"dg_and2_1": VERILOG / "and2_bench.v", "dg_oa21_1": VERILOG / "oa21_b
 EXPECTED = {
     "dg_and2_1": {
         "path":  {"CLK": (0.0951, 0.0641), "A": (0.0866, 0.0866), "B": (0.0832, 0.0832)},
-        "setup": {"A": 0.0418, "B": 0.0455},
-        "hold":  {"A": 0.0194, "B": 0.0198},
+        "setup": {"A": -0.0418, "B": -0.0561},
+        "hold":  {"A": -0.3483, "B": -0.1987},
         "width": {"posedge": 0.1820, "negedge": 0.1562},
     },
     "dg_oa21_1": {
         "path":  {"CLK": (0.1123, 0.0712), "A": (0.1007, 0.1007), "B": (0.0985, 0.0985),
                   "C":   (0.0921, 0.0921)},
-        "setup": {"A": 0.0503, "B": 0.0488, "C": 0.0276},
-        "hold":  {"A": 0.0219, "B": 0.0207, "C": 0.0},
+        "setup": {"A": -0.0503, "B": -0.0647, "C": 0.0276},
+        "hold":  {"A": -0.3712, "B": -0.2206, "C": 0.0187},
         "width": {"posedge": 0.2088, "negedge": 0.1655},
     },
 }
 
 PATH  = re.compile(r"\((\w+)\s*=> Y\) = \(([-\d.]+), ([-\d.]+)\);")
-SETUP = re.compile(r"\$setup\(negedge (\w+),\s*posedge CLK, ([-\d.]+)\);")
-HOLD  = re.compile(r"\$hold\(negedge CLK, negedge (\w+),\s*([-\d.]+)\);")
+CHECK = re.compile(r"\$nochange\(posedge CLK, negedge (\w+),\s*([-\d.]+),\s*([-\d.]+), notifier\);")
 WIDTH = re.compile(r"\$width\((posedge|negedge) CLK, ([-\d.]+)\);")
 
 
@@ -104,6 +104,155 @@ def test_bench(models, cell, tmp_path):
 
 
 # ----------------------------------------------------------------------
+# Liberty windows
+# ----------------------------------------------------------------------
+
+# Each case takes one 10 ns slot. CLK rises 4 ns into the slot and stays
+# high for 2 ns, and one data pin falls at the given offset from the rise.
+# Times below are in ps.
+SLOT   = 10000
+RISE   = 4000
+HIGH   = 2000
+MARGIN = 5
+FALLS  = {"0.5 after rise": 500, "0.3 before fall": HIGH - 300, "0.1 before fall": HIGH - 100}
+
+
+def cell_group(cell):
+    (group,) = [group for group in liberty.parse(LIBERTY).all("cell") if group.args == [cell]]
+    return group
+
+
+def limits(cell):
+    """Largest setup_rising and hold_falling entry of each data pin, in ps."""
+    found = {}
+    for pin in cell_group(cell).all("pin"):
+        for timing in pin.all("timing"):
+            kind = timing.attributes.get("timing_type")
+            if kind in ("setup_rising", "hold_falling"):
+                _, values = liberty.table(timing.all("fall_constraint")[0])
+                found.setdefault(pin.args[0], {})[kind] = round(1000 * max(max(row) for row in values), 1)
+    return found
+
+
+def alone(cell, pin):
+    """Data pin levels at which pin alone holds the function true."""
+    (output,) = [group for group in cell_group(cell).all("pin") if group.args == ["Y"]]
+    function = output.attributes["function"].replace("&", " and ").replace("|", " or ")
+    others = [name for name in limits(cell) if name != pin]
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        state = dict(zip(others, levels), CLK=1)
+        if eval(function, {}, {**state, pin: 1}) and not eval(function, {}, {**state, pin: 0}):
+            return {**dict(zip(others, levels)), pin: 1}
+    raise AssertionError(f"no state of {cell} where {pin} alone makes Y")
+
+
+def allowed(fall, setup, hold):
+    """What Liberty allows on Y for a fall at `fall` ps from the CLK rise."""
+    if fall <= -setup:
+        return "low"
+    if fall >= HIGH + hold:
+        return "held"
+    return "x"
+
+
+def cases():
+    found = []
+    for cell in CELLS:
+        for pin, limit in limits(cell).items():
+            setup, hold = limit["setup_rising"], limit["hold_falling"]
+            offsets = dict(FALLS)
+            offsets["setup inside"] = round(-setup + MARGIN)
+            offsets["setup outside"] = round(-setup - MARGIN)
+            offsets["hold inside"] = round(HIGH + hold - MARGIN)
+            offsets["hold outside"] = round(HIGH + hold + MARGIN)
+            for name, fall in offsets.items():
+                marks = []
+                if fall > HIGH and allowed(fall, setup, hold) == "x":
+                    marks = [pytest.mark.xfail(strict=True, reason="the body keeps Y low for a fall after CLK "
+                                                                   "falls inside a positive hold; only $nochange "
+                                                                   "flags it")]
+                found.append(pytest.param(cell, pin, name, fall, allowed(fall, setup, hold), marks=marks,
+                                          id=f"{cell}-{pin}-{name.replace(' ', '_')}"))
+    return found
+
+
+CASES_BY_CELL = {}
+for case in cases():
+    CASES_BY_CELL.setdefault(case.values[0], []).append(case.values[1:4])
+
+
+def bench(cell):
+    """Testbench text that runs every case of one cell and prints each change of Y in ps."""
+    pins = list(limits(cell))
+    events = []
+    for slot, (pin, _, fall) in enumerate(CASES_BY_CELL[cell]):
+        start = slot * SLOT
+        levels = " ".join(f"{name} = {level};" for name, level in alone(cell, pin).items())
+        events += [(start, 0, f"CLK = 0; {levels}"), (start + RISE, 1, "CLK = 1;"),
+                   (start + RISE + fall, 2, f"{pin} = 0;"), (start + RISE + HIGH, 1, "CLK = 0;")]
+    events.sort()
+    lines = ["`timescale 1ns/1ps", "", "module window_bench;", "",
+             f"  reg  {', '.join(pins)}, CLK;", "  wire Y;", "",
+             f"  {cell} gate ({', '.join(f'.{name}({name})' for name in pins + ['CLK', 'Y'])});", "",
+             "  always @(Y)", "    $display(\"Y %0t %b\", $realtime, Y);", "",
+             "  initial begin", "    $timeformat(-12, 0, \"\", 1);"]
+    now = 0
+    for time, _, statement in events:
+        lines.append(f"    #{(time - now) / 1000:.3f} {statement}")
+        now = time
+    lines += [f"    #{SLOT / 1000:.3f} $finish;", "  end", "", "endmodule", ""]
+    return "\n".join(lines)
+
+
+@pytest.fixture(scope="module")
+def traces(models, tmp_path_factory):
+    """Changes of Y, as (ps, level), of each cell's window bench, run with its path delays."""
+    found = {}
+    for cell in CELLS:
+        folder = tmp_path_factory.mktemp(f"{cell}_windows")
+        (folder / "bench.v").write_text(bench(cell))
+        run([tool("iverilog"), "-g2012", "-gspecify", "-o", str(folder / "bench"), str(folder / "bench.v"),
+             str(models[cell])], folder)
+        output = run([tool("vvp"), "-n", str(folder / "bench")], folder)
+        found[cell] = [(int(time), level) for time, level in re.findall(r"^Y (\d+) ([01xz])$", output, re.M)]
+    return found
+
+
+def seen(trace, slot, fall):
+    """What Y did in one slot: low, held or x, or its changes when none of those."""
+    start = slot * SLOT
+    changes = [(time - start, level) for time, level in trace if start < time < start + SLOT]
+
+    def level(at):
+        return ([value for time, value in changes if time <= at] or ["0"])[-1]
+
+    evaluate = [value for time, value in changes if RISE < time <= RISE + HIGH]
+    if all(value == "0" for _, value in changes):
+        return "low"
+    if evaluate == ["1"] and "x" not in [value for _, value in changes] and level(SLOT) == "0":
+        return "held"
+    unknown = [time for time, value in changes if value == "x"]
+    if evaluate and unknown and unknown[0] > RISE + min(fall, 0) and level(RISE + HIGH) == "x" \
+            and level(SLOT) == "0":
+        return "x"
+    return f"changes {changes}"
+
+
+@pytest.mark.parametrize("cell, pin, name, fall, expected", cases())
+def test_liberty_window(traces, cell, pin, name, fall, expected):
+    slot = CASES_BY_CELL[cell].index((pin, name, fall))
+    assert seen(traces[cell], slot, fall) == expected
+
+
+def test_windows_give_both_outcomes():
+    outcomes = {case.values[2]: set() for case in cases()}
+    for case in cases():
+        outcomes[case.values[2]].add(case.values[4])
+    assert outcomes["0.3 before fall"] == {"held", "x"}
+    assert {"held", "x"} <= outcomes["hold inside"] | outcomes["hold outside"]
+
+
+# ----------------------------------------------------------------------
 # Specify numbers
 # ----------------------------------------------------------------------
 
@@ -112,8 +261,8 @@ def test_specify_numbers(models, cell):
     block = specify(models[cell])
     found = {
         "path":  {pin: (float(rise), float(fall)) for pin, rise, fall in PATH.findall(block)},
-        "setup": {pin: float(value) for pin, value in SETUP.findall(block)},
-        "hold":  {pin: float(value) for pin, value in HOLD.findall(block)},
+        "setup": {pin: float(setup) for pin, setup, _ in CHECK.findall(block)},
+        "hold":  {pin: float(hold) for pin, _, hold in CHECK.findall(block)},
         "width": {edge: float(value) for edge, value in WIDTH.findall(block)},
     }
     assert found == EXPECTED[cell]
@@ -125,16 +274,22 @@ def test_specify_numbers(models, cell):
                                for kind, values in EXPECTED[cell].items() for _ in values)
 
 
-def test_negative_hold_keeps_liberty_value(models):
-    (line,) = [line for line in specify(models["dg_oa21_1"]).splitlines() if "$hold(negedge CLK, negedge C," in line]
-    assert HOLD.search(line).group(2) == "0.0000"
-    assert line.endswith("// Liberty gives -0.0142, written as 0")
+def test_limits_keep_liberty_sign(models):
+    lines = [line.strip() for line in specify(models["dg_oa21_1"]).splitlines() if line.strip().startswith("$nochange")]
+    assert lines == ["$nochange(posedge CLK, negedge A, -0.0503, -0.3712, notifier);",
+                     "$nochange(posedge CLK, negedge B, -0.0647, -0.2206, notifier);",
+                     "$nochange(posedge CLK, negedge C,  0.0276,  0.0187, notifier);"]
+    code = re.sub(r"//[^\n]*", "", specify(models["dg_oa21_1"]))
+    assert not re.search(r"\$(setup|hold|setuphold)\(", code)
 
 
 def test_rule_stated_once(models):
     block = specify(models["dg_and2_1"])
-    assert block.count("//") == 1
-    assert "index_1 point 2 and index_2 point 2" in block
+    comments = [line.strip() for line in block.splitlines() if "//" in line]
+    assert all(line.startswith("//") for line in comments)
+    assert len(comments) == 4
+    assert block.count("index_1 point 2 and index_2 point 2") == 1
+    assert "$setuphold" in block
 
 
 # ----------------------------------------------------------------------
@@ -197,3 +352,23 @@ def test_missing_hold_table(tmp_path):
     error = refused(VERILOG / "no_hold.lib", "dg_buf_1", tmp_path)
     assert error.group == "pin(A) timing(CLK, hold_falling) fall_constraint"
     assert str(error).endswith("no fall_constraint table")
+
+
+@pytest.mark.parametrize("name, edge", [("no_rising_edge.lib", "rising_edge"),
+                                        ("no_falling_edge.lib", "falling_edge")])
+def test_missing_clock_arc(tmp_path, name, edge):
+    error = refused(VERILOG / name, "dg_buf_1", tmp_path)
+    assert error.group == f"pin(Y) timing(CLK, {edge})"
+    assert str(error).endswith("no such timing group")
+
+
+def test_combinational_clock_arc(tmp_path):
+    error = refused(VERILOG / "combinational_clock.lib", "dg_buf_1", tmp_path)
+    assert error.group == "pin(Y) timing(CLK, rising_edge)"
+    assert "a combinational CLK arc is not read" in str(error)
+
+
+def test_width_below_zero(tmp_path):
+    error = refused(VERILOG / "negative_width.lib", "dg_buf_1", tmp_path)
+    assert error.group == "pin(CLK) timing(CLK, min_pulse_width) rise_constraint"
+    assert str(error).endswith("least width -0.0004 is below zero")

@@ -14,29 +14,117 @@ module dg_oa21_1 (A, B, C, CLK, Y);
   input  CLK;
   output Y;
 
-  reg state;
+  // Liberty limits of the data pins (ns)
+  localparam real SETUP_A =  0.1127;
+  localparam real SETUP_B =  0.1127;
+  localparam real SETUP_C = -0.0354;
+  localparam real HOLD_A  = -0.3548;
+  localparam real HOLD_B  = -0.3666;
+  localparam real HOLD_C  = -0.3785;
 
-  // Next output of the gate
-  function next_state;
-    input clock;
-    input network;
-    input previous;
-    reg   evaluated;
-    begin
-      // Once a true input falls after an evaluate, X floats, so Y stays x
-      // until the clock falls, whatever the inputs do.
-      if (previous === 1'b0)
-        evaluated = network;
-      else if (previous === 1'b1 && network === 1'b1)
-        evaluated = 1'b1;
-      else
-        evaluated = 1'bx;
-      next_state = clock & evaluated;
+  reg     state;
+  reg     clock, seen_A, seen_B, seen_C, seen_notifier;
+  reg     late, violated;
+  integer phase;
+  integer settled_A, settled_B, settled_C;
+  integer expired_A, expired_B, expired_C;
+  integer fallen_A, fallen_B;
+  integer aged_A, aged_B;
+
+  // Only timing checks drive the notifier, and Verilator runs none.
+  /* verilator lint_off UNDRIVEN */
+  reg     notifier;
+  /* verilator lint_on UNDRIVEN */
+
+  initial begin
+    phase     = 0;
+    settled_A = 0;
+    settled_B = 0;
+    settled_C = 0;
+    expired_A = 0;
+    expired_B = 0;
+    expired_C = 0;
+    fallen_A  = 0;
+    fallen_B  = 0;
+    aged_A    = 0;
+    aged_B    = 0;
+  end
+
+  always @(A or B or C or CLK or notifier or expired_A or expired_B or expired_C) begin
+
+    // Falls that a positive setup counts back from the next CLK rise
+    if (seen_A === 1'b1 && A === 1'b0) begin
+      fallen_A = fallen_A + 1;
+      aged_A <= #(SETUP_A) fallen_A;
     end
-  endfunction
+    if (seen_B === 1'b1 && B === 1'b0) begin
+      fallen_B = fallen_B + 1;
+      aged_B <= #(SETUP_B) fallen_B;
+    end
 
-  always @(A or B or C or CLK)
-    state = next_state(CLK, (A | B) & C, state);
+    // Clock edges
+    if (CLK !== clock) begin
+      phase = phase + 1;
+      if (CLK === 1'b1) begin
+        state = (A | B) & C;
+        if (state === 1'b0 && aged_A != fallen_A)
+          state = 1'bx;
+        if (state === 1'b0 && aged_B != fallen_B)
+          state = 1'bx;
+        settled_A = phase;
+        settled_B = phase;
+        settled_C <= #(-SETUP_C) phase;
+      end
+      else if (CLK === 1'b0)
+        state = 1'b0;
+      else if (state !== 1'b0 || ((A | B) & C) !== 1'b0)
+        state = 1'bx;
+    end
+
+    // Inputs during evaluate. A fall that turns the network false inside
+    // every fallen pin's setup takes the evaluate back. Any later fall
+    // keeps Y high until that pin's hold runs out.
+    else if (CLK === 1'b1) begin
+      if (state === 1'b0)
+        state = (A | B) & C;
+      else if (state === 1'b1 && ((A | B) & C) !== 1'b1) begin
+        late = 1'b0;
+        violated = ((A | B) & C) !== 1'b0;
+        if (seen_A === 1'b1 && A === 1'b0 && settled_A == phase) begin
+          late = 1'b1;
+          expired_A <= #(-HOLD_A) phase;
+        end
+        if (seen_B === 1'b1 && B === 1'b0 && settled_B == phase) begin
+          late = 1'b1;
+          expired_B <= #(-HOLD_B) phase;
+        end
+        if (seen_C === 1'b1 && C === 1'b0 && settled_C == phase) begin
+          late = 1'b1;
+          expired_C <= #(-HOLD_C) phase;
+        end
+        if (violated)
+          state = 1'bx;
+        else if (!late)
+          state = 1'b0;
+      end
+    end
+
+    // Inputs while CLK is unknown
+    else if (CLK !== 1'b0 && (state !== 1'b0 || ((A | B) & C) !== 1'b0))
+      state = 1'bx;
+
+    // Holds run out and timing-check violations
+    if (CLK === 1'b1 && (expired_A == phase || expired_B == phase || expired_C == phase))
+      state = 1'bx;
+    if (notifier !== seen_notifier)
+      state = 1'bx;
+
+    clock = CLK;
+    seen_A = A;
+    seen_B = B;
+    seen_C = C;
+    seen_notifier = notifier;
+  end
 
   assign Y = state;
 
@@ -49,12 +137,14 @@ module dg_oa21_1 (A, B, C, CLK, Y);
     (A   => Y) = (0.1873, 0.1873);
     (B   => Y) = (0.1866, 0.1866);
     (C   => Y) = (0.2039, 0.2039);
-    $setup(negedge A, posedge CLK, 0.0000);  // Liberty gives -0.0596, written as 0
-    $setup(negedge B, posedge CLK, 0.0000);  // Liberty gives -0.0596, written as 0
-    $setup(negedge C, posedge CLK, 0.0000);  // Liberty gives -0.0566, written as 0
-    $hold(negedge CLK, negedge A, 0.0000);  // Liberty gives -0.3548, written as 0
-    $hold(negedge CLK, negedge B, 0.0000);  // Liberty gives -0.3666, written as 0
-    $hold(negedge CLK, negedge C, 0.0000);  // Liberty gives -0.3785, written as 0
+
+    // Liberty puts the setup on the rising CLK edge and the hold on the
+    // falling one, which a $setuphold cannot bind, and $setup and $hold
+    // take no limit below zero, so one $nochange spans both.
+    $nochange(posedge CLK, negedge A,  0.1127, -0.3548, notifier);
+    $nochange(posedge CLK, negedge B,  0.1127, -0.3666, notifier);
+    $nochange(posedge CLK, negedge C, -0.0354, -0.3785, notifier);
+
     $width(posedge CLK, 0.9473);
     $width(negedge CLK, 0.8984);
   endspecify

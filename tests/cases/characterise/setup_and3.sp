@@ -23,4 +23,5 @@ Cload y  0  1f
 
 .tran 5p 4n
 .meas tran y_most MAX v(y) FROM=0 TO=4n
+.meas tran x_least MIN v(xdut.x) FROM=0 TO=4n
 .end

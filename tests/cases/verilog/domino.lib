@@ -11,6 +11,15 @@ library (droopguard_cases) {
   leakage_power_unit : "1pW";
   time_unit : "1ns";
   voltage_unit : "1V";
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_inout_pin_cap : 0.002;
+  default_input_pin_cap : 0.002;
+  default_output_pin_cap : 0;
+  default_leakage_power_density : 0;
+  default_max_capacitance : 0.039;
+  default_max_fanout : 20;
+  default_max_transition : 0.174;
   input_threshold_pct_fall : 50;
   input_threshold_pct_rise : 50;
   output_threshold_pct_fall : 50;
@@ -58,6 +67,7 @@ library (droopguard_cases) {
     }
     pin (A) {
       direction : input;
+      max_transition : 0.174;
       capacitance : 0.0019;
       timing () {
         related_pin : "CLK";
@@ -66,9 +76,9 @@ library (droopguard_cases) {
           index_1 ("0.0186, 0.0966, 0.174");
           index_2 ("0.0186, 0.0966, 0.174");
           values ( \
-            "0.0312, 0.0288, 0.0251", \
-            "0.0367, 0.0341, 0.0302", \
-            "0.0418, 0.0390, 0.0349" \
+            "-0.0893, -0.0721, -0.0588", \
+            "-0.0802, -0.0634, -0.0497", \
+            "-0.0731, -0.0559, -0.0418" \
           );
         }
       }
@@ -79,15 +89,16 @@ library (droopguard_cases) {
           index_1 ("0.0186, 0.0966, 0.174");
           index_2 ("0.0186, 0.0966, 0.174");
           values ( \
-            "0.0105, 0.0131, 0.0162", \
-            "0.0118, 0.0146, 0.0179", \
-            "0.0127, 0.0158, 0.0194" \
+            "-0.3483, -0.3921, -0.4507", \
+            "-0.3712, -0.4158, -0.4733", \
+            "-0.4025, -0.4466, -0.5049" \
           );
         }
       }
     }
     pin (B) {
       direction : input;
+      max_transition : 0.174;
       capacitance : 0.0018;
       timing () {
         related_pin : "CLK";
@@ -96,9 +107,9 @@ library (droopguard_cases) {
           index_1 ("0.0186, 0.0966, 0.174");
           index_2 ("0.0186, 0.0966, 0.174");
           values ( \
-            "0.0455, 0.0431, 0.0402", \
-            "0.0421, 0.0398, 0.0370", \
-            "0.0387, 0.0362, 0.0333" \
+            "-0.0712, -0.0634, -0.0689", \
+            "-0.0655, -0.0561, -0.0603", \
+            "-0.0748, -0.0672, -0.0720" \
           );
         }
       }
@@ -109,9 +120,9 @@ library (droopguard_cases) {
           index_1 ("0.0186, 0.0966, 0.174");
           index_2 ("0.0186, 0.0966, 0.174");
           values ( \
-            "0.0142, 0.0167, 0.0198", \
-            "0.0121, 0.0144, 0.0173", \
-            "0.0099, 0.0120, 0.0147" \
+            "-0.2744, -0.2519, -0.2302", \
+            "-0.2561, -0.2333, -0.2128", \
+            "-0.2398, -0.2176, -0.1987" \
           );
         }
       }
@@ -143,8 +154,7 @@ library (droopguard_cases) {
       max_capacitance : 0.039;
       timing () {
         related_pin : "CLK";
-        timing_sense : positive_unate;
-        timing_type : combinational;
+        timing_type : rising_edge;
         cell_rise (DELAY_3x3) {
           index_1 ("0.0186, 0.0966, 0.174");
           index_2 ("0.001, 0.0234, 0.039");
@@ -163,6 +173,10 @@ library (droopguard_cases) {
             "0.0302, 0.1090, 0.1702" \
           );
         }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : falling_edge;
         cell_fall (DELAY_3x3) {
           index_1 ("0.0186, 0.0966, 0.174");
           index_2 ("0.001, 0.0234, 0.039");
@@ -226,6 +240,7 @@ library (droopguard_cases) {
     }
     pin (A) {
       direction : input;
+      max_transition : 0.174;
       capacitance : 0.002;
       timing () {
         related_pin : "CLK";
@@ -234,9 +249,9 @@ library (droopguard_cases) {
           index_1 ("0.0186, 0.0966, 0.174");
           index_2 ("0.0186, 0.0966, 0.174");
           values ( \
-            "0.0441, 0.0503, 0.0472", \
-            "0.0410, 0.0466, 0.0437", \
-            "0.0379, 0.0431, 0.0404" \
+            "-0.0562, -0.0503, -0.0547", \
+            "-0.0641, -0.0588, -0.0620", \
+            "-0.0735, -0.0679, -0.0711" \
           );
         }
       }
@@ -247,15 +262,16 @@ library (droopguard_cases) {
           index_1 ("0.0186, 0.0966, 0.174");
           index_2 ("0.0186, 0.0966, 0.174");
           values ( \
-            "0.0188, 0.0201, 0.0219", \
-            "0.0171, 0.0185, 0.0204", \
-            "0.0152, 0.0166, 0.0183" \
+            "-0.4530, -0.4127, -0.3712", \
+            "-0.4688, -0.4291, -0.3880", \
+            "-0.4902, -0.4495, -0.4081" \
           );
         }
       }
     }
     pin (B) {
       direction : input;
+      max_transition : 0.174;
       capacitance : 0.002;
       timing () {
         related_pin : "CLK";
@@ -264,9 +280,9 @@ library (droopguard_cases) {
           index_1 ("0.0186, 0.0966, 0.174");
           index_2 ("0.0186, 0.0966, 0.174");
           values ( \
-            "0.0402, 0.0437, 0.0418", \
-            "0.0431, 0.0470, 0.0449", \
-            "0.0455, 0.0488, 0.0467" \
+            "-0.0792, -0.0861, -0.0944", \
+            "-0.0718, -0.0785, -0.0869", \
+            "-0.0647, -0.0713, -0.0798" \
           );
         }
       }
@@ -277,15 +293,16 @@ library (droopguard_cases) {
           index_1 ("0.0186, 0.0966, 0.174");
           index_2 ("0.0186, 0.0966, 0.174");
           values ( \
-            "0.0207, 0.0194, 0.0176", \
-            "0.0190, 0.0178, 0.0161", \
-            "0.0168, 0.0157, 0.0140" \
+            "-0.2206, -0.2451, -0.2738", \
+            "-0.2389, -0.2637, -0.2925", \
+            "-0.2573, -0.2820, -0.3114" \
           );
         }
       }
     }
     pin (C) {
       direction : input;
+      max_transition : 0.174;
       capacitance : 0.0021;
       timing () {
         related_pin : "CLK";
@@ -307,9 +324,9 @@ library (droopguard_cases) {
           index_1 ("0.0186, 0.0966, 0.174");
           index_2 ("0.0186, 0.0966, 0.174");
           values ( \
-            "-0.0231, -0.0188, -0.0142", \
-            "-0.0254, -0.0209, -0.0161", \
-            "-0.0279, -0.0233, -0.0185" \
+            "0.0131, 0.0158, 0.0187", \
+            "0.0112, 0.0139, 0.0166", \
+            "0.0094, 0.0120, 0.0146" \
           );
         }
       }
@@ -341,8 +358,7 @@ library (droopguard_cases) {
       max_capacitance : 0.039;
       timing () {
         related_pin : "CLK";
-        timing_sense : positive_unate;
-        timing_type : combinational;
+        timing_type : rising_edge;
         cell_rise (DELAY_3x3) {
           index_1 ("0.0186, 0.0966, 0.174");
           index_2 ("0.001, 0.0234, 0.039");
@@ -361,6 +377,10 @@ library (droopguard_cases) {
             "0.0302, 0.1090, 0.1702" \
           );
         }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : falling_edge;
         cell_fall (DELAY_3x3) {
           index_1 ("0.0186, 0.0966, 0.174");
           index_2 ("0.001, 0.0234, 0.039");

@@ -23,6 +23,7 @@ library (droopguard_no_hold) {
   cell (dg_buf_1) {
     pin (A) {
       direction : input;
+      max_transition : 0.174;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
@@ -40,6 +41,7 @@ library (droopguard_no_hold) {
     }
     pin (CLK) {
       direction : input;
+      clock : true;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
@@ -53,19 +55,25 @@ library (droopguard_no_hold) {
     }
     pin (Y) {
       direction : output;
+      max_capacitance : 0.039;
       function : "CLK&A";
       timing () {
         related_pin : "CLK";
-        timing_type : combinational;
+        timing_type : rising_edge;
         cell_rise (DELAY_3x3) {
           values ("0.0574, 0.0829, 0.1052", "0.0645, 0.0903, 0.1128", "0.0746, 0.1005, 0.1232");
         }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : falling_edge;
         cell_fall (DELAY_3x3) {
           values ("0.0392, 0.0556, 0.0705", "0.0448, 0.0613, 0.0763", "0.0534, 0.0701, 0.0853");
         }
       }
       timing () {
         related_pin : "A";
+        timing_sense : positive_unate;
         timing_type : combinational_rise;
         cell_rise (DELAY_3x3) {
           values ("0.0502, 0.0761, 0.0990", "0.0570, 0.0832, 0.1062", "0.0671, 0.0934, 0.1166");

@@ -72,7 +72,7 @@ Delay, slew and energy tables are 5 by 5, over the kit's own input slews (18.6 t
 
 | Check | Liberty form | Definition |
 |-------|--------------|------------|
-| setup | `setup_rising`, `fall_constraint` | least time from the fall of the input's group to CLK rising with Y staying below 0.1 VDD, at 1 fF, in the state of the largest setup (see below) |
+| setup | `setup_rising`, `fall_constraint` | least time from the fall of the input's group to CLK rising with Y staying below 0.1 VDD and X at or above 0.9 VDD, at 1 fF, in the state of the largest setup (see below) |
 | hold | `hold_falling`, `fall_constraint` | least time from CLK falling to the input's fall at 108 fF, in a CLK high phase of the least high width, with Y still reaching 0.9 VDD |
 | CLK high | `min_pulse_width`, `rise_constraint` | least high phase in which Y reaches 0.95 VDD at 108 fF |
 | CLK low | `min_pulse_width`, `fall_constraint` | least low phase after a true evaluate, the inputs kept high, at whose end X and every precharged node are at 0.95 VDD or more, the greatest over the five loads of the index |
@@ -81,7 +81,24 @@ The setup of an input is taken in the fastest-discharging state, which is the st
 
 Y's own fall is not part of the least low width. It is timed by the CLK fall arc and by the setup of the stage that Y drives, as a path from CLK falling. The end of the low phase is where CLK itself, rising again, passes 20 % of its swing. With slow edges the tail of the falling edge still pulls CLK down as the rising edge starts, so this point comes before the rising edge's own 20 % point, and a low phase in which CLK never falls below 20 % does not pass. The width is taken at every load of the index, because a light load lets Y fall inside the low phase and Y's fall couples X down through the inverter's gate-drain capacitance. At 174 ps edges the width of the AND3 at tt is set by 1 fF, and at 640.8 ps by 23.4 fF.
 
-Pin capacitance is the charge over the swing at 96.6 ps with Y still, leakage is the power drawn from the supply and the input sources in three states at an operating point, and internal energy is the supply energy less leakage and the load's CV2. `droopguard.liberty` writes `lib/droopguard_CORNER.lib`, and `droopguard.verilog` writes `verilog/CELL.v` from the tt Liberty. Each model holds Y once evaluated until CLK falls, and drives Y unknown when a true input falls while CLK is high. Its specify delays are the table entries at 96.6 ps and 23.4 fF, and its setup, hold and pulse widths are the largest entries of their tables. A negative setup or hold is written as 0 in `$setup` and `$hold`, with the Liberty value beside it in a comment.
+X is judged in the setup as well as Y. A group that falls late can leave Y below 0.1 VDD while X drops well below the inverter's threshold, and the keeper restores X only after the next stage has seen Y start to rise.
+
+Pin capacitance is the charge over the swing at 96.6 ps with Y still, leakage is the power drawn from the supply and the input sources in three states at an operating point, and internal energy is the supply energy less leakage and the load's CV2. A leakage that is not a power drawn by the cell (zero, negative or not a number) stops the characteriser, and the Liberty writer refuses it in a record.
+
+`droopguard.liberty` writes `lib/droopguard_CORNER.lib`. The evaluate is a `rising_edge` arc from CLK to Y and the precharge a `falling_edge` arc, and CLK carries `clock : true`. Timing analysis then ends the clock network at CLK, checks the CLK pulse widths there, and times Y and the inputs of the next stage as data, launched by CLK rising. The input to Y arcs stay `combinational_rise` with a positive sense. Y has a `max_capacitance` of the largest load characterised (108 fF) and every data input a `max_transition` of the largest slew (640.8 ps). The library defaults (`default_max_transition`, `default_max_capacitance` and the other `default_*` attributes apart from wire loads) are read from the kit's Liberty of the same corner.
+
+`tests/test_sta_pipeline.py` runs OpenSTA on the netlist in `tests/cases/sta_pipeline`. Kit `sg13g2_dfrbpq_1` flops clocked through `sg13g2_inv_1` launch on the falling clock into the AND3, whose Y drives the OA21, whose Y drives the OA211, all on one CLK, and kit `sg13g2_dlhq_1` latches capture the three Ys while the clock is high. The clock has a 2 ns period at ss. The results are given in the following table.
+
+| Case                            | OpenSTA reports |
+|---------------------------------|-----------------|
+| 1.0 ns high phase               | CLK high width violated on all three stages: AND3 1.38 ns required (slack -0.38 ns), OA21 1.32 ns, OA211 1.41 ns |
+| 1.6 ns high phase               | no pulse-width, capacitance or slew violation |
+| 109 fF added on the AND3's Y    | Y's capacitance past its 108 fF limit, and the 1.13 ns slew at the OA21's A past its 640.8 ps `max_transition` |
+| 100 fF added on the AND3's Y    | nothing on Y; the 1.05 ns slew at the OA21's A past its `max_transition` |
+
+The domino CLK pins are clock pins and every Y is data. Note that a Y loaded close to 108 fF rises more slowly than the next stage's inputs accept, so a designer meets the slew limit first.
+
+`droopguard.verilog` writes `verilog/CELL.v` from the tt Liberty. Its specify delays are the table entries at 96.6 ps and 23.4 fF, and each limit is the largest entry of its table. The setup and hold of a data input are one `$nochange(posedge CLK, negedge P, setup, hold)` check, whose window runs from CLK rising less the setup to CLK falling plus the hold, signed as Liberty gives them. A `$setuphold` would bind both limits to one CLK edge, and `$setup` and `$hold` take no negative limit. Icarus Verilog and Verilator do not run timing checks, so the model's body follows the same window. Y is 0 while CLK is low and follows the function as CLK rises and as inputs rise. A true input that falls inside its setup after CLK rises takes the evaluate back, and one that falls later holds Y high, as a negative hold allows. If CLK is still high once the hold has passed, Y becomes unknown until CLK falls.
 
 The main figures of the three cells are given in the following two tables, from the Liberty files committed in `lib/`, which `make` writes with `droopguard.characterise` (800 to 813, 876 to 891 and 1,127 to 1,142 ngspice runs per corner for the AND3, OA21 and OA211). Delays are at 96.6 ps input slew and 23.4 fF, constraints and widths at 174 ps edges, and the energy is that of one whole cycle at the same point. The slowest input is named with its delay, and setup and hold are the largest over the inputs. The kit's `sg13g2_and3_1` is given beside the AND3 for its A to X rise at the same point, from its own typical and slow Liberty files.
 
@@ -92,7 +109,7 @@ The figures at tt (1.20 V, 25 C) are the following.
 | CLK to Y rise (ps)             | 230.8       | 204.9        | 246.7        |                   |
 | slowest input to Y rise (ps)   | 228.7 (C)   | 203.9 (C)    | 245.9 (D)    | 197.8 (A to X)    |
 | CLK to Y fall (ps)             | 260.0       | 260.5        | 267.6        |                   |
-| largest setup (ps)             | -169.0 (C)  | -151.5 (A, B) | -169.0 (B, C) |                  |
+| largest setup (ps)             | -107.6 (C)  | -81.3 (A, B)  | -107.6 (B, C) |                  |
 | largest hold (ps)              | -474.1 (A)  | -481.0 (A, B) | -464.1 (A)   |                   |
 | least CLK high width (ps)      | 898.4       | 869.1        | 908.2        |                   |
 | least CLK low width (ps)       | 332.0       | 332.0        | 341.8        |                   |
@@ -106,7 +123,7 @@ The figures at ss (1.08 V, 125 C) are the following.
 | CLK to Y rise (ps)             | 356.3       | 311.6        | 382.1        |                   |
 | slowest input to Y rise (ps)   | 350.6 (C)   | 306.7 (C)    | 378.3 (D)    | 295.6 (A to X)    |
 | CLK to Y fall (ps)             | 397.7       | 399.4        | 409.0        |                   |
-| largest setup (ps)             | -230.5 (C)  | -204.1 (A, B) | -230.5 (B, C) |                  |
+| largest setup (ps)             | -151.5 (C)  | -116.4 (A, B) | -160.3 (B, C) |                  |
 | largest hold (ps)              | -737.5 (A)  | -748.6 (A, B) | -728.9 (A)   |                   |
 | least CLK high width (ps)      | 1377.0      | 1328.1       | 1396.5       |                   |
 | least CLK low width (ps)       | 419.9       | 419.9        | 429.7        |                   |
@@ -114,6 +131,8 @@ The figures at ss (1.08 V, 125 C) are the following.
 | leakage, mean of 3 states (pW) | 553.0       | 561.3        | 556.7        |                   |
 
 The OA21 is the fastest of the three because its pull-down has two input devices in series above the foot, where the others have three.
+
+Judging X in the setup moved the largest setups at 174 ps edges 61 to 88 ps earlier than a setup judged on Y alone (the AND3 at tt from -169.0 to -107.6 ps). With fast data edges and a slow CLK the setup of the OA21's A and B, falling together, becomes positive: 112.7 ps at tt and 273.1 ps at ss, at 18.6 ps data edges and 640.8 ps CLK edges. A slow CLK turns the foot on while the precharge device is still partly on, so X starts to fall before the inputs do. Two inputs falling fast in parallel also couple X down: in a run at tt with A and B falling 300 ps before CLK, X dipped to 0.92 VDD with 18.6 ps data edges and to 0.98 VDD with 174 ps edges.
 
 The CLK high width is long because the 1.2 um inverter PMOS must lift 108 fF to 0.95 VDD. A negative hold allows a true input to fall before CLK falls, provided that the high phase lasts at least its least width.
 
@@ -129,7 +148,7 @@ Sign-off runs the project's benches on the extracted netlists at tt and ss and j
 | `hold_and3`, `hold_oa21`, `hold_oa211` | the central cells | `droopguard.benches`, into `build/benches/hold_CELL.sp` | X and Y held through 10 us of evaluate at 125 C (`*_hold`, `*_hold_evaluated`) |
 | `droop_and3`, `droop_oa21`, `droop_oa211` | the central cells | `droopguard.droop_bench`, a command that sign-off runs | charge-sharing droop on X in both timings of the plan, with the formula study beside it (`*_droop`) |
 | `keeper_and3`, `keeper_oa21`, `keeper_oa211` | the central cells | `droopguard.keeper_bench`, a command that sign-off runs | keeper against the weakest pull-down path, at the sign-off corner and four skewed ones (`*_keeper_ratio`, `*_keeper_settle`) |
-| `setup_oa21`   | `dg_oa21_1`  | `droopguard.setup_bench`     | C falling at its Liberty setup with A = B = 1 keeps Y at most 0.1 VDD at every point of the 3 by 3 grid (`oa21_setup_parallel`) |
+| `setup_oa21`   | `dg_oa21_1`  | `droopguard.setup_bench`     | C falling at its Liberty setup with A = B = 1 keeps Y at most 0.1 VDD and X at least 0.9 VDD at every point of the 3 by 3 grid (`oa21_setup_parallel`, `oa21_setup_parallel_x`) |
 | `stack_logic`  | `dg_stack8`  | `droopguard.benches`, into `build/benches/` | every slice of every column precharges and follows its column's truth table (`stack_precharge_x`, `stack_precharge_y`, `stack_evaluate_true`, `stack_evaluate_false`) |
 | `end_slice`    | `dg_end`     | `droopguard.end_slice`       | the end slice's capacitance on the spine and the strength of the VSS rail that it completes (`end_spine_capacitance`, `end_rail_ratio`) |
 
@@ -209,7 +228,8 @@ The other figures of this run are given in the following table.
 
 | Row                     | Limit           | tt        | ss        |
 |-------------------------|-----------------|-----------|-----------|
-| `oa21_setup_parallel`   | at most 0.1     | 0.0778    | 0.0996    |
+| `oa21_setup_parallel`   | at most 0.1     | 0.0045    | 0.0064    |
+| `oa21_setup_parallel_x` | at least 0.9    | 0.9078    | 0.9060    |
 | `stack_precharge_x`     | at least 0.95   | 0.9998    | 0.9997    |
 | `stack_precharge_y`     | at most 0.05    | 0.633     | 0.616     |
 | `stack_evaluate_true`   | at least 0.9    | 0.487     | 0.415     |
@@ -217,7 +237,7 @@ The other figures of this run are given in the following table.
 | `end_spine_capacitance` | at most 1.0 fF  | 0.144 fF  | 0.144 fF  |
 | `end_rail_ratio`        | at most 1.0     | 0.721     | 0.721     |
 
-The setup row stands close to its limit by design, because the Liberty setup is the passing end of a bisection on the same 0.1 VDD. Its worth is the state: a setup taken with A = 1 and B = 0 would let Y reach 0.12 to 0.2 VDD.
+The setup rows are from the sign-off run of the change that judged the setup on X, and the other rows of this table from the run named above. The X row stands close to its limit by design, because the Liberty setup is the passing end of a bisection on the same 0.9 VDD, which binds before Y's 0.1 VDD at every point. Its worth is the state: a setup taken with A = 1 and B = 0 would let Y reach 0.12 to 0.2 VDD.
 
 The stack's rows fail in sign-off for a reason outside the stack. Every VSS rail taps the substrate, so the extraction takes the rails as one net and joins the rails of bits 1 to 7 to the VSS port through about 0.7 Mohm only, and in the bench they float up to about 0.8 V. The configuration declares VSS joined by the level above, as the block's grid joins it, but sign-off does not tie the pieces. These rows stand in `signoff/pending` as `tool:` rows, and `tests/test_benches.py` runs the same deck on the same extraction at tt with each loose rail tied to VSS through 1 ohm, where every row is met.
 

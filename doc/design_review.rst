@@ -327,7 +327,7 @@ The cases met while building the slices are listed in the following table.
      - The AND3's ``hold_falling`` on A lets A fall up to 0.348 ns before CLK falls, but the model drove Y unknown when A fell 0.3 ns before CLK fell. Its ``$setup`` and ``$hold`` were written as 0 where Liberty is negative, so they could never fire.
      - moderate
      - Each data input has one ``$nochange(posedge CLK, negedge P, setup, hold)`` with Liberty's signed limits. A ``$setuphold`` binds both limits to one CLK edge, and sign-off reads its second limit as a check on that edge (a hold of A to CLK rising, which Liberty does not have), so it was not used. Icarus and Verilator run no timing checks, so the model's body follows the same window: a fall inside the setup takes the evaluate back, a later one holds Y, and Y becomes unknown if CLK is still high when the hold has run out. ``$nochange`` is stricter than the body where another input keeps the function true.
-     - ``tests/test_verilog.py`` (the three falls of this case on every pin of the test library, and falls 5 ps either side of each setup and hold); one listed miss: a fall after CLK falls inside a positive hold is seen only by ``$nochange``.
+     - ``tests/test_verilog.py`` (the three falls of this case and falls 5 ps either side of each setup and hold, on every pin of the test library and of the three committed models, under Icarus with path delays); one listed miss: a fall after CLK falls inside a positive hold is seen only by ``$nochange``.
    * - D29
      - Two weaknesses found by planting small bugs in copies of the project, which every test passed. The OA21 setup bench with its side inputs at 0.9 VDD lowered the Y peak at the Liberty setup from 0.078 to 0.046 VDD at tt, because the tests bounded that peak from above only. The characteriser with the sign of the input sources' leakage terms flipped wrote a leakage of -63.6 pW for the AND3 at tt, which sign-off failed only on ``rebuilt``.
      - moderate

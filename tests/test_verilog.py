@@ -12,7 +12,7 @@ import pytest
 
 from droopguard import liberty, verilog
 
-from conftest import CASES
+from conftest import CASES, ROOT
 
 VERILOG = CASES / "verilog"
 LIBERTY = VERILOG / "domino.lib"
@@ -116,16 +116,22 @@ HIGH   = 2000
 MARGIN = 5
 FALLS  = {"0.5 after rise": 500, "0.3 before fall": HIGH - 300, "0.1 before fall": HIGH - 100}
 
+# The cells of the test library, and the committed models with the tt
+# Liberty they were written from
+COMMITTED = ROOT / "lib" / "droopguard_tt_1p20V_25C.lib"
+WINDOWS   = [(LIBERTY, cell) for cell in CELLS] + [(COMMITTED, cell) for cell in
+                                                   ("dg_and3_1", "dg_oa21_1", "dg_oa211_1")]
 
-def cell_group(cell):
-    (group,) = [group for group in liberty.parse(LIBERTY).all("cell") if group.args == [cell]]
+
+def cell_group(cell, library=LIBERTY):
+    (group,) = [group for group in liberty.parse(library).all("cell") if group.args == [cell]]
     return group
 
 
-def limits(cell):
+def limits(cell, library=LIBERTY):
     """Largest setup_rising and hold_falling entry of each data pin, in ps."""
     found = {}
-    for pin in cell_group(cell).all("pin"):
+    for pin in cell_group(cell, library).all("pin"):
         for timing in pin.all("timing"):
             kind = timing.attributes.get("timing_type")
             if kind in ("setup_rising", "hold_falling"):
@@ -134,11 +140,11 @@ def limits(cell):
     return found
 
 
-def alone(cell, pin):
+def alone(cell, pin, library=LIBERTY):
     """Data pin levels at which pin alone holds the function true."""
-    (output,) = [group for group in cell_group(cell).all("pin") if group.args == ["Y"]]
+    (output,) = [group for group in cell_group(cell, library).all("pin") if group.args == ["Y"]]
     function = output.attributes["function"].replace("&", " and ").replace("|", " or ")
-    others = [name for name in limits(cell) if name != pin]
+    others = [name for name in limits(cell, library) if name != pin]
     for levels in itertools.product((0, 1), repeat=len(others)):
         state = dict(zip(others, levels), CLK=1)
         if eval(function, {}, {**state, pin: 1}) and not eval(function, {}, {**state, pin: 0}):
@@ -157,8 +163,8 @@ def allowed(fall, setup, hold):
 
 def cases():
     found = []
-    for cell in CELLS:
-        for pin, limit in limits(cell).items():
+    for library, cell in WINDOWS:
+        for pin, limit in limits(cell, library).items():
             setup, hold = limit["setup_rising"], limit["hold_falling"]
             offsets = dict(FALLS)
             offsets["setup inside"] = round(-setup + MARGIN)
@@ -171,8 +177,9 @@ def cases():
                     marks = [pytest.mark.xfail(strict=True, reason="the body keeps Y low for a fall after CLK "
                                                                    "falls inside a positive hold; only $nochange "
                                                                    "flags it")]
-                found.append(pytest.param(cell, pin, name, fall, allowed(fall, setup, hold), marks=marks,
-                                          id=f"{cell}-{pin}-{name.replace(' ', '_')}"))
+                found.append(pytest.param((library, cell), pin, name, fall, allowed(fall, setup, hold),
+                                          marks=marks,
+                                          id=f"{library.stem}-{cell}-{pin}-{name.replace(' ', '_')}"))
     return found
 
 
@@ -181,13 +188,13 @@ for case in cases():
     CASES_BY_CELL.setdefault(case.values[0], []).append(case.values[1:4])
 
 
-def bench(cell):
+def bench(library, cell):
     """Testbench text that runs every case of one cell and prints each change of Y in ps."""
-    pins = list(limits(cell))
+    pins = list(limits(cell, library))
     events = []
-    for slot, (pin, _, fall) in enumerate(CASES_BY_CELL[cell]):
+    for slot, (pin, _, fall) in enumerate(CASES_BY_CELL[library, cell]):
         start = slot * SLOT
-        levels = " ".join(f"{name} = {level};" for name, level in alone(cell, pin).items())
+        levels = " ".join(f"{name} = {level};" for name, level in alone(cell, pin, library).items())
         events += [(start, 0, f"CLK = 0; {levels}"), (start + RISE, 1, "CLK = 1;"),
                    (start + RISE + fall, 2, f"{pin} = 0;"), (start + RISE + HIGH, 1, "CLK = 0;")]
     events.sort()
@@ -208,13 +215,15 @@ def bench(cell):
 def traces(models, tmp_path_factory):
     """Changes of Y, as (ps, level), of each cell's window bench, run with its path delays."""
     found = {}
-    for cell in CELLS:
-        folder = tmp_path_factory.mktemp(f"{cell}_windows")
-        (folder / "bench.v").write_text(bench(cell))
+    for library, cell in WINDOWS:
+        model = models[cell] if library == LIBERTY else ROOT / "verilog" / f"{cell}.v"
+        folder = tmp_path_factory.mktemp(f"{library.stem}_{cell}_windows")
+        (folder / "bench.v").write_text(bench(library, cell))
         run([tool("iverilog"), "-g2012", "-gspecify", "-o", str(folder / "bench"), str(folder / "bench.v"),
-             str(models[cell])], folder)
+             str(model)], folder)
         output = run([tool("vvp"), "-n", str(folder / "bench")], folder)
-        found[cell] = [(int(time), level) for time, level in re.findall(r"^Y (\d+) ([01xz])$", output, re.M)]
+        found[library, cell] = [(int(time), level)
+                                for time, level in re.findall(r"^Y (\d+) ([01xz])$", output, re.M)]
     return found
 
 
@@ -247,7 +256,8 @@ def test_liberty_window(traces, cell, pin, name, fall, expected):
 def test_windows_give_both_outcomes():
     outcomes = {case.values[2]: set() for case in cases()}
     for case in cases():
-        outcomes[case.values[2]].add(case.values[4])
+        if case.values[0][0] == LIBERTY:
+            outcomes[case.values[2]].add(case.values[4])
     assert outcomes["0.3 before fall"] == {"held", "x"}
     assert {"held", "x"} <= outcomes["hold inside"] | outcomes["hold outside"]
 

@@ -45,13 +45,6 @@ HOLD_LATE    = 0.5             # ns, latest input fall after CLK falls
 
 # Kit libraries by process, for the thresholds
 KIT_LIBRARY = {"tt": "typ", "ss": "slow", "ff": "fast"}
-THRESHOLDS = [
-    "input_threshold_pct_rise", "input_threshold_pct_fall",
-    "output_threshold_pct_rise", "output_threshold_pct_fall",
-    "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise",
-    "slew_lower_threshold_pct_fall", "slew_upper_threshold_pct_fall",
-    "slew_derate_from_library",
-]
 
 
 
@@ -144,7 +137,7 @@ def _header_numbers(path, names, what):
 
 def thresholds(path):
     """Threshold attributes of a Liberty library group."""
-    found = _header_numbers(path, THRESHOLDS, "threshold")
+    found = _header_numbers(path, liberty.THRESHOLDS, "threshold")
     if found["slew_derate_from_library"] != 1.0:
         raise CharacteriseError(f"{path}: slew_derate_from_library other than 1 is not handled")
     return found

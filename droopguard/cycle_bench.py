@@ -13,7 +13,7 @@ import numpy
 from droopguard import characterise, extracted, liberty, patterns, spice, table, waveform
 from droopguard.characterise import CharacteriseError, Edges
 from droopguard.patterns import BenchError
-from droopguard.setup_bench import corner_library, pin_group
+from droopguard.setup_bench import SETTINGS, corner_library, pin_group
 
 CONFIG = Path("signoff/droopguard.toml")
 CDL    = Path("build/cdl")
@@ -29,8 +29,6 @@ LOADS       = (characterise.LOADS[0], characterise.LOADS[-1])    # pF, the ends 
 LOAD        = "5f"     # on each Y that drives no second stage
 TIME_STEP   = "20p"    # print step and largest step; edges take smaller steps by error control
 HOLD_TIME   = 10.0     # us of evaluate in the hold bench
-
-SETTINGS = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
 
 
 # ----------------------------------------------------------------------

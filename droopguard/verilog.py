@@ -187,8 +187,9 @@ def _arc(pin, related, timing_type, problem):
 
 
 def _clock_arc(output, timing_type, problem):
-    if _arcs(output, CLOCK, timing_type):
-        return _arc(output, CLOCK, timing_type, problem)
+    arcs = _arcs(output, CLOCK, timing_type)
+    if arcs:
+        return arcs[0]
     text = "no such timing group"
     if _arcs(output, CLOCK, "combinational"):
         text += f"; a combinational {CLOCK} arc is not read, Liberty must give rising_edge and falling_edge"

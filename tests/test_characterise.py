@@ -13,7 +13,7 @@ from droopguard import characterise, liberty, spice, table, waveform
 from conftest import ROOT
 
 CONFIG = ROOT / "signoff" / "droopguard.toml"
-LEVELS = {name: 50.0 for name in characterise.THRESHOLDS}
+LEVELS = {name: 50.0 for name in liberty.THRESHOLDS}
 LEVELS.update({
     "slew_lower_threshold_pct_rise": 20.0, "slew_upper_threshold_pct_rise": 80.0,
     "slew_lower_threshold_pct_fall": 20.0, "slew_upper_threshold_pct_fall": 80.0,

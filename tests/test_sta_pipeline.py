@@ -10,7 +10,7 @@ import subprocess
 
 import pytest
 
-from droopguard import characterise, liberty
+from droopguard import characterise, cycle_bench, liberty
 
 from conftest import CASES, ROOT
 
@@ -72,14 +72,7 @@ def pulse_checks(text):
 
 def high_width(cell):
     """Least CLK high width of the cell at ss, at the first CLK slew."""
-    library = liberty.parse(LIBERTY)
-    group = next(group for group in library.all("cell") if group.args == [cell])
-    clock = next(pin for pin in group.all("pin") if pin.args == ["CLK"])
-    timing = next(timing for timing in clock.all("timing")
-                  if timing.attributes.get("timing_type") == "min_pulse_width")
-    _, values = liberty.table(timing.all("rise_constraint")[0], library)
-    assert len(values) == 1, values
-    return values[0][0]
+    return cycle_bench.pulse_widths(liberty.parse(LIBERTY), cell, LIBERTY)[0].high
 
 
 # ----------------------------------------------------------------------

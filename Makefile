@@ -31,12 +31,15 @@ MODELS        := $(foreach cell,$(CHARACTERISED),$(BUILD)/verilog/$(cell).v)
 RECORDS := $(foreach cell,$(CELLS),$(BUILD)/records/$(cell).json)
 BENCHES := $(BUILD)/benches/written
 
-.PHONY: all layout benches views check signoff report extract waveform clean $(addprefix cell-,$(CELLS))
+# Spacing of the diffusions that can upset a slice, from the built GDS
+SPACING := $(BUILD)/spacing/spacing.json
+
+.PHONY: all layout benches spacing views check signoff report extract waveform clean $(addprefix cell-,$(CELLS))
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
 
-all: layout $(EXTRACTED) $(LIBERTIES) $(MODELS) $(BENCHES)
+all: layout $(EXTRACTED) $(LIBERTIES) $(MODELS) $(BENCHES) $(SPACING)
 
 layout: $(BUILD)/setup.done $(LIBRARY)
 
@@ -103,6 +106,16 @@ $(BENCHES): $(RECORDS) $(foreach cell,$(CHARACTERISED),$(BUILD)/cdl/$(cell).cdl)
 	$(PYTHON) -m droopguard.benches --out $(BUILD)/benches
 	touch $@
 
+# ----------------------------------------------------------------------
+# Upset study
+# ----------------------------------------------------------------------
+
+spacing: $(SPACING)
+
+$(SPACING): $(foreach cell,$(filter-out dg_end,$(CELLS)),$(BUILD)/gds/$(cell).gds) droopguard/spacing.py \
+            | $(BUILD)/setup.done
+	$(PYTHON) -m droopguard.spacing --out $@
+
 # Input edge of the kit's buffer; not part of all, its output is committed
 waveform: | $(BUILD)/setup.done
 	$(PYTHON) -m droopguard.waveform
@@ -126,9 +139,10 @@ check: all
 signoff: all
 	signoff run $(SIGNOFF)
 
-# Droop and keeper report from the last sign-off run; not part of all
-report:
+# Droop, keeper and upset reports from the last sign-off run; not part of all
+report: $(SPACING)
 	$(PYTHON) -m droopguard.droop_report $(BUILD)/signoff/droopguard reports/droop.rst
+	$(PYTHON) -m droopguard.upset_report $(BUILD)/signoff/droopguard $(SPACING) reports/upset.rst
 
 clean:
 	rm -rf $(BUILD)

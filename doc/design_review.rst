@@ -42,7 +42,7 @@ The findings of the design review are listed in the following table. Serious fin
      - A 0.20/0.26 keeper over a 0.8 um stack gives a critical charge on X of 4.7 fC at ss for a 5/50 ps pulse, under the 5 fC floor, while its divider ratio of about 10 is far above the rule.
      - serious
      - Stack widened to 1.00 um, keeper started at 0.20/0.18, ratio taken at X = 0.2 VDD. ``dg_and3_1`` uses these sizes.
-     - Upset row at tt and ss (``droopguard:spec:and3_critical_charge``) and the keeper rows.
+     - Rows ``*_critical_charge`` at tt and ss, met by every central cell (least 6.05 fC, X of the AND3 and OA211 at ss, ``reports/upset.rst``), and the keeper rows.
    * - L1
      - With a 0.20/0.13 keeper and the full stack on, X settles at 0.23 VDD at sf, 125 C and 1.08 V, above 0.2 VDD, at a corner that the library corners never run.
      - serious
@@ -86,8 +86,8 @@ The findings of the design review are listed in the following table. Serious fin
    * - L5
      - The least X-to-Y spacing was found between two P+ diffusions that cannot upset the gate, while the real pair (N+ of X against P+ of Y) lies 1.5 to 2 um apart.
      - moderate
-     - Diffusions are tagged with polarity and vulnerable state; the study reports X N+ to Y P+ in a slice and X N+ to X N+ across the VSS edge.
-     - Spacing study with a test layout of known spacings (``plan:study:spacing``).
+     - Diffusions are tagged with polarity and vulnerable state; the study reports X N+ to Y P+ in a slice and X N+ to X N+ across the VSS edge, and X P+ to X P+ across the VDD edge apart. On the built slices the real pair is 3.289 um apart edge to edge in the AND3 and OA211 (2.75 um across and 1.805 um up) and 3.569 um in the OA21, more than the 1.5 to 2 um of this finding.
+     - ``droopguard.spacing`` and ``tests/test_spacing.py``, whose test slice, drawn by the placer, holds pairs 1.00 and 1.01 um apart in both places, a P+ drain of X and taps nearer than either, and a stack of it; ``reports/upset.rst``.
    * - B5
      - Resistance extraction on a cell with no devices can fail, and a spine skew row with an ideal source measures about 0.2 ps.
      - moderate
@@ -112,7 +112,7 @@ The cases of the second review of the plan are listed in the following table. Ea
      - After a true evaluate of the AND3, the inputs fall after a hold measured from CLK rising. X floats low with every device off, and at tt and 125 C leakage lifts it until Y falls at 2.0 to 2.8 us and the keeper latches a false 0. At ss, X reached 0.54 V after 10 us.
      - serious
      - True inputs must stay high until CLK falls, so that the pull-down holds X low through evaluate. The circuit is unchanged. With the inputs held, X stayed at 8 uV or less.
-     - ``and3_hold_evaluated`` row (hold bench, 10 us at 125 C, X low with the inputs high) and the fault ``inputs_fall_in_evaluate``, which the row catches at tt. Liberty and Verilog take the rule later (``plan:view:liberty``, ``plan:view:verilog``), and the upset study strikes this state (``droopguard:spec:and3_critical_charge``).
+     - ``and3_hold_evaluated`` row (hold bench, 10 us at 125 C, X low with the inputs high) and the fault ``inputs_fall_in_evaluate``, which the row catches at tt. Liberty and Verilog take the rule later (``plan:view:liberty``, ``plan:view:verilog``), and the upset bench strikes this state (rows ``*_critical_charge``).
    * - R2
      - A hold timed from CLK rising lets A fall before a late C rises, so the pull-down never conducts; at 20 fF and 100 fF on Y, the hold found at 5 fF no longer keeps Y high.
      - serious
@@ -333,3 +333,23 @@ The cases met while building the slices are listed in the following table.
      - moderate
      - The setup bench's deck is checked for side inputs on a source at the supply, and its run at the Liberty setup must leave the binding level within 0.05 VDD of its bound. The characteriser stops on a leakage that is not a power drawn, and the Liberty writer refuses it in a record.
      - ``tests/test_setup_bench.py``; ``tests/test_characterise.py`` (negative, zero and NaN leakage, and every leakage of the committed Liberty above zero); ``tests/test_liberty.py``.
+   * - D30
+     - The upset bench first struck an internal node only in the rows that join it to X. On the extracted AND3, ``n1`` struck with every input low, cut from X, is pulled below ground until A, whose gate is at 0 V, conducts, and X discharges. At tt the slice holds at 10 fC and flips at 20 fC. At ss the bench now gives 12.2 fC for ``n1`` of the AND3 in that row, 13.5 fC for the OA21 and 15.8 fC for the OA211, and 34.5 fC for ``n2`` of the AND3 cut from both neighbours.
+     - moderate
+     - X and every internal node are struck in one false row for each set of nodes that the node is joined to, where the foot does not ground it. The softest node of each cell is still X with every input low.
+     - ``tests/test_upset.py`` (the AND3's strikes and the groups of a node in a row); rows ``*_critical_charge``.
+   * - D31
+     - A node struck while cut from X and joined to X later by a rising input: ``n1`` of the AND3 struck with every input low at tt, then A and B rising 0.6 ns later with C low. ``n1`` and ``n2`` are left below ground when they join X.
+     - minor
+     - Not a fault. Up to 10 fC Y stays below 0.1 VDD and X ends above 0.9 VDD; at 20 fC the slice flips before A rises, as the strike of ``n1`` in that row does alone. The case is not part of the bench.
+     - ``tests/test_upset.py`` (node struck then joined to X later).
+   * - D32
+     - The upset bench at a 10 ps largest step gave the kit inverter's and Y's critical charges up to 3 % above a run at 2 ps on the AND3 at tt, while X was unchanged (7.32 fC). The hand estimate in the form C_X (VDD - V_M) plus I_keep over the fall time constant gave 4.44 fC for the same X, 0.61 of the simulation, too loose to see a pulse of twice or half the charge.
+     - minor
+     - The bench runs at a 5 ps step, within 1.1 % of 2 ps on every strike of that run (runs of ``droopguard.upset.run`` at 10, 5 and 2 ps). The estimate now takes the least charge that has taken C_X (VDD - V_M) off X net of I_keep by some time after the strike, given the share of the pulse delivered by then: 0.89 to 1.20 of the simulation over the three cells, both corners and both pulses.
+     - ``tests/test_upset.py`` (the hand estimate worked out, and X of the AND3 at tt within a factor of 1.33 of it at both pulses); ``reports/upset.rst``.
+   * - D33
+     - The kit reference of the upset bench is ``sg13g2_inv_1`` from the kit's schematic netlist, which has no wiring, while the slices are extracted with R and C. Wiring would raise the kit output's critical charge, so the ratios of the slices to it read high.
+     - minor
+     - Open. The kit cells are to be extracted by ``signoff extract`` and measured by the same benches for the datasheets (``plan:view:datasheet``); ``reports/upset.rst`` states how the reference is taken.
+     - ``reports/upset.rst``.

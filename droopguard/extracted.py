@@ -160,8 +160,8 @@ def body(text, cell):
     return found
 
 
-def devices(text, cell):
-    """MOS devices of a subcircuit with the nets of their terminals."""
+def _device_lines(text, cell):
+    """Words of every MOS device line of a subcircuit; a garbled one is an error."""
     found = []
     for line in body(text, cell):
         words = line.split()
@@ -169,10 +169,49 @@ def devices(text, cell):
             continue
         if len(words) < 6 or words[5] not in MODELS:
             raise NetlistError(f"{cell}: garbled device line {line.strip()!r}")
-        drain, gate, source, bulk = (net(word) for word in words[1:5])
-        found.append(Device(words[0], words[5], drain, gate, source, bulk))
+        found.append(words)
     if not found:
         raise NetlistError(f"{cell}: no devices")
+    return found
+
+
+def devices(text, cell):
+    """MOS devices of a subcircuit with the nets of their terminals."""
+    found = []
+    for words in _device_lines(text, cell):
+        drain, gate, source, bulk = (net(word) for word in words[1:5])
+        found.append(Device(words[0], words[5], drain, gate, source, bulk))
+    return found
+
+
+@dataclass(frozen=True)
+class Diffusion:
+    """The drain or source diffusion of one device, where a strike can land."""
+    device:   Device
+    terminal: str      # drain or source
+    node:     str      # piece of the net at the device, as the netlist names it
+    area:     float    # m2, from ad or as
+
+    @property
+    def net(self):
+        return getattr(self.device, self.terminal)
+
+    @property
+    def polarity(self):
+        """n+ for an NMOS diffusion, p+ for a PMOS one."""
+        return "n+" if self.device.model.endswith("nmos") else "p+"
+
+
+def diffusions(text, cell):
+    """Drain and source diffusions of every MOS device of a subcircuit."""
+    found = []
+    for words in _device_lines(text, cell):
+        device = Device(words[0], words[5], *(net(word) for word in words[1:5]))
+        sizes = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        for terminal, node, key in (("drain", words[1], "ad"), ("source", words[3], "as")):
+            if key not in sizes:
+                raise NetlistError(f"{cell}: device {words[0]} has no {key}")
+            found.append(Diffusion(device, terminal, node, value(sizes[key])))
     return found
 
 

@@ -61,14 +61,14 @@ def truth_table(cell):
 # Nodes joined to X
 # ----------------------------------------------------------------------
 
-def joined(cell, row):
-    """Internal nodes that conduct to X in evaluate, and whether the foot's node is among them."""
+def group(cell, row, start):
+    """Nodes that conduct to a node in evaluate, the node included, and whether the foot's node is among them."""
     truth_table(cell)
     pulldown = [device for device in cell.devices if device.role == "pulldown"]
     foot = [device for device in cell.devices if device.role == "foot"]
     if not pulldown or len(foot) != 1:
         raise BenchError(f"{cell.name}: the record has no pull-down devices and foot")
-    reached = {"x"}
+    reached = {start}
     grown = True
     while grown:
         grown = False
@@ -79,8 +79,14 @@ def joined(cell, row):
                 if near in reached and far not in reached:
                     reached.add(far)
                     grown = True
+    return reached, foot[0].drain in reached
+
+
+def joined(cell, row):
+    """Internal nodes that conduct to X in evaluate, and whether the foot's node is among them."""
+    reached, grounded = group(cell, row, "x")
     nodes = sorted(reached - {"x"}, key=lambda node: int(node[1:]))
-    return nodes, foot[0].drain in reached
+    return nodes, grounded
 
 
 # ----------------------------------------------------------------------

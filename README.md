@@ -2,7 +2,7 @@
 
 droopguard lays out upset-tolerant footed domino gates for IHP SG13G2 at 1.2 V and signs them off. Each gate is a bit slice of a pitch-matched datapath. Slices are drawn from `sg13_lv_nmos` and `sg13_lv_pmos` devices, carry their own closed ptap and ntap rings, and tile by abutment, every second bit mirrored about the horizontal axis.
 
-The cells, their layout, CDL and LEF views, the Liberty and Verilog views of `dg_and3_1`, `dg_oa21_1` and `dg_oa211_1` at tt and ss, the precharge, evaluate, cascade and hold benches of those three cells, the setup bench of the OA21 and the benches that stand in for the logic of the stack and the end slice are built. The other benches, the other cells, the sizing loop and the studies of the plan are not built yet; each stands as a row in `signoff/pending`.
+The cells, their layout, CDL and LEF views, the Liberty and Verilog views of `dg_and3_1`, `dg_oa21_1` and `dg_oa211_1` at tt and ss, the precharge, evaluate, cascade, hold, droop, keeper and upset benches of those three cells, the spacing study of their sensitive diffusions, the setup bench of the OA21 and the benches that stand in for the logic of the stack and the end slice are built. The other benches, the other cells, the sizing loop and the studies of the plan are not built yet; each stands as a row in `signoff/pending`.
 
 ## 1. Design
 
@@ -148,6 +148,7 @@ Sign-off runs the project's benches on the extracted netlists at tt and ss and j
 | `hold_and3`, `hold_oa21`, `hold_oa211` | the central cells | `droopguard.benches`, into `build/benches/hold_CELL.sp` | X and Y held through 10 us of evaluate at 125 C (`*_hold`, `*_hold_evaluated`) |
 | `droop_and3`, `droop_oa21`, `droop_oa211` | the central cells | `droopguard.droop_bench`, a command that sign-off runs | charge-sharing droop on X in both timings of the plan, with the formula study beside it (`*_droop`) |
 | `keeper_and3`, `keeper_oa21`, `keeper_oa211` | the central cells | `droopguard.keeper_bench`, a command that sign-off runs | keeper against the weakest pull-down path, at the sign-off corner and four skewed ones (`*_keeper_ratio`, `*_keeper_settle`) |
+| `upset_and3`, `upset_oa21`, `upset_oa211` | the central cells | `droopguard.upset`, a command that sign-off runs | critical charge of X, every internal node and Y in every state in which each is vulnerable, with the kit inverter struck beside them (`*_critical_charge`) |
 | `setup_oa21`   | `dg_oa21_1`  | `droopguard.setup_bench`     | C falling at its Liberty setup with A = B = 1 keeps Y at most 0.1 VDD and X at least 0.9 VDD at every point of the 3 by 3 grid (`oa21_setup_parallel`, `oa21_setup_parallel_x`) |
 | `stack_logic`  | `dg_stack8`  | `droopguard.benches`, into `build/benches/` | every slice of every column precharges and follows its column's truth table (`stack_precharge_x`, `stack_precharge_y`, `stack_evaluate_true`, `stack_evaluate_false`) |
 | `end_slice`    | `dg_end`     | `droopguard.end_slice`       | the end slice's capacitance on the spine and the strength of the VSS rail that it completes (`end_spine_capacitance`, `end_rail_ratio`) |
@@ -184,13 +185,34 @@ Beside each measured droop the bench works out V_final = C_X VDD / (C_X + sum C_
 
 The keeper bench finds the keeper in the extracted netlist as the PMOS from VDD to X with its gate on Y, and the pull-down devices as the NMOS at X with an input on the gate. With CLK high, port Y held low and the inputs of each weakest conducting row (a true row in which each high input, lowered alone, makes Y false), X is held at 0.2 VDD, and the drain currents give R_keep = 0.8 VDD / I_keep and R_pdn = 0.2 VDD / I_pdn. A second operating point lets X free and takes where it settles. Every sign-off corner runs its own models and `mos_sf` and `mos_fs` at 125 C and -40 C at 1.08 V, and prints the least ratio and the highest X.
 
-#### 2.2.6 Other benches
+#### 2.2.6 Upset
+
+The upset bench strikes each node of a slice with a double-exponential current of 5 ps rise and 50 ps fall time constant, 1 ns after CLK rises, each strike on its own instance of the extracted slice in one deck per cell and corner. Y drives one `sg13g2_inv_1`. The current enters at the terminal of the node's largest diffusion of the struck polarity, found in the extracted netlist by its connections: an N+ diffusion collects electrons and pulls its node down, a P+ diffusion collects holes and pulls it up. The strikes are given in the following table.
+
+| State      | Inputs                                                  | Node and polarity struck |
+|------------|---------------------------------------------------------|--------------------------|
+| precharged | for each node, one false row for each set of nodes that it is joined to, where the foot does not ground it | X N+, every internal node N+, Y P+ (in the first row only) |
+| evaluated  | each weakest true row, held high                         | X P+, every internal node with a P+ diffusion (the precharged ones), Y N+ |
+
+An internal node is struck where it is cut from X too. Pulled below ground, it turns on the device above it, whose gate is low, and X discharges: `n1` of the AND3 with every input low holds at 10 fC and flips the slice at 20 fC at tt.
+
+A strike upsets the slice when Y crosses VDD/2 after it, or when X ends the window, 1 ns after ten fall time constants, on the other side of VDD/2. Before every strike X and Y must lie within 0.1 VDD of their rails, or the run fails. The critical charge is the least upsetting charge, found by bisection from 0 to 100 fC in 10 steps, all strikes of the deck searched side by side in one ngspice session, so each lies within 0.098 fC above the greatest charge that held. A node that holds at 100 fC is printed as above 100, and a node with no vulnerable state (the foot's drain, which the foot grounds whenever CLK is high) is listed as such. The row is the least critical charge of the cell at the 5/50 ps pulse.
+
+At tt the bench also searches a 5/200 ps pulse, which is reported and not judged. At every corner the same deck strikes the output of the kit's `sg13g2_inv_1`, from the kit's schematic netlist and loaded by one more, low on its PMOS drain and high on its NMOS drain, as the reference. The bench also works out a hand estimate for X in its softest row: the least pulse charge that has taken C_X (VDD - V_M) off X, net of the keeper's current I_keep at V_M, by some time after the strike. C_X is read from the extracted netlist and the kit's models as in the droop study, and V_M is the level of X at which Y crosses VDD/2. `make report` writes the figures of the last sign-off run and the spacing study into `reports/upset.rst`.
+
+Strikes while CLK is low are not simulated, because the precharge devices then drive X and `n1`. A node struck while it is cut from X and joined to X later by an input that rises in the evaluate is not part of the bench. It was tried once on the AND3 at tt (design review, D31) and upset nothing below the charge that flips `n1` directly.
+
+#### 2.2.7 Spacing of sensitive diffusions
+
+`droopguard.spacing` reads the built GDS with the kit's layers and the node labels, extracts the connectivity from the diffusion through Cont, Metal1, Via1, Metal2, Via2 and Metal3 with KLayout, and tags every drain diffusion of X, Y and the internal nodes with its net, its polarity and the state in which it collects upsetting charge. Tap diffusions are left out. In each slice it gives the least edge-to-edge spacing from an N+ diffusion of X to a P+ diffusion of Y, the pair that together defeats the keeper while X is high. In the stack it gives the least spacing from an N+ diffusion of X to one of the neighbouring bit across a shared VSS rail, and apart from it the P+ drains of X across a shared VDD rail, which are harmless while X is high. A slice without the `x` or `Y` label, or with a labelled node that reaches no diffusion, fails. `make spacing` writes `build/spacing/spacing.json`, which `make` also builds.
+
+#### 2.2.8 Other benches
 
 `stack_logic` drives one clock into the three spines, with a 4 ns cycle (1.9 ns low and 1.9 ns high, 100 ps edges), and moves the inputs only while CLK is low. The input patterns are computed from the networks: over 16 cycles every slice of every column sees every row of its column's truth table, the inputs fed by an earlier column included, and each bit takes the sequence turned by its index, so that neighbouring bits differ. X and Y of every slice are judged in the 50 ps before CLK rises, and Y against its truth table in the 50 ps before CLK falls.
 
 `end_slice` takes the spine capacitance as the charge that a CLK ramp draws over its swing, on the extraction. The rail ratio is the resistance across the slice of the end slice's VSS Metal1 beside the half rail of the bit it abuts, over that of a rail between two bits, in a strip model along the rail (Metal1 at 0.110 ohm per square, the kit's typical value), taken against every column of the stack. A ratio at most 1 means the column's VSS rail has no weak end.
 
-#### 2.2.7 Figures
+#### 2.2.9 Figures
 
 The figures of the cycle and hold benches are given in the following table, from the whole `signoff run signoff/droopguard.toml` that `.ci/run` made on a clean clone of this change. Shares are of VDD.
 
@@ -224,6 +246,18 @@ The droop and keeper figures are given in the following table, from the whole `s
 
 The droop of these cells comes less from charge sharing than from two other effects. At the fastest CLK edge and 1 fF, X starts the evaluate short of VDD by the precharge shortfall of D19 and does not fall below that start. At 108 fF, Y is still high from the true evaluate as CLK rises, and its fall couples X down through the inverter's gate-drain capacitance before the keeper is on: X falls below its start by up to 0.053 VDD in the set timing and 0.024 VDD in the late one, and by as much in the rows that join only the precharged `n1` as in those that also join `n2`. In the late timing CLK and the rising inputs lift `n1` above VDD (design review, F1) before it shares with `n2`, which offsets the sharing. The formula, which starts `n2` at ground and counts no coupling, gives 0.18 VDD for the AND3's row 110 and 0.24 to 0.25 VDD for the OA211's rows with `n2` joined. The charge balance gives no droop in the set timing and a rise of X in the late one: 0.044 VDD on the OA211's row 1100 at tt, where X in the deck of the fastest edge reaches 1.255 V, 0.046 VDD above VDD.
 
+The upset figures are given in the following table, from the whole `signoff run signoff/droopguard.toml` of this change that wrote `reports/upset.rst`, and from `make spacing` on the same build. The row is met by every cell at both corners. In every cell and at both corners the softest strike is X with every input low, on the N+ drain of its top pull-down device, and the ratio is to the output of `sg13g2_inv_1` struck high, which holds 17.58 fC at tt and 11.52 fC at ss.
+
+| Figure                                     | `dg_and3_1` tt / ss | `dg_oa21_1` tt / ss | `dg_oa211_1` tt / ss |
+|--------------------------------------------|---------------------|---------------------|----------------------|
+| `critical_charge`, 5/50 ps (fC, at least 5) | 7.32 / 6.05        | 7.52 / 6.15         | 7.42 / 6.05          |
+| ratio to the kit inverter                  | 0.42 / 0.53         | 0.43 / 0.53         | 0.42 / 0.53          |
+| the same strike at 5/200 ps (fC, tt only)  | 12.50               | 12.70               | 12.60                |
+| hand estimate at 5/50 ps (fC)              | 6.80 / 5.05         | 7.10 / 5.33         | 6.86 / 5.10          |
+| X N+ to Y P+ spacing (um)                  | 3.289               | 3.569               | 3.289                |
+
+X is the softest node because it holds its level on the keeper alone, a 0.20/0.18 um PMOS, with 5.4 to 5.9 fF on it. At ss the internal nodes joined to X take 7.62 fC or more, Y 10.94 fC or more, and an internal node cut from X 12.21 fC or more, because its strike must first pull it below ground far enough to turn on the device above it. In `dg_stack8` the least spacing from an N+ drain of X to one of the neighbouring bit across a VSS rail is 4.390 um (the OA21 column, bits 1 and 2), and the P+ drains of X across a VDD rail are 2.740 um apart (the AND3 column). `reports/upset.rst` gives every strike, the kit inverter at both pulses and both corners, and the hand estimate.
+
 The other figures of this run are given in the following table.
 
 | Row                     | Limit           | tt        | ss        |
@@ -241,11 +275,13 @@ The setup rows are from the sign-off run of the change that judged the setup on 
 
 The stack's rows fail in sign-off for a reason outside the stack. Every VSS rail taps the substrate, so the extraction takes the rails as one net and joins the rails of bits 1 to 7 to the VSS port through about 0.7 Mohm only, and in the bench they float up to about 0.8 V. The configuration declares VSS joined by the level above, as the block's grid joins it, but sign-off does not tie the pieces. These rows stand in `signoff/pending` as `tool:` rows, and `tests/test_benches.py` runs the same deck on the same extraction at tt with each loose rail tied to VSS through 1 ohm, where every row is met.
 
-#### 2.2.8 Checks of the benches
+#### 2.2.10 Checks of the benches
 
 `tests/test_cycle_bench.py` runs the cycle bench of each central cell on its extraction at tt and judges each row by the limits of the sign-off configuration. The misses above are listed there as expected failures with their causes, and the met rows must pass. The same file runs the hold deck of each cell at tt and 125 C, and checks the figures of the AND3 against ngspice's own measures on the same decks, taken at CLK's own crossings. `tests/test_patterns.py` checks the patterns against lists worked out from the networks, among them the ground-isolating rows of the OA211. Sign-off's `faults` check plants the removed output inverter in `dg_and3_1`, and the cascade row catches it (X of the second slice at 0.056 VDD at ss). It also plants the OA211 with its `n1` precharge removed from the cell table, and the droop row catches it (0.446 VDD at tt and 0.466 VDD at ss, row 1100 in the late timing).
 
 `tests/test_droop_bench.py` checks the formula and the charge balance against hand calculations, among them the study of a small netlist written for the test, `tests/cases/droop_bench/share.spice`, whose wiring capacitances give V_final = 0.825 V. It runs the AND3's droop bench on its extraction at tt and takes the least X of the worst slice again with ngspice's own measure. `tests/test_keeper_bench.py` checks the ratio against a hand calculation and, on each central cell's extraction at tt, that the source holding X carries the pull-down's current less the keeper's to within 0.1 %, and that a ratio of at least 4 goes with a free X at most 0.2 VDD. `tests/test_droop_report.py` writes the report from study files copied from a run.
+
+`tests/test_upset.py` checks the search with made-up thresholds in both orders and just either side of the bound, the judging of a strike just either side of VDD/2, the strikes that each central cell's extraction gives, and that a missing node, a garbled netlist and a device without its diffusion area fail. It runs the pulse source into a 1 kohm load and takes its charge back from the load's voltage, within 0.2 % of the charge asked for and in the diffusion's direction, at both fall time constants. On the AND3's extraction at tt it strikes X in its softest row with the right polarity and four nodes with the wrong one, which must give no upset at 100 fC, and sets the critical charge of X beside the hand estimate, within a factor of 1.33 either way at both pulses. It also strikes `n1` cut from X and raises A and B 0.6 ns later (design review, D31). Sign-off's `faults` check plants the AND3 without its keeper, and the critical charge row catches it (3.32 fC at ss, 3.71 fC at tt). `tests/test_spacing.py` draws a test slice with the placer from `tests/cases/spacing/pairs.py`, with an X N+ to Y P+ pair 1.00 um apart and another 1.01 um apart in both places, a P+ drain of X and two taps nearer than either, and a 4-bit stack of it, and checks the figures, the pair taken and the failure on a missing label. `tests/test_upset_report.py` writes the report from study files copied from a run, and checks that the spacings in the committed report are those of the GDS just built.
 
 ## 3. Use
 
@@ -266,7 +302,8 @@ Further targets are given in the following table.
 | `make extract` | writes `build/extracted/CELL.spice` with `signoff extract`        |
 | `make waveform` | measures the input edge of `sg13g2_buf_4` again into `signoff/waveform.toml` |
 | `make signoff` | runs `signoff run signoff/droopguard.toml`                         |
-| `make report`  | writes `reports/droop.rst` from the last sign-off run               |
+| `make spacing` | writes the spacing study of the built GDS into `build/spacing/spacing.json` |
+| `make report`  | writes `reports/droop.rst` and `reports/upset.rst` from the last sign-off run and the spacing study |
 | `make clean`   | removes `build/`                                                   |
 
 Characterisation takes 6 to 9 minutes per cell and corner on one core (800 to 1,142 ngspice runs, timed with six running side by side on an eight-core machine), and `make -j` runs the cells and corners side by side. CI runs one job a core.
@@ -289,6 +326,7 @@ Each cell is built in the steps of the following table. Only sources and the vie
 | 8    | `droopguard.liberty`  | `build/lib/droopguard_CORNER.lib` |
 | 9    | `droopguard.verilog`  | `build/verilog/CELL.v`, from the tt Liberty |
 | 10   | `droopguard.benches`  | `build/benches/*.sp`, bench decks written from the cell records, the CDL and the committed Liberty |
+| 11   | `droopguard.spacing`  | `build/spacing/spacing.json`, the spacing of sensitive diffusions in the built GDS |
 
 The layout sources are written in the placer's vocabulary. `droopguard.slice` places a device by an anchor of its Activ box and a column of series devices whose diffusion strips take their nets from the cell record. `droopguard.domino` draws the parts shared by the logic slices (rings, input gates, the output inverter, the PMOS row and the wiring of X, `n1` and Y), and `droopguard.stack` is the placer's array mode. Layers and rule values of the kit are in `droopguard.kit`. The stack is remade when one of its slices is, from the prerequisites in `build/records/parts.mk`.
 
@@ -323,6 +361,6 @@ The tools in the following table must be on the machine. `make` installs the Pyt
 | `signoff/`      | sign-off configuration and pending list                 |
 | `benches/`      | the input edge bench, kept as a source; the decks written from the cell table go to `build/benches/` |
 | `doc/`          | design review table                                     |
-| `reports/`      | short reports of runs; `droop.rst` is generated by `droopguard.droop_report` |
+| `reports/`      | short reports of runs; `droop.rst` is generated by `droopguard.droop_report` and `upset.rst` by `droopguard.upset_report` |
 | `tests/`        | pytest, with `cases/` and `faults/`                     |
 | `.ci/run`       | continuous integration                                  |

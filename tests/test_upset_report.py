@@ -64,23 +64,25 @@ def test_charge_above_the_bound_is_never_given_as_the_bound(tmp_path):
     assert "100.00" not in text
 
 
-def softer(index, value):
-    """A change that makes one strike of the AND3 at tt the softest."""
+def softer(node, row, value):
+    """A change that makes one precharged strike of the AND3 at tt the softest."""
     def change(name, corner, study):
         if name == "dg_and3_1" and corner == "tt":
-            study["pulses"][0]["strikes"][index]["upper_c"] = value
+            for strike in study["pulses"][0]["strikes"]:
+                if (strike["node"], strike["state"], strike["row"]) == (node, "precharged", row):
+                    strike["upper_c"] = value
     return change
 
 
-@pytest.mark.parametrize("index, node", [(1, "x"), (6, "Y")])
-def test_softest_in_either_place(tmp_path, index, node):
-    text = write(run_folder(tmp_path, softer(index, 5.5e-15)))
+@pytest.mark.parametrize("node", ["x", "Y"])
+def test_softest_in_either_place(tmp_path, node):
+    text = write(run_folder(tmp_path, softer(node, "100" if node == "x" else "000", 5.5e-15)))
     softest = [row for row in rows(text) if row[:2] == ("dg_and3_1", "tt") and row[3] in ("precharged", "evaluated")]
     assert len(softest) == 1 and softest[0][2] == node and softest[0][6] == "5.50"
 
 
 def test_softest_below_the_floor_is_missed(tmp_path):
-    text = write(run_folder(tmp_path, softer(1, 4.9e-15)))
+    text = write(run_folder(tmp_path, softer("x", "100", 4.9e-15)))
     assert ("dg_and3_1", "tt", "x", "precharged", "100", "n+", "4.90", "17.58", "0.28", "missed") in rows(text)
 
 

@@ -383,12 +383,12 @@ def hold_deck(cell, nets):
     return "\n".join(lines)
 
 
-def evaluate_point(cell, models, netlist, row, forced):
-    """An operating point in evaluate: CLK high, port Y held low, the row's inputs, inner nodes forced."""
+def evaluate_point(cell, models, netlist, row, forced, output_held=True):
+    """An operating point in evaluate: CLK high, port Y held low unless told, the row's inputs, inner nodes forced."""
     wiring = {pin: "high" if level else "vss" for pin, level in row.state}
     lines = [f"point {cell.name} {row.tag}", *models, f".include {netlist}",
              "Vdd   vdd   0  {vdd}", "Vss   vss   0  0", "Vhigh high  0  {vdd}", "Vclk  clk   0  {vdd}",
-             "Vy    y     0  0", _instance("Xdut", cell, wiring, "y")]
+             *(["Vy    y     0  0"] if output_held else []), _instance("Xdut", cell, wiring, "y")]
     lines += [f"Vforce_{node} xdut.{node} 0 {level:.6f}" for node, level in forced.items()]
     return "\n".join(lines + [".end", ""])
 

@@ -36,20 +36,24 @@ class Contention:
     pulldown: list     # devices with one end on X and an input on the gate
 
 
+def keepers(found):
+    """PMOS devices from VDD to X with their gate on Y."""
+    return [device for device in found
+            if device.model.endswith("pmos") and device.gate == "Y" and {device.drain, device.source} == {"x", "VDD"}]
+
+
 def contention(cell, text):
-    """The keeper (PMOS from VDD to X, gate on Y) and the pull-down devices at X."""
+    """The keeper and the pull-down devices at X."""
     found = extracted.devices(text, cell.name)
-    keepers = [device for device in found
-               if device.model.endswith("pmos") and device.gate == "Y"
-               and {device.drain, device.source} == {"x", "VDD"}]
-    if len(keepers) != 1:
-        raise BenchError(f"{cell.name}: {len(keepers)} keepers in the extracted netlist, not one")
+    keepers_found = keepers(found)
+    if len(keepers_found) != 1:
+        raise BenchError(f"{cell.name}: {len(keepers_found)} keepers in the extracted netlist, not one")
     pulldown = [device for device in found
                 if device.model.endswith("nmos") and device.gate in cell.inputs
                 and "x" in (device.drain, device.source)]
     if not pulldown:
         raise BenchError(f"{cell.name}: no pull-down device at x in the extracted netlist")
-    return Contention(keepers[0], pulldown)
+    return Contention(keepers_found[0], pulldown)
 
 
 # ----------------------------------------------------------------------

@@ -9,7 +9,7 @@ import sys
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from droopguard import cycle_bench, droop_bench, extracted, patterns, spice, table
+from droopguard import cycle_bench, droop_bench, extracted, keeper_bench, patterns, spice, table
 from droopguard.patterns import BenchError
 from droopguard.setup_bench import SETTINGS
 
@@ -352,15 +352,6 @@ class Estimate:
                             for fall, (charge, time) in self.charges.items()]}
 
 
-def switching_deck(cell, models, netlist, row):
-    """Evaluate with X forced and Y free, for the inverter's switching point."""
-    wiring = {pin: "high" if level else "vss" for pin, level in row.state}
-    lines = [f"switch {cell.name} {row.tag}", *models, f".include {netlist}",
-             "Vdd   vdd   0  {vdd}", "Vss   vss   0  0", "Vhigh high  0  {vdd}", "Vclk  clk   0  {vdd}",
-             cycle_bench._instance("Xdut", cell, wiring, "y"), "Vforce_x xdut.x 0 0", ".end", ""]
-    return "\n".join(lines)
-
-
 def estimate(cell, text, models, netlist, vdd, session, falls):
     """Hand estimate of X's critical charge in its softest row, from the extracted netlist.
 
@@ -371,12 +362,11 @@ def estimate(cell, text, models, netlist, vdd, session, falls):
     if row is None:
         raise BenchError(f"{cell.name} has no false row that leaves X alone")
     sharing = droop_bench.sharing_of(cell, row, text, models, netlist, vdd, session)
-    session.load("switch", switching_deck(cell, models, netlist, row))
+    session.load("switch", cycle_bench.evaluate_point(cell, models, netlist, row, {"x": 0.0}, output_held=False))
     switching = session.rerun({}, f"dc vforce_x 0 {vdd:g} {vdd / 600:g}", [f"dc vm WHEN v(y)={vdd / 2:g}"],
                               "switching point")["vm"]
     current = 0.0
-    keepers = [device for device in extracted.devices(text, cell.name)
-               if device.model.endswith("pmos") and device.gate == "Y" and {device.drain, device.source} == {"x", "VDD"}]
+    keepers = keeper_bench.keepers(extracted.devices(text, cell.name))
     if len(keepers) > 1:
         raise BenchError(f"{cell.name}: {len(keepers)} keepers in the extracted netlist")
     if keepers:

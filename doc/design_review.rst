@@ -334,7 +334,7 @@ The cases met while building the slices are listed in the following table.
      - The setup bench's deck is checked for side inputs on a source at the supply, and its run at the Liberty setup must leave the binding level within 0.05 VDD of its bound. The characteriser stops on a leakage that is not a power drawn, and the Liberty writer refuses it in a record.
      - ``tests/test_setup_bench.py``; ``tests/test_characterise.py`` (negative, zero and NaN leakage, and every leakage of the committed Liberty above zero); ``tests/test_liberty.py``.
    * - D30
-     - The upset bench first struck an internal node only in the rows that join it to X. On the extracted AND3, ``n1`` struck with every input low, cut from X, is pulled below ground until A, whose gate is at 0 V, conducts, and X discharges. At tt the slice holds at 10 fC and flips at 20 fC. At ss the bench now gives 12.2 fC for ``n1`` of the AND3 in that row, 13.5 fC for the OA21 and 15.8 fC for the OA211, and 34.5 fC for ``n2`` of the AND3 cut from both neighbours.
+     - The upset bench first struck an internal node only in the rows that join it to X. On the extracted AND3, ``n1`` struck with every input low, cut from X, is pulled below ground until A, whose gate is at 0 V, conducts, and X discharges. At tt the bench now gives 14.16 fC for it, and at ss 12.2 fC for ``n1`` of the AND3 in that row, 13.5 fC for the OA21 and 15.8 fC for the OA211, and 34.5 fC for ``n2`` of the AND3 cut from both neighbours.
      - moderate
      - X and every internal node are struck in one false row for each set of nodes that the node is joined to, where the foot does not ground it. The softest node of each cell is still X with every input low.
      - ``tests/test_upset.py`` (the AND3's strikes and the groups of a node in a row); rows ``*_critical_charge``.

@@ -194,13 +194,13 @@ The upset bench strikes each node of a slice with a double-exponential current o
 | precharged | for each node, one false row for each set of nodes that it is joined to, where the foot does not ground it | X N+, every internal node N+, Y P+ (in the first row only) |
 | evaluated  | each weakest true row, held high                         | X P+, every internal node with a P+ diffusion (the precharged ones), Y N+ |
 
-An internal node is struck where it is cut from X too. Pulled below ground, it turns on the device above it, whose gate is low, and X discharges: `n1` of the AND3 with every input low holds at 10 fC and flips the slice at 20 fC at tt.
+An internal node is struck where it is cut from X too. Pulled below ground, it turns on the device above it, whose gate is low, and X discharges: `n1` of the AND3 with every input low flips the slice at 14.16 fC at tt and 12.21 fC at ss.
 
 A strike upsets the slice when Y crosses VDD/2 after it, or when X ends the window, 1 ns after ten fall time constants, on the other side of VDD/2. Before every strike X and Y must lie within 0.1 VDD of their rails, or the run fails. The critical charge is the least upsetting charge, found by bisection from 0 to 100 fC in 10 steps, all strikes of the deck searched side by side in one ngspice session, so each lies within 0.098 fC above the greatest charge that held. A node that holds at 100 fC is printed as above 100, and a node with no vulnerable state (the foot's drain, which the foot grounds whenever CLK is high) is listed as such. The row is the least critical charge of the cell at the 5/50 ps pulse.
 
 At tt the bench also searches a 5/200 ps pulse, which is reported and not judged. At every corner the same deck strikes the output of the kit's `sg13g2_inv_1`, from the kit's schematic netlist and loaded by one more, low on its PMOS drain and high on its NMOS drain, as the reference. The bench also works out a hand estimate for X in its softest row: the least pulse charge that has taken C_X (VDD - V_M) off X, net of the keeper's current I_keep at V_M, by some time after the strike. C_X is read from the extracted netlist and the kit's models as in the droop study, and V_M is the level of X at which Y crosses VDD/2. `make report` writes the figures of the last sign-off run and the spacing study into `reports/upset.rst`.
 
-Strikes while CLK is low are not simulated, because the precharge devices then drive X and `n1`. A node struck while it is cut from X and joined to X later by an input that rises in the evaluate is not part of the bench. It was tried once on the AND3 at tt (design review, D31) and upset nothing below the charge that flips `n1` directly.
+Strikes while CLK is low are not simulated, because the precharge devices then drive X and `n1`. A node struck while it is cut from X and joined to X later by an input that rises in the evaluate is not part of the bench. `tests/test_upset.py` strikes `n1` of the AND3 that way at tt (design review, D31), and nothing upsets below the charge that flips `n1` directly.
 
 #### 2.2.7 Spacing of sensitive diffusions
 

@@ -68,8 +68,9 @@ class Strike:
 
 
 def site_of(diffusion):
+    """Device, terminal and gate of a diffusion; the polarity gives the model."""
     device = diffusion.device
-    return f"{diffusion.terminal} of {device.name} ({device.model}, gate {device.gate})"
+    return f"{device.name} {diffusion.terminal} (gate {device.gate})"
 
 
 def struck_diffusion(found, node, polarity, cell):
@@ -135,8 +136,8 @@ def strikes(cell, nets, found):
 
 def references():
     """The kit inverter's output low (struck on its PMOS drain) and high (on its NMOS drain)."""
-    return [Strike("out", "low", "1", "p+", f"drain of the PMOS of {KIT_CELL}", "out"),
-            Strike("out", "high", "0", "n+", f"drain of the NMOS of {KIT_CELL}", "out")]
+    return [Strike("out", "low", "1", "p+", f"PMOS drain of {KIT_CELL}", "out"),
+            Strike("out", "high", "0", "n+", f"NMOS drain of {KIT_CELL}", "out")]
 
 
 # ----------------------------------------------------------------------

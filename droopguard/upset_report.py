@@ -9,7 +9,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from droopguard import characterise, table, upset
+from droopguard import characterise, cycle_bench, table, upset
 from droopguard.droop_report import CONFIG, FEMTO, ReportError, bench_names, load, run_facts, simple_table
 from droopguard.patterns import BenchError
 
@@ -18,9 +18,6 @@ SPACING = Path("build/spacing/spacing.json")
 STUDY_KEYS   = ["cell", "corner", "vdd", "bound_c", "steps", "kit_cell", "pulses", "quiet", "estimate"]
 SLICE_KEYS   = ["x_n_to_y_p_um", "brief"]
 STACK_KEYS   = ["vss_edge_x_n_to_x_n_um", "vss_brief", "vdd_edge_x_p_to_x_p_um", "vdd_brief"]
-
-# Polarity of a strike and the kit output state struck with the same one
-KIT_STATE = {"n+": "high", "p+": "low"}
 
 
 # ----------------------------------------------------------------------
@@ -62,18 +59,19 @@ def ratio(value, reference):
 
 
 def kit(entry_pulse, polarity, path):
-    states = [item for item in entry_pulse["reference"] if item["state"] == KIT_STATE[polarity]]
-    if len(states) != 1:
+    """The kit output's charge struck with the same polarity."""
+    found = [item for item in entry_pulse["reference"] if item["polarity"] == polarity]
+    if len(found) != 1:
         raise ReportError(f"{path}: no kit reference struck {polarity}")
-    return charge(states[0])
+    return charge(found[0])
 
 
 def softest(entries):
     """The strike of least charge; the first of equal ones."""
-    found = [(charge(item), index) for index, item in enumerate(entries) if charge(item) is not None]
+    found = [(charge(item), str(index)) for index, item in enumerate(entries) if charge(item) is not None]
     if not found:
         raise ReportError("no strike upsets at the bound")
-    return entries[min(found)[1]]
+    return entries[int(cycle_bench.least(found).where)]
 
 
 def load_spacing(path, cells):
@@ -101,14 +99,6 @@ def heading(number, words):
     return ["", title, "=" * len(title), ""]
 
 
-def site(entry):
-    """The device, terminal and gate struck, without the model."""
-    words = entry["site"].replace("(", "").replace(")", "").replace(",", "").split()
-    if len(words) != 6 or words[1] != "of" or words[4] != "gate":
-        raise ReportError(f"garbled site {entry['site']!r}")
-    return f"{words[2]} {words[0]} (gate {words[5]})"
-
-
 def corner_table(studies, central, corner, long_pulse, path):
     rows = []
     for name in central:
@@ -118,7 +108,7 @@ def corner_table(studies, central, corner, long_pulse, path):
         for index, entry in enumerate(short["strikes"]):
             value = charge(entry)
             reference = kit(short, entry["polarity"], path)
-            row = [name, entry["node"], entry["state"], entry["row"], entry["polarity"], site(entry),
+            row = [name, entry["node"], entry["state"], entry["row"], entry["polarity"], entry["site"],
                    text(value), text(reference), ratio(value, reference)]
             if long:
                 other = long["strikes"][index]

@@ -34,7 +34,7 @@ BENCHES := $(BUILD)/benches/written
 # Spacing of the diffusions that can upset a slice, from the built GDS
 SPACING := $(BUILD)/spacing/spacing.json
 
-.PHONY: all layout benches spacing views check signoff report extract waveform block clean $(addprefix cell-,$(CELLS))
+.PHONY: all layout benches spacing views check signoff report extract waveform points block clean $(addprefix cell-,$(CELLS))
 .DELETE_ON_ERROR:
 .SECONDARY:
 .SECONDEXPANSION:
@@ -143,6 +143,12 @@ signoff: all
 report: $(SPACING)
 	$(PYTHON) -m droopguard.droop_report $(BUILD)/signoff/droopguard reports/droop.rst
 	$(PYTHON) -m droopguard.upset_report $(BUILD)/signoff/droopguard $(SPACING) reports/upset.rst
+
+# Sizing points of the central cells, each built in its own folder under
+# build/points and judged by DRC and LVS; not part of all, its report is
+# committed
+points: | $(BUILD)/setup.done
+	$(PYTHON) -m droopguard.points --report reports/points.rst
 
 # ----------------------------------------------------------------------
 # Test block

@@ -21,7 +21,7 @@ set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
 # ----------------------------------------------------------------------
 
 # The platform grid, except that TopMetal1 runs at half the platform pitch
-# so that a VDD and a VSS stripe both cross the 23 um wide stack.
+# so that a VDD and a VSS stripe both cross the 18.72 um wide stack.
 define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {TopMetal1 TopMetal2}
 
 add_pdn_ring   -grid {grid} -layers {TopMetal1 TopMetal2} -widths {5.0} -spacings {2.0} \

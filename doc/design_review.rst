@@ -151,8 +151,8 @@ The findings made on the first landed slices are listed in the following table.
    * - F2
      - The first AND3 layout source placed devices by offsets that belong to one L and finger count, and built one series chain from every pull-down device, so a parallel group or a sizing point broke it.
      - moderate
-     - Fixed in part. Layers and rule values are in ``droopguard.kit``. The placer anchors a device on its Activ box, draws a column of series devices and names each diffusion strip's net from the cell record, and ``droopguard.domino`` holds the wiring shared by the logic slices. The AND3 source was rewritten this way, and KLayout's LayoutDiff found its GDS identical to the one built before, with an unchanged LEF; that comparison was run once, outside the test suite, and is not a test. The order of the devices in a column is still written in each layout source, and parallel groups are folded or split in the layout source itself.
-     - Sign-off ``drc`` and ``lvs`` on the three central cells; ``tests/test_slice.py`` (strip nets of series and folded columns). The sizing loop, which lays out every point, is not built yet (``plan:study:sizing``).
+     - Fixed. ``droopguard.domino`` draws every logic slice from its cell record. It takes the columns of the pull-down network and the device order from the network expression and the input tracks, places every device by the boxes of the generated devices against what is drawn already, folds a PMOS wider than the template's finger limit, and sets the slice's width to the least whole number of tracks. The layout sources only call it, and no position in it depends on a device size. The sizing ranges are in the cell table's schema.
+     - Sign-off ``drc`` and ``lvs`` on the three central cells; ``tests/test_slice.py`` (chains of each network, the foot in its own column, a pad off its track); ``make points`` and ``tests/test_points.py``, 8 Latin-hypercube points of each central cell and the two corners of the box judged by ``signoff run --only drc,lvs`` (``reports/points.rst``).
    * - F3
      - On the extracted AND3 at tt, C falling at its Liberty setup with A = B = 1 keeps Y at 0.045 VDD, but X falls to 0.57 VDD before the keeper restores it; X stays at or above 0.9 VDD only when C falls about 30 ps earlier.
      - serious
@@ -357,14 +357,34 @@ The cases met while building the slices are listed in the following table.
      - In a trial made before the straps, placed in an OpenROAD block beside kit flops under the kit's block grid (Metal1 followpins, TopMetal1 and TopMetal2 stripes), the stack with its rails as Metal1 pins was left unpowered: OpenROAD's power check gave ``PSM-0069 Check connectivity failed on VDD`` (and VSS) with 351 unconnected Metal1 shapes, and the flow failed only at its final report, because the platform's grid script leaves ``check_power_grid`` out.
      - serious
      - Fixed by the power straps (F4). The test block's grid (``block/pdn.tcl``) adds Metal5 stripes over the stack joined to its Metal4 pins and to TopMetal1, one via stack at each crossing, and ``make block`` runs ``check_power_grid`` on both nets after the flow.
-     - ``make block`` (section 1.4 of the README); not part of CI.
+     - ``make block`` (section 1.5 of the README); not part of CI.
    * - D35
      - In the same trial, straps placed over the stack by the block's grid tool needed the stack's inner geometry: the tool put a via stack on every rectangle of a supply pin, the 0.30 um ring strips and the split rectangles of the end slices included, which broke Metal2, Metal3, Metal5 and TopVia1 spacing against the slices' risers and the clock spines (86 markers in the kit's DRC deck).
      - serious
      - Fixed. The stack's LEF gives its supply pins on the Metal4 straps alone and obstructs Metal1 to Metal3 and their cuts as drawn, so the grid tool reaches the stack only on Metal4.
-     - ``make block``, whose final GDS has no DRC marker inside the stack (section 1.4 of the README); ``tests/test_lef.py``.
+     - ``make block``, whose final GDS has no DRC marker inside the stack (section 1.5 of the README); ``tests/test_lef.py``.
    * - D36
      - The stack's data pins sit on 0.48 um Metal2 tracks, while the ORFS platform of the kit sets its Metal2 tracks 0.42 um apart (the kit's technology LEF gives 0.48 um), so OpenROAD aligns none of the 72 pins to its track grid (``MPL-0002``).
      - minor
-     - Kept. The router reached every pin from above with no violation in the test block. The options and their cost are the pin-grid study of the README (section 1.3).
+     - Kept. The router reached every pin from above with no violation in the test block. The options and their cost are the pin-grid study of the README (section 1.4).
      - ``make block``.
+   * - D37
+     - The issue that asked for the compact slice read sign-off's ``wiring_fF`` (8.5 to 10.3 fF) as the wiring of X. That figure is the wiring of the whole cell; X's own share, the extracted wiring capacitors with one terminal on ``x``, was 2.37 to 2.72 fF in the sign-off run of 66b0f9d.
+     - minor
+     - The README gives both, before and after the compact slice, read with ``droopguard.wiring`` from the netlists that sign-off extracted.
+     - ``tests/test_wiring.py`` (a netlist whose capacitances are worked out in its comments, a net that is not there, a garbled capacitor).
+   * - D38
+     - A foot narrower or wider than the pull-down devices cannot share their diffusion. The generated devices centre their contact rows on their own width, and Magic's contact coverage does not line two widths up (a probe of the generator gave two contacts for 3.0 um at 16.7 % coverage and one for 0.5 um at 100 %), so the shared strip would hold overlapping contacts of two sizes (Cnt.a, Cnt.b).
+     - moderate
+     - The placer puts such a foot in a column of its own, hung from the strip of its drain net and joined to it on Metal1, and a column of several devices holds one width. The cost is one more diffusion strip on the foot's drain net.
+     - ``tests/test_slice.py`` (chains with the foot at 1.5 um); the points of ``reports/points.rst`` whose foot and pull-down widths differ.
+   * - D39
+     - Columns of different widths in one stack. One end slice closes every column of a stack, so the stack's columns must share a width, while the placer gives each cell its own least width.
+     - minor
+     - Open. The build fails with the widths named when the columns of a stack differ; at the table's sizes the three central cells are 13 tracks wide. End slices for more widths are not built.
+     - ``tests/test_slice.py`` (an end slice of unequal columns fails).
+   * - D40
+     - The OA211's second column, with D's riser beside it, reaches further right than the PMOS row's Y riser, so the inverter NMOS stands right of the riser and its drain meets Y on the output track. X's bar above the network is then longer, and the OA211's X wiring rose from 2.72 to 2.94 fF with the compact slice while the AND3's fell.
+     - minor
+     - Kept. The slice stays at 13 tracks; moving the inverter NMOS under the riser would widen the PMOS row instead.
+     - The X wiring table of the README (section 1.1).

@@ -12,11 +12,12 @@ import tomllib
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from droopguard import liberty, spice, table, waveform
+from droopguard import liberty, slice, spice, table, waveform
 from droopguard.kit import KIT
 
 CONFIG    = Path("signoff/droopguard.toml")
 EXTRACTED = Path("build/extracted")
+LAYOUTS   = Path("build/gds")
 OUTPUT    = Path("build/characterise")
 
 # ----------------------------------------------------------------------
@@ -724,13 +725,19 @@ class Bench:
 # One cell at one corner
 # ----------------------------------------------------------------------
 
-def characterise(cell, corner, netlist, folder, points=None):
+def characterise(cell, corner, netlist, folder, points=None, layout=None):
     """Characterisation record of one cell at one corner."""
     if cell.kind != "domino":
         raise CharacteriseError(f"{cell.name}: only logic slices are characterised")
     netlist = Path(netlist)
     if not netlist.is_file():
         raise CharacteriseError(f"{netlist} is missing; run make extract")
+
+    # the placer sets the width, so the area comes from the built layout
+    layout = Path(layout or LAYOUTS / f"{cell.name}.gds")
+    if not layout.is_file():
+        raise CharacteriseError(f"{layout} is missing; run make layout")
+    area = round(slice.width_of(layout, cell.name) * cell.height, 4)
     library = kit_library(corner)
     levels = thresholds(library)
     edges = Edges(points or waveform.load(), levels)
@@ -808,7 +815,7 @@ def characterise(cell, corner, netlist, folder, points=None):
         "kit_library":    library.stem,
         "thresholds":     levels,
         "defaults":       defaults(library),
-        "area_um2":       round(cell.width * cell.height, 4),
+        "area_um2":       area,
         "function":       function(cell),
         "inputs":         cell.inputs + ["CLK"],
         "output":         "Y",

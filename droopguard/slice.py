@@ -36,15 +36,24 @@ class Terminal:
 
 
 class Placed:
-    """A device instance with its Activ box and Metal1 terminals."""
+    """A device instance with its Activ, poly and pSD boxes and Metal1 terminals."""
 
     def __init__(self, device, instance, layout):
         self.device = device
+        self.instance = instance
         cell = layout.cell(instance.cell_index)
         trans = instance.dcplx_trans
+
+        def bounds(layer):
+            region = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[layer])))
+            return None if region.is_empty() else region.bbox().to_dtype(DBU).transformed(trans)
+
         activ = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["Activ"])))
         metal = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["Metal1"])))
-        self.activ = (activ.bbox().to_dtype(DBU)).transformed(trans)
+        self.activ = bounds("Activ")
+        self.poly = bounds("GatPoly")
+        self.psd = bounds("pSD")
+        self.metal = bounds("Metal1")
 
         strips, pads = [], []
         for polygon in metal.each():
@@ -54,51 +63,6 @@ class Placed:
         axis = (lambda box: box.center().y) if self.rotated else (lambda box: box.center().x)
         self.strips = [Terminal(box) for box in sorted(strips, key=axis)]
         self.pads = [Terminal(box) for box in sorted(pads, key=axis)]
-
-
-class Column:
-    """Series devices sharing contacted diffusion, bottom to top, with the net of each strip."""
-
-    def __init__(self, placed):
-        self.devices = placed
-        self.strips = []
-        for device in placed:
-            for strip in device.strips:
-                if not self.strips or abs(strip.y - self.strips[-1].y) > 0.01:
-                    self.strips.append(strip)
-        if len(self.strips) != len(placed) + 1:
-            raise ValueError(f"column of {[d.device.name for d in placed]} does not share its diffusion")
-        self.nets = self._walk([(d.device.drain, d.device.source) for d in placed])
-
-    @staticmethod
-    def _walk(terminals):
-        """Net of each strip, from the end whose outer terminal is not shared."""
-        def outer(end, neighbour):
-            free = [net for net in end if net not in neighbour]
-            return free[0] if len(free) == 1 else None
-
-        def other(pair, net):
-            if net not in pair:
-                raise ValueError(f"device {pair} does not reach strip net {net}")
-            return pair[1] if pair[0] == net else pair[0]
-
-        if len(terminals) == 1:
-            return list(terminals[0][::-1])
-        for order in (terminals, terminals[::-1]):
-            start = outer(order[0], order[1])
-            if start is None:
-                continue
-            nets = [start]
-            for pair in order:
-                nets.append(other(pair, nets[-1]))
-            return nets if order is terminals else nets[::-1]
-        raise ValueError(f"column {terminals} has no unshared end to start from")
-
-    def strips_of(self, net):
-        found = [strip for strip, name in zip(self.strips, self.nets) if name == net]
-        if not found:
-            raise KeyError(f"no strip of {net} in the column")
-        return found
 
 
 # ----------------------------------------------------------------------
@@ -111,7 +75,7 @@ class Slice:
         self.cells = cells or {cell.name: cell}
         self.folder = Path(folder)
         self.template = template
-        self.width = cell.width
+        self.width = None
         self.height = cell.height
         self.devices = Path(devices)
         self.layout = db.Layout()
@@ -119,6 +83,14 @@ class Slice:
         self.top = self.layout.create_cell(cell.name)
         self.layer = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
         self.placed = {}
+        self.labelled = set()
+        self.y_riser = None
+
+    def close(self, width):
+        """Fixes the slice's width and draws its boundary."""
+        if self.width is not None:
+            raise ValueError(f"{self.cell.name}: width already set")
+        self.width = snap(width)
         self.box("prBoundary", 0, 0, self.width, self.height)
 
     # ------------------------------------------------------------------
@@ -191,6 +163,13 @@ class Slice:
     # Devices
     # ------------------------------------------------------------------
 
+    def probe(self, name, rotation=0):
+        """Boxes of a device as it would be placed at the origin, without placing it."""
+        placed = self.place(name, 0, 0, rotation=rotation)
+        placed.instance.delete()
+        del self.placed[name]
+        return placed
+
     def place(self, name, x, y, rotation=0, mirror=False, anchor=("left", "bottom")):
         """Place a device of the cell record with the anchor of its Activ box at (x, y)."""
         device = self.cell.device(name)
@@ -206,15 +185,6 @@ class Slice:
         instance = self.top.insert(db.DCellInstArray(child.cell_index(), trans))
         self.placed[name] = Placed(device, instance, self.layout)
         return self.placed[name]
-
-    def column(self, names, left, gates, pads="left"):
-        """Series NMOS on their side, gates horizontal at the given centres, bottom to top."""
-        if len(names) != len(gates):
-            raise ValueError(f"{self.cell.name}: {len(names)} devices for {len(gates)} gate positions")
-        rotation = 90 if pads == "left" else 270
-        placed = [self.place(name, left, gate, rotation=rotation, anchor=("left", "middle"))
-                  for name, gate in zip(names, gates)]
-        return Column(placed)
 
     def _device_cell(self, key):
         existing = self.layout.cell(key)
@@ -342,10 +312,44 @@ def load_source(path):
     return module
 
 
+def width_of(path, name):
+    """Width of a built slice, from its prBoundary."""
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.cell(name)
+    if cell is None:
+        raise ValueError(f"{path} has no cell {name}")
+    boundary = db.Region(cell.shapes(layout.layer(*LAYERS["prBoundary"])))
+    if boundary.is_empty():
+        raise ValueError(f"{path}: {name} has no prBoundary")
+    return round(boundary.bbox().width() * layout.dbu, 3)
+
+
+def closed_width(cell, folder):
+    """An end slice is as wide as every column it closes."""
+    if not cell.closes:
+        raise ValueError(f"{cell.name}: no stack names this end slice, so its width is unknown")
+    widths = {}
+    for column in cell.closes:
+        path = Path(folder) / f"{column}.gds"
+        if not path.is_file():
+            raise FileNotFoundError(f"{path} not found; build the column before its end slice")
+        widths[column] = width_of(path, column)
+    if len(set(widths.values())) != 1:
+        sizes = ", ".join(f"{name} {width:g} um" for name, width in widths.items())
+        raise ValueError(f"{cell.name}: the columns it closes differ in width ({sizes}); "
+                         f"one end slice cannot close them all")
+    return next(iter(widths.values()))
+
+
 def build(cell, template, devices="build/devices", folder="build/gds", cells=None):
     source = load_source(cell.layout)
     drawn = Slice(cell, template, devices, cells, folder)
+    if cell.kind == "end":
+        drawn.close(closed_width(cell, folder))
     source.build(drawn)
+    if drawn.width is None:
+        raise ValueError(f"{cell.layout} left the width of {cell.name} unset")
     return drawn.write(Path(folder) / f"{cell.name}.gds")
 
 
@@ -356,7 +360,9 @@ def main(argv=None):
         return 2
     try:
         template, cells = table.load()
-        print(build(table.find(cells, argv[0]), template, cells=cells))
+        path = build(table.find(cells, argv[0]), template, cells=cells)
+        width = width_of(path, argv[0])
+        print(f"{path}  {width / template.track:g} tracks ({width:.2f} um)")
     except (table.TableError, OSError, ValueError, AttributeError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from droopguard.kit import DBU, LAYERS, METAL_SPACE, METAL_WIDE, VIA, VIA_ENDCAP, VIA_SPACE
+from droopguard.slice import width_of
 
 PIN_REACH = 0.20    # label inset from a slice edge, inside the 0.40 um pin box
 LANDING   = 0.24    # Metal2 height of a rail landing, 0.168 um2 at 0.70 um (Mn.d)
@@ -45,9 +46,11 @@ def array(s, cells, folder):
     end = template.end_height
     _read_slices(s, stack.columns + [stack.end], folder)
 
+    widths = [width_of(Path(folder) / f"{column}.gds", column) for column in stack.columns]
+    s.close(sum(widths))
     left = 0.0
     for index, column in enumerate(stack.columns):
-        width = template.width(column)
+        width = widths[index]
 
         # end slices face a VSS edge at both ends of the column
         _insert(s, stack.end, left, end, mirror=True)
@@ -69,7 +72,7 @@ def array(s, cells, folder):
         # clock spine and power straps of the column
         s.text("Metal3", f"CLK{index}", left + template["spine"]["x"], s.height / 2)
         for net in ("VDD", "VSS"):
-            strap(s, left, net)
+            strap(s, left, width, net)
         left += width
 
     clear_of_slices(s)
@@ -94,13 +97,13 @@ def _cut_pair(s, layer, x, y):
         s.box(layer, cx - half, y - half, cx + half, y + half)
 
 
-def strap(s, left, net):
+def strap(s, left, width, net):
     """Metal3 and Metal4 strap of one net down a column, joined to every rail of the net."""
     spec = s.template["straps"]
     if spec["metal3_width"] < 2 * VIA + VIA_SPACE + 2 * VIA_ENDCAP - 1e-6:
         raise ValueError(f"{s.template.path}: straps.metal3_width {spec['metal3_width']} um cannot hold "
                          f"two cuts with their end caps (Vn.b, Vn.c1)")
-    x = left + spec[f"{net.lower()}_x"]
+    x = left + (spec["vdd_x"] if net == "VDD" else width - spec["vss_from_right"])
     metal3 = spec["metal3_width"] / 2
     metal4 = spec["metal4_width"] / 2
     s.box("Metal3", x - metal3, 0, x + metal3, s.height)

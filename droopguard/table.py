@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------
 
 import json
+import math
 import re
 import sys
 import tomllib
@@ -26,10 +27,24 @@ ROLES = {
 }
 REQUIRED_ROLES = ("pulldown", "foot", "precharge", "inverter_p", "inverter_n")
 
+# Sizing ranges (um) of every role, as the sizing loop walks them; the
+# placer draws any size inside them. An internal precharge device takes
+# the range of precharge_n.
+RANGES = {
+    "pulldown":    {"w": (0.50, 3.00), "l": (0.13, 0.13)},
+    "foot":        {"w": (0.50, 3.00), "l": (0.13, 0.13)},
+    "precharge":   {"w": (0.30, 1.00), "l": (0.13, 0.13)},
+    "precharge_n": {"w": (0.15, 1.00), "l": (0.13, 0.13)},
+    "keeper":      {"w": (0.15, 0.60), "l": (0.13, 0.30)},
+    "inverter_p":  {"w": (0.60, 4.00), "l": (0.13, 0.13)},
+    "inverter_n":  {"w": (0.30, 1.20), "l": (0.13, 0.13)},
+}
+
 TEMPLATE_KEYS = {
     "grid":        ("manufacturing", "metal2_pitch", "metal1_pitch"),
     "bit_pitch":   ("tracks",),
-    "slice_width": ("tracks",),
+    "slice_width": (),
+    "fingers":     ("nmos", "pmos"),
     "end_height":  ("tracks",),
     "rail":        ("width",),
     "spine":       ("x", "width"),
@@ -38,7 +53,7 @@ TEMPLATE_KEYS = {
     "ntap_ring":   ("width", "inset", "bottom", "pitch"),
     "psd":         ("tap_overhang", "pmos_clearance"),
     "pins":        ("layer", "tracks"),
-    "straps":      ("metal3_width", "metal4_width", "vdd_x", "vss_x"),
+    "straps":      ("metal3_width", "metal4_width", "vdd_x", "vss_from_right"),
 }
 
 
@@ -75,15 +90,17 @@ class Cell:
     name:       str
     kind:       str
     layout:     str
-    width:      float
+    width:      object      # um; None where the placer sets it
     height:     float
     inputs:     list = field(default_factory=list)
     network:    object = None
     keeper:     bool = False
     precharged: list = field(default_factory=list)
+    kept:       list = field(default_factory=list)
     nodes:      list = field(default_factory=list)
     devices:    list = field(default_factory=list)
     stack:      object = None
+    closes:     list = field(default_factory=list)     # columns an end slice closes
 
     @property
     def ports(self):
@@ -148,11 +165,10 @@ class Template:
     def end_height(self):
         return round(self.data["end_height"]["tracks"] * self.track, 3)
 
-    def width(self, cell):
-        tracks = self.data["slice_width"]["tracks"]
-        if cell not in tracks:
-            raise TableError(self.path, cell, "slice_width.tracks", "no width for this cell")
-        return round(tracks[cell] * self.track, 3)
+    def fingers(self, model, w):
+        """Least finger count that keeps each finger within the template's limit."""
+        limit = self.data["fingers"][MODELS[model] + "mos"]
+        return max(1, math.ceil(round(w / limit, 6)))
 
     def pin_y(self, pin):
         tracks = self.data["pins"]["tracks"]
@@ -187,12 +203,10 @@ def load_template(path):
             if isinstance(value, float) and not _on_grid(value):
                 raise TableError(path, "template", f"{section}.{key}", f"{value} is off the 5 nm grid")
 
-    reasons = data["slice_width"].get("reasons", {})
-    for name, tracks in data["slice_width"]["tracks"].items():
-        if not isinstance(tracks, int) or tracks < 1:
-            raise TableError(path, name, "slice_width.tracks", "must be a whole number of tracks")
-        if not str(reasons.get(name, "")).strip():
-            raise TableError(path, name, "slice_width.reasons", "missing reason for this width")
+    for key in ("nmos", "pmos"):
+        limit = data["fingers"][key]
+        if not isinstance(limit, float) or limit < MIN_WIDTH:
+            raise TableError(path, "template", f"fingers.{key}", f"{limit!r} is not a finger width in um")
     for pin, track in data["pins"]["tracks"].items():
         if not isinstance(track, int) or not 0 <= track < data["bit_pitch"]["tracks"]:
             raise TableError(path, "template", f"pins.tracks.{pin}", f"track {track} is outside the bit")
@@ -292,7 +306,11 @@ def _read_toml(path, cell):
         raise TableError(path, cell, "syntax", str(error)) from None
 
 
-def _check_device(path, cell, role, spec):
+def _range(role):
+    return RANGES["precharge_n" if role.startswith("precharge_") else role]
+
+
+def _check_device(path, cell, role, spec, template):
     item = f"devices.{role}"
     known = role if role in ROLES else ("precharge" if role.startswith("precharge_") else None)
     if known is None:
@@ -305,11 +323,16 @@ def _check_device(path, cell, role, spec):
     for key in spec:
         if key not in ("model", "w", "l", "nf"):
             raise TableError(path, cell, f"{item}.{key}", "unknown field")
-    w, l, nf = spec.get("w"), spec.get("l"), spec.get("nf", 1)
+    w, l = spec.get("w"), spec.get("l")
     if not isinstance(w, (int, float)) or not isinstance(l, (int, float)):
         raise TableError(path, cell, item, "w and l must be numbers")
+    least = template.fingers(model, w)
+    nf = spec.get("nf", least)
     if not isinstance(nf, int) or nf < 1:
         raise TableError(path, cell, f"{item}.nf", "must be a whole number of fingers")
+    if nf < least:
+        raise TableError(path, cell, f"{item}.nf", f"{nf} fingers of {w / nf:.3f} um exceed the template's "
+                                                   f"finger limit; the device needs {least}")
     if w / nf < MIN_WIDTH - 1e-9:
         raise TableError(path, cell, f"{item}.w", f"finger width {w / nf:.3f} um is under the kit's {MIN_WIDTH} um")
     if l < MIN_LENGTH - 1e-9:
@@ -317,6 +340,10 @@ def _check_device(path, cell, role, spec):
     for key, value in (("w", w), ("l", l), ("w", w / nf)):
         if not _on_grid(value):
             raise TableError(path, cell, f"{item}.{key}", f"{value} is off the 5 nm grid")
+    for key, value in (("w", w), ("l", l)):
+        low, high = _range(role)[key]
+        if not low - 1e-9 <= value <= high + 1e-9:
+            raise TableError(path, cell, f"{item}.{key}", f"{value} um is outside the sizing range {low} to {high} um")
     return model, float(w), float(l), nf
 
 
@@ -358,11 +385,15 @@ def _domino_cell(path, raw, template):
     for node in precharged:
         if node not in nodes:
             raise TableError(path, name, "precharged", f"{node!r} is not an internal node of the network")
+    kept = raw.get("kept_precharge", [])
+    for node in kept:
+        if node not in precharged:
+            raise TableError(path, name, "kept_precharge", f"{node!r} is not a precharged node; only those can be kept")
 
     specs = raw.get("devices")
     if not isinstance(specs, dict):
         raise TableError(path, name, "devices", "missing table")
-    sizes = {role: _check_device(path, name, role, spec) for role, spec in specs.items()}
+    sizes = {role: _check_device(path, name, role, spec, template) for role, spec in specs.items()}
     wanted = list(REQUIRED_ROLES) + (["keeper"] if keeper else []) + [f"precharge_{node}" for node in precharged]
     for role in wanted:
         if role not in sizes:
@@ -386,9 +417,9 @@ def _domino_cell(path, raw, template):
     devices.append(make("MINVP", "inverter_p", "Y", "x", "VDD"))
     devices.append(make("MINVN", "inverter_n", "Y", "x", "VSS"))
 
-    return Cell(name, "domino", raw["layout"], template.width(name), template.height,
+    return Cell(name, "domino", raw["layout"], None, template.height,
                 inputs=list(inputs), network=tree, keeper=keeper, precharged=list(precharged),
-                nodes=nodes, devices=devices)
+                kept=list(kept), nodes=nodes, devices=devices)
 
 
 def _stack_cell(path, raw, template, cells):
@@ -409,9 +440,9 @@ def _stack_cell(path, raw, template, cells):
     end = raw.get("end")
     if end not in known or known[end].kind != "end":
         raise TableError(path, name, "end", f"{end!r} is not an end slice listed above")
-    for column in columns:
-        if known[column].width != known[end].width:
-            raise TableError(path, name, "end", f"{end} is not as wide as column {column}")
+    if known[end].closes:
+        raise TableError(path, name, "end", f"{end} already closes the columns of another stack")
+    known[end].closes = list(columns)
 
     # an output abuts the next column's input on the same track
     tracks = template["pins"]["tracks"]
@@ -432,9 +463,8 @@ def _stack_cell(path, raw, template, cells):
                         stack.outputs.append(net)
     stack.ports += [f"CLK{index}" for index in range(len(columns))] + ["VDD", "VSS"]
 
-    width = round(sum(known[column].width for column in columns), 3)
     height = round(bits * template.height + 2 * template.end_height, 3)
-    return Cell(name, "stack", raw["layout"], width, height, stack=stack)
+    return Cell(name, "stack", raw["layout"], None, height, stack=stack)
 
 
 def load_cells(path, template):
@@ -462,7 +492,7 @@ def load_cells(path, template):
             for key in raw:
                 if key not in ("name", "kind", "layout"):
                     raise TableError(path, name, key, "an end slice has no circuit")
-            cells.append(Cell(name, "end", raw["layout"], template.width(name), template.end_height))
+            cells.append(Cell(name, "end", raw["layout"], None, template.end_height))
     if not cells:
         raise TableError(path, "table", "cell", "no cells")
     return cells
@@ -491,9 +521,10 @@ def parts(cells, build):
     for cell in cells.values():
         if cell.kind != "stack":
             continue
-        layouts = " ".join(f"{build}/gds/{name}.gds" for name in cell.stack.columns + [cell.stack.end])
+        columns = " ".join(f"{build}/gds/{name}.gds" for name in cell.stack.columns)
         netlists = " ".join(f"{build}/cdl/{name}.cdl" for name in cell.stack.columns)
-        lines.append(f"{build}/gds/{cell.name}.gds: {layouts} droopguard/stack.py")
+        lines.append(f"{build}/gds/{cell.stack.end}.gds: {columns}")
+        lines.append(f"{build}/gds/{cell.name}.gds: {columns} {build}/gds/{cell.stack.end}.gds droopguard/stack.py")
         lines.append(f"{build}/cdl/{cell.name}.cdl: {netlists}")
     return "\n".join(lines) + "\n"
 
@@ -538,7 +569,7 @@ def main(argv=None):
         print(" ".join(write_records(records, cells, cells_path)))
         return 0
     for cell in cells.values():
-        print(f"{cell.name:12s} {cell.kind:7s} {len(cell.devices):2d} devices  {cell.width:.2f} x {cell.height:.2f} um")
+        print(f"{cell.name:12s} {cell.kind:7s} {len(cell.devices):2d} devices  height {cell.height:.2f} um")
     return 0
 
 

@@ -6,7 +6,7 @@
 import klayout.db as db
 import pytest
 
-from droopguard import lef
+from droopguard import lef, slice
 from droopguard.kit import LAYERS
 
 PIN_LAYERS = {
@@ -59,7 +59,7 @@ def test_pin_layers(gds, cells):
 
 
 def test_macro(gds, cells, template):
-    width, height = template.width("dg_and3_1"), template.height
+    width, height = slice.width_of(gds, "dg_and3_1"), template.height
     boundary, _, _ = lef.abstract(gds, cells["dg_and3_1"])
     assert boundary == db.DBox(0, 0, width, height)
     lines = [line.strip() for line in lef.text(gds, cells["dg_and3_1"]).splitlines()]

@@ -43,9 +43,11 @@ def test_one_record_remakes_one_cell(tmp_path):
 
     plan = _make(tmp_path, "-n", "layout")
     assert "droopguard.slice dg_and3_1" in plan
-    for other in ("dg_oa21_1", "dg_oa211_1", "dg_end"):
+    for other in ("dg_oa21_1", "dg_oa211_1"):
         assert other not in plan
 
-    # the stack is assembled from the edited slice, so it follows
+    # the end slice takes its columns' width and the stack is assembled
+    # from the edited slice, so both follow
+    assert "droopguard.slice dg_end" in plan
     assert "droopguard.slice dg_stack8" in plan
     assert "droopguard.netlist dg_stack8" in plan

@@ -3,6 +3,8 @@
 # Layout sources follow the device list of their record.
 # ----------------------------------------------------------------------
 
+import math
+import re
 from pathlib import Path
 
 import klayout.db as db
@@ -42,50 +44,124 @@ def test_missing_device_gds_fails(tmp_path):
 
 
 # ----------------------------------------------------------------------
-# Net of each strip in a column
+# Chains of the pull-down network
 # ----------------------------------------------------------------------
 
-def test_series_column_nets():
-    # foot, C, B, A of the AND3, bottom to top
-    terminals = [("n3", "VSS"), ("n2", "n3"), ("n1", "n2"), ("x", "n1")]
-    assert slice.Column._walk(terminals) == ["VSS", "n3", "n2", "n1", "x"]
+def _devices(*terminals):
+    return [table.Device(f"M{index}", "pulldown", "sg13_lv_nmos", drain, "A", source, "VSS", 1.0, 0.13)
+            for index, (drain, source) in enumerate(terminals)]
 
 
-def test_folded_pair_from_the_bottom():
-    # foot, C, B, A of the OA21: X is the strip that A and B share
-    terminals = [("n2", "VSS"), ("n1", "n2"), ("x", "n1"), ("x", "n1")]
-    assert slice.Column._walk(terminals) == ["VSS", "n2", "n1", "x", "n1"]
+def test_series_chain_nets():
+    # A, B, C and the foot of the AND3, top to bottom
+    devices = _devices(("x", "n1"), ("n1", "n2"), ("n2", "n3"), ("n3", "VSS"))
+    assert domino.chain_nets(devices, ["M0", "M1", "M2", "M3"]) == ["x", "n1", "n2", "n3", "VSS"]
 
 
-def test_folded_pair_from_the_top():
-    # C, B, A of the OA211: only the top end is unshared
-    terminals = [("n1", "n2"), ("n1", "n2"), ("x", "n1")]
-    assert slice.Column._walk(terminals) == ["n1", "n2", "n1", "x"]
+def test_parallel_pair_shares_x():
+    # A and B of the OA21 on top of C: X is the strip that A and B share
+    devices = _devices(("x", "n1"), ("x", "n1"), ("n1", "n2"))
+    assert domino.chain_nets(devices, ["M0", "M1", "M2"]) == ["n1", "x", "n1", "n2"]
 
 
-def test_column_that_is_no_path_fails():
+def test_fewest_x_strips_of_two_paths():
+    # A and B alone: n1 x n1 and x n1 x are both paths, and the first is kept
+    devices = _devices(("x", "n1"), ("x", "n1"))
+    assert domino.chain_nets(devices, ["M0", "M1"]) == ["n1", "x", "n1"]
+    assert domino.chain_nets(devices, ["M1", "M0"]) == ["n1", "x", "n1"]
+
+
+def test_order_that_is_no_path_fails():
+    devices = _devices(("n3", "VSS"), ("x", "n1"), ("n1", "n2"))
     with pytest.raises(ValueError):
-        slice.Column._walk([("n2", "VSS"), ("x", "n1"), ("n1", "n2")])
+        domino.chain_nets(devices, ["M0", "M1", "M2"])
 
 
-def test_pair_with_no_unshared_end_fails():
-    with pytest.raises(ValueError):
-        slice.Column._walk([("x", "n1"), ("x", "n1")])
+@pytest.mark.parametrize("cell, foot, chains", [
+    ("dg_and3_1",  1.00, [(["MA", "MB", "MC", "MFOOT"], "left")]),
+    ("dg_and3_1",  1.50, [(["MA", "MB", "MC"], "left"), (["MFOOT"], "right")]),
+    ("dg_oa21_1",  1.00, [(["MA", "MB", "MC", "MFOOT"], "left")]),
+    ("dg_oa211_1", 1.00, [(["MA", "MB", "MC"], "left"), (["MD", "MFOOT"], "right")]),
+    ("dg_oa211_1", 1.50, [(["MA", "MB", "MC"], "left"), (["MFOOT"], "left"), (["MD"], "right")]),
+])
+def test_chains_of_each_network(tmp_path, cell, foot, chains):
+    text = Path("cells/cells.toml").read_text()
+    start = re.search(rf'name\s*= "{cell}"', text).start()
+    record = text[start:text.index("[[cell]]", start)] if "[[cell]]" in text[start:] else text[start:]
+    record = record.replace('foot         = { model = "sg13_lv_nmos", w = 1.00',
+                            f'foot         = {{ model = "sg13_lv_nmos", w = {foot:.2f}')
+    path = tmp_path / "cells.toml"
+    path.write_text('kit = "ihp-sg13g2"\n\n[[cell]]\n' + record)
+    template, cells = table.load(path, "cells/template.toml")
+    planned = domino.plan(cells[cell], template, 0.51)
+    assert [(chain.names, chain.pads) for chain in planned] == chains
 
 
-def test_second_column_pads_on_the_right(tmp_path):
+def test_later_chain_hangs_from_its_net(tmp_path):
     template, cells = table.load()
-    drawn = slice.Slice(cells["dg_oa211_1"], template)
-    column = drawn.column(["MFOOT", "MD"], 3.0, [1.11, 1.62], pads="right")
-    assert column.nets == ["VSS", "n3", "n2"]
-    for placed in column.devices:
-        assert placed.pads[0].box.left > placed.activ.right
+    first, second = domino.plan(cells["dg_oa211_1"], template, 0.51)
+    # D's top strip is n2, which the first chain carries between C and B
+    assert second.nets == ["n2", "n3", "VSS"]
+    assert second.strip_y(0, 0.51) == first.strip_y(first.nets.index("n2"), 0.51)
 
 
 def test_gate_pad_off_its_track_fails():
     template, cells = table.load()
     drawn = slice.Slice(cells["dg_and3_1"], template)
-    # 0.20 um up keeps the foot's pad on its track and moves C's off
-    column = drawn.column(["MFOOT", "MC", "MB", "MA"], 1.30, [gate + 0.20 for gate in (1.11, 1.62, 2.13, 2.64)])
-    with pytest.raises(ValueError, match="off the C track"):
-        domino.left_gates(drawn, column, 0.90)
+    (chain,) = domino.plan(cells["dg_and3_1"], template, 0.51)
+    # 0.20 um down moves every input pad off its track
+    chain.top_gate -= 0.20
+    domino.place_chain(drawn, chain, 1.30, 0.51)
+    with pytest.raises(ValueError, match="off the A track"):
+        domino.left_gates(drawn, chain, 0.90, 0.73)
+
+
+def test_slice_width_is_whole_tracks(tmp_path):
+    template, cells = table.load()
+    path = slice.build(cells["dg_oa211_1"], template, folder=tmp_path)
+    width = slice.width_of(path, "dg_oa211_1")
+    assert width == pytest.approx(round(width / template.track) * template.track)
+
+
+def test_end_slice_of_unequal_columns_fails(tmp_path):
+    template, cells = table.load()
+    for name, width in (("dg_and3_1", 6.24), ("dg_oa21_1", 6.72), ("dg_oa211_1", 6.24)):
+        drawn = slice.Slice(cells[name], template)
+        drawn.close(width)
+        drawn.write(tmp_path / f"{name}.gds")
+    with pytest.raises(ValueError, match="differ in width"):
+        slice.closed_width(cells["dg_end"], tmp_path)
+
+
+# ----------------------------------------------------------------------
+# Least width
+# ----------------------------------------------------------------------
+
+# Right edge of a lone shape that needs exactly 13 tracks (6.24 um): NMOS
+# Activ keeps its gate 0.30 um from the ring's pSD, 0.03 um beyond the
+# ptap ring at 0.405 um from the edge (pSD.j); PMOS Activ keeps 0.21 um
+# from the ntap ring at 0.54 um (Act.b); Metal2 keeps 0.21 um from the
+# next column's input pins (Mn.b).
+@pytest.mark.parametrize("layer, y, right", [
+    ("Activ",  1.0, 6.24 - 0.405 - 0.33),
+    ("Activ",  5.0, 6.24 - 0.54 - 0.21),
+    ("Metal1", 1.0, 6.24 - 0.405 - 0.18),
+    ("Metal2", 3.0, 6.24 - 0.21),
+])
+def test_least_width_at_a_track_edge(layer, y, right):
+    template, cells = table.load()
+    tracks = []
+    for edge in (right, right + 0.005):
+        drawn = slice.Slice(cells["dg_and3_1"], template)
+        drawn.box(layer, edge - 0.5, y - 0.1, edge, y + 0.1)
+        tracks.append(round(domino.least_width(drawn, template["nwell"]["edge"]) / template.track, 6))
+    assert math.ceil(tracks[0]) == 13
+    assert math.ceil(tracks[1]) == 14
+
+
+def test_slice_with_nothing_drawn_fails():
+    template, cells = table.load()
+    drawn = slice.Slice(cells["dg_and3_1"], template)
+    assert domino.least_width(drawn, template["nwell"]["edge"]) == 0.0
+    with pytest.raises(ValueError, match="empty prBoundary"):
+        domino.close(drawn, template["nwell"]["edge"])

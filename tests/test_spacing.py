@@ -29,6 +29,7 @@ def draw(tmp_path, template, test_cells):
 
     def make(near="left", labels=("x", "Y"), extra=None):
         drawn = slice.Slice(test_cells["dg_and3_1"], template)
+        drawn.close(PAIRS.WIDTH * template.track)
         PAIRS.draw(drawn, near, labels)
         if extra:
             extra(drawn)

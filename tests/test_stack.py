@@ -39,6 +39,10 @@ def stack(built, template, bit_shift=0.0, end_shift=0.0):
     return layout, top
 
 
+def built_width(name):
+    return slice.width_of(ROOT / "build" / "gds" / f"{name}.gds", name)
+
+
 def merged(layout, top, layer):
     return db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[layer]))).merged()
 
@@ -49,7 +53,7 @@ def uncovered(region, x1, y1, x2, y2):
 
 def rail_gap(layout, top, template, y):
     half = template["rail"]["width"] / 2
-    width = template.width("dg_and3_1")
+    width = built_width("dg_and3_1")
     return uncovered(merged(layout, top, "Metal1"), 0, y - half, width, y + half)
 
 
@@ -83,7 +87,7 @@ def test_vss_rail(column, template):
 def test_nwell_band(column, template):
     edge, height = template["nwell"]["edge"], template.height
     nwell = merged(*column, "NWell")
-    assert uncovered(nwell, 0, edge, template.width("dg_and3_1"), 2 * height - edge).is_empty()
+    assert uncovered(nwell, 0, edge, built_width("dg_and3_1"), 2 * height - edge).is_empty()
 
 
 def test_spine(column, template):
@@ -97,7 +101,7 @@ def test_spine(column, template):
 
 def test_psd_at_edges(column, template):
     y = 2 * template.height
-    width = template.width("dg_and3_1")
+    width = built_width("dg_and3_1")
     reach = template["ptap_ring"]["inset"] + template["ptap_ring"]["width"]
     psd = merged(*column, "pSD")
     assert uncovered(psd, 0, y - reach, reach, y + reach).is_empty()
@@ -156,13 +160,15 @@ def test_straps_reach_their_own_rails_alone(stack8, cells, template):
     left = 0.0
     for column in record.columns:
         for net, first in (("VSS", 0), ("VDD", 1)):
-            x = left + template["straps"][f"{net.lower()}_x"]
+            width = built_width(column)
+            straps = template["straps"]
+            x = left + (straps["vdd_x"] if net == "VDD" else width - straps["vss_from_right"])
             for edge in range(record.bits + 1):
                 y = template.end_height + edge * template.height
                 window = db.DBox(x - 0.5, y - 0.2, x + 0.5, y + 0.2).to_itype(DBU)
                 found = (cuts & db.Region(window)).count()
                 assert found == (2 if edge % 2 == first else 0), (column, net, edge)
-        left += template.width(column)
+        left += built_width(column)
     assert cuts.count() == len(record.columns) * (record.bits + 1) * 2
 
 
@@ -185,8 +191,8 @@ def draw(cells, template, tmp_path):
 
 @pytest.mark.parametrize("values, text", [
     # the landing 0.21 um and 0.205 um from the OA211's D wire (Mn.b)
-    ({"vss_x": 5.18},  None),
-    ({"vss_x": 5.175}, "Metal2 strap or rail landing comes within 0.21 um"),
+    ({"vss_from_right": 1.17},  None),
+    ({"vss_from_right": 1.175}, "Metal2 strap or rail landing comes within 0.21 um"),
     # the Metal3 strap 0.24 um and 0.235 um from the spine (Mn.e)
     ({"vdd_x": 1.69},  None),
     ({"vdd_x": 1.685}, "Metal3 strap or rail landing comes within 0.24 um"),

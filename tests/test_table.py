@@ -38,17 +38,37 @@ def test_stack_joins_columns(template):
     assert cells["dg_stack2"].height == 2 * template.height + 2 * template.end_height
 
 
-def test_stack_end_narrower_than_column():
-    path = TABLE / "stack_two.toml"
-    with pytest.raises(table.TableError) as caught:
-        table.load(path, TABLE / "template_end_narrow.toml")
-    assert_names(caught.value, path, "dg_stack2", "end")
+def test_end_slice_closes_the_stack_columns(template):
+    cells = {cell.name: cell for cell in table.load_cells(TABLE / "stack_two.toml", template)}
+    assert cells["dg_end"].closes == ["dg_and3_1", "dg_and3_1"]
+    assert cells["dg_and3_1"].width is None
 
 
 def test_limits_pass(template):
     (cell,) = table.load_cells(TABLE / "limits.toml", template)
-    assert cell.device("MA").w == 0.15
+    assert cell.device("MA").w == 0.50
     assert cell.device("MKEEP").l == 0.13
+    assert cell.device("MINVP").nf == 1
+
+
+def test_greatest_sizes_pass_and_fold(template):
+    (cell,) = table.load_cells(TABLE / "limits_high.toml", template)
+    assert cell.device("MFOOT").w == 3.00
+    assert cell.device("MKEEP").l == 0.30
+    assert cell.device("MINVP").nf == 4
+
+
+@pytest.mark.parametrize("w, fingers", [(1.00, 1), (1.005, 2), (2.00, 2), (2.005, 3)])
+def test_finger_count_at_the_limit(template, w, fingers):
+    assert template.fingers("sg13_lv_pmos", w) == fingers
+
+
+def test_ranges_hold_the_table_sizes(cells):
+    for cell in cells.values():
+        for device in cell.devices:
+            key = "precharge_n" if device.role.startswith("precharge_") else device.role
+            low, high = table.RANGES[key]["w"]
+            assert low <= device.w <= high
 
 
 # ----------------------------------------------------------------------
@@ -74,6 +94,12 @@ def assert_names(error, path, cell, item):
     ("stack_column_unknown", "dg_stack2", "columns"),
     ("stack_end_not_end",  "dg_stack2", "end"),
     ("stack_key_unknown",  "dg_stack2", "rows"),
+    ("stack_end_twice",    "dg_stack2b", "end"),
+    ("range_under",        "dg_and3_1", "devices.pulldown.w"),
+    ("range_over",         "dg_and3_1", "devices.foot.w"),
+    ("range_keeper_long",  "dg_and3_1", "devices.keeper.l"),
+    ("fingers_few",        "dg_and3_1", "devices.inverter_p.nf"),
+    ("kept_unknown",       "dg_and3_1", "kept_precharge"),
     ("kit",                "table",     "kit"),
     ("syntax",             "table",     "syntax"),
     ("absent",             "table",     "file"),
@@ -88,7 +114,9 @@ def test_bad_table(case, cell, item):
 @pytest.mark.parametrize("case, item", [
     ("template_no_spine_x",     "spine.x"),
     ("template_no_straps",      "straps"),
-    ("template_strap_off_grid", "straps.vss_x"),
+    ("template_strap_off_grid", "straps.vss_from_right"),
+    ("template_no_fingers",     "fingers"),
+    ("template_finger_narrow",  "fingers.pmos"),
     ("template_kit",            "kit"),
     ("template_syntax",         "syntax"),
     ("template_absent",         "file"),
@@ -98,13 +126,6 @@ def test_bad_template(case, item):
     with pytest.raises(table.TableError) as caught:
         table.load(CELLS, path)
     assert_names(caught.value, path, "template", item)
-
-
-def test_width_without_reason():
-    path = TABLE / "template_width_no_reason.toml"
-    with pytest.raises(table.TableError) as caught:
-        table.load(CELLS, path)
-    assert_names(caught.value, path, "dg_oa21_1", "slice_width.reasons")
 
 
 def test_command_line_rejects_bad_table(tmp_path):

@@ -16,11 +16,11 @@ module dg_and3_1 (A, B, C, CLK, Y);
 
   // Liberty limits of the data pins (ns)
   localparam real SETUP_A = -0.0475;
-  localparam real SETUP_B = -0.0414;
+  localparam real SETUP_B = -0.0445;
   localparam real SETUP_C = -0.0384;
-  localparam real HOLD_A  = -0.3483;
-  localparam real HOLD_B  = -0.3602;
-  localparam real HOLD_C  = -0.3841;
+  localparam real HOLD_A  = -0.3602;
+  localparam real HOLD_B  = -0.3722;
+  localparam real HOLD_C  = -0.3961;
 
   reg     state;
   reg     clock, seen_A, seen_B, seen_C, seen_notifier;
@@ -113,17 +113,17 @@ module dg_and3_1 (A, B, C, CLK, Y);
   /* verilator lint_off SPECIFYIGN */
   specify
     // Delays at index_1 point 2 and index_2 point 2, limits at the table maximum
-    (CLK => Y) = (0.2308, 0.2600);
-    (A   => Y) = (0.2079, 0.2079);
-    (B   => Y) = (0.2238, 0.2238);
-    (C   => Y) = (0.2287, 0.2287);
+    (CLK => Y) = (0.2268, 0.2551);
+    (A   => Y) = (0.2026, 0.2026);
+    (B   => Y) = (0.2196, 0.2196);
+    (C   => Y) = (0.2245, 0.2245);
 
     // Liberty puts the setup on the rising CLK edge and the hold on the
     // falling one, which a $setuphold cannot bind, and $setup and $hold
     // take no limit below zero, so one $nochange spans both.
-    $nochange(posedge CLK, negedge A, -0.0475, -0.3483, notifier);
-    $nochange(posedge CLK, negedge B, -0.0414, -0.3602, notifier);
-    $nochange(posedge CLK, negedge C, -0.0384, -0.3841, notifier);
+    $nochange(posedge CLK, negedge A, -0.0475, -0.3602, notifier);
+    $nochange(posedge CLK, negedge B, -0.0445, -0.3722, notifier);
+    $nochange(posedge CLK, negedge C, -0.0384, -0.3961, notifier);
 
     $width(posedge CLK, 0.9668);
     $width(negedge CLK, 0.8887);

@@ -124,11 +124,11 @@ module dg_oa211_1 (A, B, C, D, CLK, Y);
   /* verilator lint_off SPECIFYIGN */
   specify
     // Delays at index_1 point 2 and index_2 point 2, limits at the table maximum
-    (CLK => Y) = (0.2467, 0.2676);
-    (A   => Y) = (0.2091, 0.2091);
-    (B   => Y) = (0.2352, 0.2352);
-    (C   => Y) = (0.2357, 0.2357);
-    (D   => Y) = (0.2459, 0.2459);
+    (CLK => Y) = (0.2481, 0.2681);
+    (A   => Y) = (0.2097, 0.2097);
+    (B   => Y) = (0.2364, 0.2364);
+    (C   => Y) = (0.2369, 0.2369);
+    (D   => Y) = (0.2470, 0.2470);
 
     // Liberty puts the setup on the rising CLK edge and the hold on the
     // falling one, which a $setuphold cannot bind, and $setup and $hold

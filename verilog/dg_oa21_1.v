@@ -15,12 +15,12 @@ module dg_oa21_1 (A, B, C, CLK, Y);
   output Y;
 
   // Liberty limits of the data pins (ns)
-  localparam real SETUP_A =  0.1127;
-  localparam real SETUP_B =  0.1127;
+  localparam real SETUP_A =  0.1234;
+  localparam real SETUP_B =  0.1234;
   localparam real SETUP_C = -0.0354;
-  localparam real HOLD_A  = -0.3548;
-  localparam real HOLD_B  = -0.3666;
-  localparam real HOLD_C  = -0.3785;
+  localparam real HOLD_A  = -0.3520;
+  localparam real HOLD_B  = -0.3638;
+  localparam real HOLD_C  = -0.3757;
 
   reg     state;
   reg     clock, seen_A, seen_B, seen_C, seen_notifier;
@@ -133,20 +133,20 @@ module dg_oa21_1 (A, B, C, CLK, Y);
   /* verilator lint_off SPECIFYIGN */
   specify
     // Delays at index_1 point 2 and index_2 point 2, limits at the table maximum
-    (CLK => Y) = (0.2049, 0.2605);
-    (A   => Y) = (0.1873, 0.1873);
-    (B   => Y) = (0.1866, 0.1866);
-    (C   => Y) = (0.2039, 0.2039);
+    (CLK => Y) = (0.2024, 0.2564);
+    (A   => Y) = (0.1838, 0.1838);
+    (B   => Y) = (0.1831, 0.1831);
+    (C   => Y) = (0.2013, 0.2013);
 
     // Liberty puts the setup on the rising CLK edge and the hold on the
     // falling one, which a $setuphold cannot bind, and $setup and $hold
     // take no limit below zero, so one $nochange spans both.
-    $nochange(posedge CLK, negedge A,  0.1127, -0.3548, notifier);
-    $nochange(posedge CLK, negedge B,  0.1127, -0.3666, notifier);
-    $nochange(posedge CLK, negedge C, -0.0354, -0.3785, notifier);
+    $nochange(posedge CLK, negedge A,  0.1234, -0.3520, notifier);
+    $nochange(posedge CLK, negedge B,  0.1234, -0.3638, notifier);
+    $nochange(posedge CLK, negedge C, -0.0354, -0.3757, notifier);
 
-    $width(posedge CLK, 0.9473);
-    $width(negedge CLK, 0.8984);
+    $width(posedge CLK, 0.9375);
+    $width(negedge CLK, 0.8887);
   endspecify
   /* verilator lint_on SPECIFYIGN */
 

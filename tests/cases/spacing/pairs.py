@@ -18,6 +18,7 @@ ENDCAP   = 0.18
 OVERHANG = 0.03
 Y_BOTTOM = 4.50
 
+WIDTH    = 16       # Metal2 tracks
 LEFT_Y   = 1.50     # left edge of each Y drain
 RIGHT_Y  = 5.00
 
@@ -91,6 +92,7 @@ def draw(s, near="left", labels=("x", "Y")):
 
 
 def build(s):
+    s.close(WIDTH * s.template.track)
     draw(s)
 
     # rails, which the stack's straps land on

@@ -1,6 +1,6 @@
 # ----------------------------------------------------------------------
 # limits.toml
-# Pull-down at the least width and length.
+# Every device at the least size of its sizing range.
 # ----------------------------------------------------------------------
 
 kit = "ihp-sg13g2"
@@ -15,10 +15,10 @@ precharged = ["n1"]
 layout     = "layout/dg_and3_1.py"
 
 [cell.devices]
-pulldown     = { model = "sg13_lv_nmos", w = 0.15, l = 0.13 }
-foot         = { model = "sg13_lv_nmos", w = 1.00, l = 0.13 }
-precharge    = { model = "sg13_lv_pmos", w = 0.50, l = 0.13 }
-precharge_n1 = { model = "sg13_lv_pmos", w = 0.30, l = 0.13 }
-keeper       = { model = "sg13_lv_pmos", w = 0.20, l = 0.13 }
-inverter_p   = { model = "sg13_lv_pmos", w = 1.20, l = 0.13, nf = 2 }
-inverter_n   = { model = "sg13_lv_nmos", w = 0.40, l = 0.13 }
+pulldown     = { model = "sg13_lv_nmos", w = 0.50, l = 0.13 }
+foot         = { model = "sg13_lv_nmos", w = 0.50, l = 0.13 }
+precharge    = { model = "sg13_lv_pmos", w = 0.30, l = 0.13 }
+precharge_n1 = { model = "sg13_lv_pmos", w = 0.15, l = 0.13 }
+keeper       = { model = "sg13_lv_pmos", w = 0.15, l = 0.13 }
+inverter_p   = { model = "sg13_lv_pmos", w = 0.60, l = 0.13 }
+inverter_n   = { model = "sg13_lv_nmos", w = 0.30, l = 0.13 }

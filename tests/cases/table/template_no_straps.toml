@@ -16,19 +16,16 @@ tracks = 14
 reason = "14 Metal2 tracks (6.72 um) are also 16 Metal1 and Metal3 tracks, so both grids align in every bit"
 
 [slice_width]
-reason = "a whole number of Metal2 tracks per cell, so columns of different widths stay on the track grid"
+reason = "a whole number of Metal2 tracks per cell, the least that the placed devices need, so columns of different widths stay on the track grid; the placer sets it and the build reports it, and an end slice takes the width of the columns it closes"
 
-[slice_width.tracks]
-dg_and3_1  = 16
-dg_oa21_1  = 16
-dg_oa211_1 = 16
-dg_end     = 16
+[fingers]
+nmos   = 3.00
+pmos   = 1.00
+reason = "a device wider than its polarity's limit is folded into equal fingers"
 
-[slice_width.reasons]
-dg_and3_1  = "one column of four devices, the output inverter at 5.0 um and the Y riser fit in 16 tracks, the plan's start"
-dg_oa21_1  = "the same placement as the AND3, with the pair folded about X"
-dg_oa211_1 = "the second column and the D riser fit left of the output inverter in 16 tracks, so one end slice closes all three columns"
-dg_end     = "as wide as every column it closes"
+[fingers.reasons]
+nmos = "the pull-down lies on its side along the slice, and 3.0 um is the top of the sizing range; the placer does not fold a column"
+pmos = "the PMOS row stands between the gate-pad row and the ntap ring, and a 1.0 um finger keeps its drain strip 0.18 um below the ring's Metal1 (M1.b)"
 
 [end_height]
 tracks = 3

@@ -1,6 +1,6 @@
 # ----------------------------------------------------------------------
 # template_strap_off_grid.toml
-# A VSS strap centre off the 5 nm grid.
+# A VSS strap off the 5 nm grid.
 # ----------------------------------------------------------------------
 
 kit = "ihp-sg13g2"
@@ -16,19 +16,16 @@ tracks = 14
 reason = "14 Metal2 tracks (6.72 um) are also 16 Metal1 and Metal3 tracks, so both grids align in every bit"
 
 [slice_width]
-reason = "a whole number of Metal2 tracks per cell, so columns of different widths stay on the track grid"
+reason = "a whole number of Metal2 tracks per cell, the least that the placed devices need, so columns of different widths stay on the track grid; the placer sets it and the build reports it, and an end slice takes the width of the columns it closes"
 
-[slice_width.tracks]
-dg_and3_1  = 16
-dg_oa21_1  = 16
-dg_oa211_1 = 16
-dg_end     = 16
+[fingers]
+nmos   = 3.00
+pmos   = 1.00
+reason = "a device wider than its polarity's limit is folded into equal fingers"
 
-[slice_width.reasons]
-dg_and3_1  = "one column of four devices, the output inverter at 5.0 um and the Y riser fit in 16 tracks, the plan's start"
-dg_oa21_1  = "the same placement as the AND3, with the pair folded about X"
-dg_oa211_1 = "the second column and the D riser fit left of the output inverter in 16 tracks, so one end slice closes all three columns"
-dg_end     = "as wide as every column it closes"
+[fingers.reasons]
+nmos = "the pull-down lies on its side along the slice, and 3.0 um is the top of the sizing range; the placer does not fold a column"
+pmos = "the PMOS row stands between the gate-pad row and the ntap ring, and a 1.0 um finger keeps its drain strip 0.18 um below the ring's Metal1 (M1.b)"
 
 [end_height]
 tracks = 3
@@ -78,14 +75,14 @@ D = 0
 Y = 5
 
 [straps]
-metal3_width = 0.70
-metal4_width = 1.20
-vdd_x        = 2.445
-vss_x        = 6.512
-reason       = "one VDD and one VSS strap down every column of a stack, centred at the same x in every slice so that a new column gets them; each joins its net's rails through a Via1 and Via2 stack at every rail it crosses, and its Metal4 carries the net's pin for the block's grid"
+metal3_width   = 0.70
+metal4_width   = 1.20
+vdd_x          = 2.445
+vss_from_right = 0.842
+reason         = "one VDD and one VSS strap down every column of a stack, at the same place in every slice of the column; each joins its net's rails through a Via1 and Via2 stack at every rail it crosses, and its Metal4 carries the net's pin for the block's grid"
 
 [straps.reasons]
-metal3_width = "two Via1 and Via2 cuts side by side at each rail, 0.22 um apart (Vn.b) with 0.05 um end caps (Vn.c1); Metal3 is vertical in the slices, as the spine"
-metal4_width = "vertical, as the supply pins of the kit's SRAM macros, so that a block's Metal5 or TopMetal1 grid reaches a pin with one via stack per crossing; 1.20 um leaves 2.4 um of Metal4 free at every column edge for the router's vias onto the inner columns' input pins"
-vdd_x        = "centred in the gap between the slices' Metal2 risers at 1.65 and 3.24 um, so that the strap lies over no vertical wire of a slice; no slice has Metal2 near its VDD edge"
-vss_x        = "centred between the output riser (5.34 um) and the right edge; left of 4.83 um the OA211 carries D on track 0 beside its VSS edge, which a Metal2 landing there would short"
+metal3_width   = "two Via1 and Via2 cuts side by side at each rail, 0.22 um apart (Vn.b) with 0.05 um end caps (Vn.c1); Metal3 is vertical in the slices, as the spine"
+metal4_width   = "vertical, as the supply pins of the kit's SRAM macros, so that a block's Metal5 or TopMetal1 grid reaches a pin with one via stack per crossing; 1.20 um leaves Metal4 free between the straps for the router's vias onto the inner columns' input pins"
+vdd_x          = "measured from the slice's left edge, right of the spine; no slice has Metal2 near its VDD edge, so the landing there meets no wire"
+vss_from_right = "measured from the slice's right edge, so that the strap's Metal4 ends 0.24 um inside it; left of the strap the OA211 carries D on track 0 beside its VSS edge, which a Metal2 landing there would short"

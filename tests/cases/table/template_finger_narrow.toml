@@ -1,11 +1,7 @@
 # ----------------------------------------------------------------------
-# template_end_narrow.toml
-# Template whose end slice is a track narrower than the columns.
+# template_finger_narrow.toml
+# A PMOS finger limit under the kit's least width.
 # ----------------------------------------------------------------------
-#
-# Lengths are in um, on the 5 nm manufacturing grid. The slice origin is
-# its lower left corner, with VSS on the bottom edge and VDD on the top
-# edge. A mirrored bit is the same slice flipped about the horizontal axis.
 
 kit = "ihp-sg13g2"
 
@@ -20,19 +16,16 @@ tracks = 14
 reason = "14 Metal2 tracks (6.72 um) are also 16 Metal1 and Metal3 tracks, so both grids align in every bit"
 
 [slice_width]
-reason = "a whole number of Metal2 tracks per cell, so columns of different widths stay on the track grid"
+reason = "a whole number of Metal2 tracks per cell, the least that the placed devices need, so columns of different widths stay on the track grid; the placer sets it and the build reports it, and an end slice takes the width of the columns it closes"
 
-[slice_width.tracks]
-dg_and3_1  = 16
-dg_oa21_1  = 16
-dg_oa211_1 = 16
-dg_end     = 15
+[fingers]
+nmos   = 3.00
+pmos   = 0.10
+reason = "a device wider than its polarity's limit is folded into equal fingers"
 
-[slice_width.reasons]
-dg_and3_1  = "one column of four devices, the output inverter at 5.0 um and the Y riser fit in 16 tracks, the plan's start"
-dg_oa21_1  = "the same placement as the AND3, with the pair folded about X"
-dg_oa211_1 = "the second column and the D riser fit left of the output inverter in 16 tracks, so one end slice closes all three columns"
-dg_end     = "as wide as every column it closes"
+[fingers.reasons]
+nmos = "the pull-down lies on its side along the slice, and 3.0 um is the top of the sizing range; the placer does not fold a column"
+pmos = "the PMOS row stands between the gate-pad row and the ntap ring, and a 1.0 um finger keeps its drain strip 0.18 um below the ring's Metal1 (M1.b)"
 
 [end_height]
 tracks = 3
@@ -82,8 +75,14 @@ D = 0
 Y = 5
 
 [straps]
-metal3_width = 0.70
-metal4_width = 1.20
-vdd_x        = 2.445
-vss_x        = 6.51
-reason       = "one VDD and one VSS strap down every column"
+metal3_width   = 0.70
+metal4_width   = 1.20
+vdd_x          = 2.445
+vss_from_right = 0.84
+reason         = "one VDD and one VSS strap down every column of a stack, at the same place in every slice of the column; each joins its net's rails through a Via1 and Via2 stack at every rail it crosses, and its Metal4 carries the net's pin for the block's grid"
+
+[straps.reasons]
+metal3_width   = "two Via1 and Via2 cuts side by side at each rail, 0.22 um apart (Vn.b) with 0.05 um end caps (Vn.c1); Metal3 is vertical in the slices, as the spine"
+metal4_width   = "vertical, as the supply pins of the kit's SRAM macros, so that a block's Metal5 or TopMetal1 grid reaches a pin with one via stack per crossing; 1.20 um leaves Metal4 free between the straps for the router's vias onto the inner columns' input pins"
+vdd_x          = "measured from the slice's left edge, right of the spine; no slice has Metal2 near its VDD edge, so the landing there meets no wire"
+vss_from_right = "measured from the slice's right edge, so that the strap's Metal4 ends 0.24 um inside it; left of the strap the OA211 carries D on track 0 beside its VSS edge, which a Metal2 landing there would short"

@@ -1,0 +1,25 @@
+# ----------------------------------------------------------------------
+# kept_unknown.toml
+# Keeps the precharge of a node that has none.
+# ----------------------------------------------------------------------
+
+kit = "ihp-sg13g2"
+
+[[cell]]
+name       = "dg_and3_1"
+kind       = "domino"
+inputs     = ["A", "B", "C"]
+network    = "A*B*C"
+keeper     = true
+precharged = ["n1"]
+kept_precharge = ["n2"]
+layout     = "layout/dg_and3_1.py"
+
+[cell.devices]
+pulldown     = { model = "sg13_lv_nmos", w = 0.50, l = 0.13 }
+foot         = { model = "sg13_lv_nmos", w = 0.50, l = 0.13 }
+precharge    = { model = "sg13_lv_pmos", w = 0.30, l = 0.13 }
+precharge_n1 = { model = "sg13_lv_pmos", w = 0.15, l = 0.13 }
+keeper       = { model = "sg13_lv_pmos", w = 0.15, l = 0.13 }
+inverter_p   = { model = "sg13_lv_pmos", w = 0.60, l = 0.13 }
+inverter_n   = { model = "sg13_lv_nmos", w = 0.30, l = 0.13 }

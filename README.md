@@ -6,7 +6,7 @@ The cells, their layout, CDL and LEF views, the Liberty and Verilog views of `dg
 
 ## 1. Design
 
-A slice has VSS on its bottom edge and VDD on its top edge, NMOS below the N-well edge and PMOS above it. Data crosses the slice on horizontal Metal2 tracks, inputs entering on the left edge and the output leaving on the right edge. The clock runs vertically through a column on a Metal3 spine. Metal4 and above are left to the block that uses the datapath, apart from the supply straps of a stack (section 1.2).
+A slice has VSS on its bottom edge and VDD on its top edge, NMOS below the N-well edge and PMOS above it. Data crosses the slice on horizontal Metal2 tracks, inputs entering on the left edge and the output leaving on the right edge. The clock runs vertically through a column on a Metal3 spine. Metal4 and above are left to the block that uses the datapath, apart from the supply straps of a stack (section 1.3).
 
 Every logic slice is a footed domino gate: a precharge PMOS from VDD to the dynamic node `x`, the pull-down network over a foot NMOS, a keeper PMOS from VDD to `x` gated by `Y`, and a static inverter from `x` to `Y`. Internal nodes are `n1`, `n2` and `n3`, counted from `x` downwards, and are labelled in the layout so that extracted netlists keep their names.
 
@@ -14,13 +14,13 @@ The cells built so far are listed in the following table.
 
 | Cell         | Function           | Size (um)     | Notes                                   |
 |--------------|--------------------|---------------|-----------------------------------------|
-| `dg_and3_1`  | Y = CLK A B C      | 7.68 x 6.72   | keeper, precharge PMOS on `n1`          |
-| `dg_oa21_1`  | Y = CLK (A+B) C    | 7.68 x 6.72   | keeper, precharge PMOS on `n1`          |
-| `dg_oa211_1` | Y = CLK A (B+C) D  | 7.68 x 6.72   | keeper, precharge PMOS on `n1`          |
-| `dg_end`     | none               | 7.68 x 1.44   | closes the ring, rail and spine of a column at a VSS edge |
-| `dg_stack8`  | three cascaded columns of eight bits | 23.04 x 56.64 | `dg_and3_1`, `dg_oa21_1` and `dg_oa211_1`, with end slices |
+| `dg_and3_1`  | Y = CLK A B C      | 6.24 x 6.72   | keeper, precharge PMOS on `n1`          |
+| `dg_oa21_1`  | Y = CLK (A+B) C    | 6.24 x 6.72   | keeper, precharge PMOS on `n1`          |
+| `dg_oa211_1` | Y = CLK A (B+C) D  | 6.24 x 6.72   | keeper, precharge PMOS on `n1`          |
+| `dg_end`     | none               | 6.24 x 1.44   | closes the ring, rail and spine of a column at a VSS edge |
+| `dg_stack8`  | three cascaded columns of eight bits | 18.72 x 56.64 | `dg_and3_1`, `dg_oa21_1` and `dg_oa211_1`, with end slices |
 
-The bit pitch is 14 Metal2 tracks of 0.48 um (6.72 um). Every geometry number of the slices, with its reason, is in `cells/template.toml`; every circuit and device size is in `cells/cells.toml`.
+The bit pitch is 14 Metal2 tracks of 0.48 um (6.72 um). The width of a slice is set by the placer (section 1.1), and an end slice takes the width of the columns it closes. Every other geometry number of the slices, with its reason, is in `cells/template.toml`; every circuit and device size is in `cells/cells.toml`.
 
 Data pins sit on fixed Metal2 tracks, counted from the VSS edge, as given in the following table. An output abuts the input of the next column on the same track.
 
@@ -32,9 +32,39 @@ Data pins sit on fixed Metal2 tracks, counted from the VSS edge, as given in the
 | D   | 0     | 0.24        | left  |
 | Y   | 5     | 2.64        | right |
 
-In the AND3 and the OA21 every pull-down device lies in one column on its side, with its gate pad at the left on the track of its input. The OA21 folds its parallel pair about X, so that A and B share the X diffusion and both `n1` diffusions meet on the Metal2 that rises to the `n1` precharge device. The OA211 network has no single diffusion path. It is drawn as a folded column of C, B and A and a second column of D and the foot, and D enters on track 0, under both columns.
+### 1.1 Layout
 
-### 1.1 Stack
+The placer (`droopguard.domino`) draws every logic slice from its cell record, and the layout sources of the three cells only call it. No position in it depends on a device size. Devices are placed by the boxes of the kit's own generated devices, and what numbers remain are track indices and clearances named after the rule they meet (Act.b, Gat.d, pSD.d1, pSD.j, M1.b, M1.d, Mn.b, V1.c, V1.c1).
+
+The pull-down devices lie on their side in columns of shared diffusion, gates horizontal. The first column holds the inputs on the highest tracks, top to bottom in the order of their tracks, each with its gate pad at the left on its input's track. Of the paths through those devices the placer takes the one that leaves X the fewest diffusion strips, so the OA21's parallel pair shares X between A and B. The foot joins the bottom of that column where its width is the pull-down's. Devices left over form further columns, each hung from the strip of a net that a placed column already carries and joined to it on Metal1, with its gate pads on the right. These are an input on a low track (the OA211's D, on track 0, which rises on Metal2 beside its pad), a second branch of a network with no single diffusion path, and the foot where its width differs. A foot in a later column reaches the spine on a Metal2 wire under the columns, and a clock column stands left of an input column, so that no input riser crosses that wire. Every column is placed as far left as the kit's spacing rules allow against what is drawn already, shape by shape.
+
+The PMOS row is placed from the left at one Activ bottom: the `n1` precharge device with its drain over the `n1` riser, the precharge device of X, the output inverter's PMOS and the keeper. A PMOS wider than 1.0 um is folded into equal fingers (template, `fingers`), which the cell table reads so that the CDL has the same finger count. X reaches the PMOS row on one Metal2 riser, right of the precharge device's clock pad, and runs along the gate-pad row under the inverter's gates to a drop from the keeper's drain. The inverter NMOS stands under the Y riser, or right of it where the pull-down network reaches further, and then meets Y on the output track.
+
+The slice's width is the least whole number of Metal2 tracks that keeps every drawn shape clear of the rings by the kit's rules, and its Metal2 0.21 um clear of the next column's input pins. The build prints it. At the table's sizes every central cell is 13 tracks wide, against the 16 tracks of the first layout, as given in the following table together with the wiring of X. The figures before are from the sign-off run of 66b0f9d and the figures after from the sign-off run of this change, both read with `python3 -m droopguard.wiring NETLIST CELL x` from the netlist that sign-off extracted.
+
+| Cell         | Tracks before | Tracks after | X wiring before (fF) | X wiring after (fF) | All wiring before (fF) | All wiring after (fF) |
+|--------------|---------------|--------------|----------------------|---------------------|------------------------|-----------------------|
+| `dg_and3_1`  | 16            | 13           | 2.634                | 2.438               | 8.718                  | 8.196                 |
+| `dg_oa21_1`  | 16            | 13           | 2.374                | 2.314               | 8.500                  | 8.121                 |
+| `dg_oa211_1` | 16            | 13           | 2.717                | 2.934               | 10.344                 | 10.554                |
+
+The X wiring is the sum of the extracted wiring capacitors with one terminal on `x`. Sign-off's `wiring_fF` is the last two columns, the wiring of the whole cell, so the 8.5 to 10.3 fF once read as the wiring of X were the cell's. The compact slice removes one of X's two risers across the rings and the bar between the precharge and keeper drains, and saves 7 % of the AND3's X wiring and 3 % of the OA21's. The OA211's X gains 8 %, because its second column pushes the inverter NMOS right and lengthens the X bar above the network. Most of what remains is the riser across both rings, the bar above the network and the gate-pad row under the inverter PMOS; in the AND3 1.04 fF of X's 2.44 fF is to VDD and 0.66 fF to VSS. The sum of every wiring capacitor that `droopguard.wiring` prints for a cell equals sign-off's `wiring_fF` of the same run to the last digit given (8.196, 8.121 and 10.554 fF).
+
+The sizing ranges are written once, in the cell table's schema (`droopguard.table.RANGES`), as given in the following table. A size outside its range is an error of the table.
+
+| Device                      | W (um)       | L (um)       |
+|-----------------------------|--------------|--------------|
+| pull-down NMOS, each        | 0.50 to 3.00 | 0.13         |
+| foot NMOS                   | 0.50 to 3.00 | 0.13         |
+| precharge PMOS of X         | 0.30 to 1.00 | 0.13         |
+| internal precharge PMOS     | 0.15 to 1.00 | 0.13         |
+| keeper PMOS                 | 0.15 to 0.60 | 0.13 to 0.30 |
+| inverter PMOS               | 0.60 to 4.00 | 0.13         |
+| inverter NMOS               | 0.30 to 1.20 | 0.13         |
+
+An internal precharge device may be dropped by the sizing loop, except where the record keeps it (`kept_precharge`, the OA211's `n1`). `make points` draws 8 points of each central cell as a Latin hypercube over these ranges with a fixed seed, and the two corners of the box, builds each in its own folder under `build/points/` and judges it with `signoff run --only drc,lvs` on a configuration written there. Its report is `reports/points.rst`. In the `make points` run of this change all 30 points pass DRC and LVS, at 10 to 17 tracks for the AND3, 10 to 19 for the OA21 and 12 to 25 for the OA211, and `tests/cases/points/misses.toml` lists no miss. A further 72 points, drawn with seeds 11, 12 and 13 by the same functions, were built and judged once outside the test suite, and all passed as well.
+
+### 1.2 Stack
 
 `dg_stack8` places the three central cells as columns of eight bits, every odd bit mirrored, with an end slice at the top and the bottom of each column. The Y of a column abuts the A of the next, so each bit is three cascaded domino stages on one clock phase, Y2 = CLK (A0 B0 C0 + B1) C1 (B2 + C2) D2 in the names of the following table. Its CDL is assembled from the columns' CDL, one instance per slice, and leaves out the end slices, which have no devices.
 
@@ -51,14 +81,14 @@ The stack's pins are named after the column (0 to 2 from the left) and the bit (
 
 The nets between columns are labelled `y0_b` and `y1_b`. In the netlist that `signoff extract` writes, a slice's inner nets keep their names behind the instance name, for example `x0_3_x` for X of column 0 in bit 3.
 
-### 1.2 Power straps
+### 1.3 Power straps
 
-Every column of a stack carries one VDD and one VSS strap from the bottom edge to the top edge. Each strap is a Metal3 line under a wider Metal4 line, joined by a pair of Via3 cuts at every bit edge and halfway up every bit. At every rail of its own net a strap drops two Via1 and Via2 cuts onto the Metal1 rail through a Metal2 landing, and it crosses the other net's rails without a via. The straps are placed in slice coordinates by the template, so a new column gets them with no new numbers. Their geometry is given in the following table.
+Every column of a stack carries one VDD and one VSS strap from the bottom edge to the top edge. Each strap is a Metal3 line under a wider Metal4 line, joined by a pair of Via3 cuts at every bit edge and halfway up every bit. At every rail of its own net a strap drops two Via1 and Via2 cuts onto the Metal1 rail through a Metal2 landing, and it crosses the other net's rails without a via. The straps are placed in slice coordinates by the template, the VDD strap from the column's left edge and the VSS strap from its right edge, so a new column of any width gets them with no new numbers. Their geometry is given in the following table.
 
 | Item               | Value    | Reason                                                        |
 |--------------------|----------|---------------------------------------------------------------|
-| VDD strap centre   | 2.445 um | in the gap between the slices' Metal2 risers at 1.65 and 3.24 um |
-| VSS strap centre   | 6.51 um  | between the output riser and the right edge, clear of the OA211's D on track 0 beside its VSS edge |
+| VDD strap centre   | 2.445 um from the left edge | right of the spine; no slice has Metal2 near its VDD edge |
+| VSS strap centre   | 0.84 um from the right edge | the Metal4 ends 0.24 um inside the column, right of the OA211's D on track 0 beside its VSS edge |
 | Metal3 width       | 0.70 um  | two cuts side by side with their 0.05 um end caps             |
 | Metal4 width       | 1.20 um  | the pin, vertical as the kit's SRAM macros' supply pins       |
 | Metal2 landing     | 0.70 x 0.24 um | two Via1 and Via2 cuts on the rail, 0.168 um2 (Mn.d)    |
@@ -78,31 +108,31 @@ The stack's LEF gives VDD and VSS pins on the Metal4 straps alone, and obstructi
 
 The farthest VSS node of the stack is an inner node of Magic's resistance network, not a device terminal, and the farthest drain or source is the figure that a gate sees. The straps add 5.5 ohm to the farthest VDD drain or source of a lone slice and 5.4 ohm to the farthest VSS one. In a hand calculation with the kit's typical values (9 ohm per cut, 0.088 ohm per square on Metal3 and Metal4), the two Via1 and two Via2 cuts of a rail give 9 ohm for each strap and 3 ohm for the three columns in parallel, and a strap of 0.70 um Metal3 beside 1.20 um Metal4 adds 0.046 ohm per um, at most 2.6 ohm over the stack's 56.64 um. The extracted 5.4 and 5.5 ohm lie inside that estimate of 3 to 5.6 ohm.
 
-### 1.3 Pin grid
+### 1.4 Pin grid
 
-The stack's data pins are the Metal2 tracks of the slices, 0.48 um apart, at the column edges, and the columns are 7.68 um wide. The kit's technology LEF gives Metal2 a pitch of 0.48 um, but the ORFS platform of the kit draws its Metal2 tracks 0.42 um apart. OpenROAD's macro placer counts a pin of a vertical layer as aligned when the centre of the bounding box of its LEF shapes lies on a track, and in the test block (section 1.4) it aligned none of the 72 data pins (`MPL-0002`). The router still reached every pin, from above. What the template would need for the pins to align is given in the following table. Only the first row was run; the others are worked out from the placer's rule.
+The stack's data pins are the Metal2 tracks of the slices, 0.48 um apart, at the column edges, and the columns are 6.24 um wide. The kit's technology LEF gives Metal2 a pitch of 0.48 um, but the ORFS platform of the kit draws its Metal2 tracks 0.42 um apart. OpenROAD's macro placer counts a pin of a vertical layer as aligned when the centre of the bounding box of its LEF shapes lies on a track, and in the test block (section 1.5) it aligned none of the 72 data pins (`MPL-0002`). The router still reached every pin, from above. What the template would need for the pins to align is given in the following table, for the 13-track columns of this change. Only the first row was run; the others are worked out from the placer's rule.
 
 | Option                                   | Template change                                            | Stack area          | Pins aligned |
 |------------------------------------------|------------------------------------------------------------|---------------------|--------------|
-| today                                    | none                                                       | 1305 um2            | 0 of 72, in the test block |
-| columns on both grids                    | 10.08 um columns (21 Metal2 tracks, 24 of 0.42 um), and every LEF pin a 0.42 um box at its edge | 1713 um2, +31 % | all |
-| columns on the ORFS grid alone           | 7.56 um columns (18 of 0.42 um), the same pin boxes; a column is then no whole number of 0.48 um tracks, against the template's width rule | 1285 um2, -1.6 %  | all |
-| edge pins on Metal3                      | a Via2 and a Metal3 stub at every pin, inside 0.49 um of the edge, left of the spine; the ORFS Metal3 grid is 0.48 um, as the data tracks, so one offset of the stack aligns every data pin | 1305 um2 | the 72 data pins; the three spines' centres lie half a track off them |
+| today                                    | none                                                       | 1060 um2            | 0 of 72, in the test block |
+| columns on both grids                    | 6.72 um columns (14 Metal2 tracks, 16 of 0.42 um), and every LEF pin a 0.42 um box at its edge | 1142 um2, +7.7 % | all |
+| columns on the ORFS grid alone           | 6.30 um columns (15 of 0.42 um), the same pin boxes; a column is then no whole number of 0.48 um tracks, against the template's width rule | 1071 um2, +1.0 %  | all |
+| edge pins on Metal3                      | a Via2 and a Metal3 stub at every pin, inside 0.49 um of the edge, left of the spine; the ORFS Metal3 grid is 0.48 um, as the data tracks, so one offset of the stack aligns every data pin | 1060 um2 | the 72 data pins; the three spines' centres lie half a track off them |
 
 The pins stay as they are. The router reached every pin with no violation, the tracks follow the kit's own technology LEF, and each other option costs area or puts a via and a stub at every pin of every slice, in the layer on which the block routes across the stack. The edge pins on Metal3 are the change to make if a block's router fails to reach a pin.
 
-### 1.4 Test block
+### 1.5 Test block
 
-`make block` places the stack in a small block with ORFS and the kit's platform, as a block designer would use it, and is not part of `make` or CI. The block, `dg_block` in `block/`, registers every data input of the stack and every output in a `sg13g2_dfrbpq_1` (72 flops on one 10 ns clock, which also drives the three spines), on a 160 x 160 um die with the stack fixed at (68.385, 51.36) um. Its grid is the platform's with TopMetal1 at half the platform's pitch (37.8 um), so that a VDD and a VSS stripe both cross the 23.04 um stack, and a grid over the stack adds Metal5 stripes 2.2 um wide that cross its Metal4 straps and join TopMetal1, one via stack at each crossing. After the flow the target runs OpenROAD's `check_power_grid` on VDD and VSS, which the platform's grid script leaves out, and the kit's KLayout DRC deck on the final GDS. The block has no fill, so the deck's density rules are not run. The results of the `make block` run of this change are given in the following table.
+`make block` places the stack in a small block with ORFS and the kit's platform, as a block designer would use it, and is not part of `make` or CI. The block, `dg_block` in `block/`, registers every data input of the stack and every output in a `sg13g2_dfrbpq_1` (72 flops on one 10 ns clock, which also drives the three spines), on a 160 x 160 um die with the stack fixed at (68.385, 51.36) um. Its grid is the platform's with TopMetal1 at half the platform's pitch (37.8 um), so that a VDD and a VSS stripe both cross the 18.72 um stack, and a grid over the stack adds Metal5 stripes 2.2 um wide that cross its Metal4 straps and join TopMetal1, one via stack at each crossing. After the flow the target runs OpenROAD's `check_power_grid` on VDD and VSS, which the platform's grid script leaves out, and the kit's KLayout DRC deck on the final GDS. The block has no fill, so the deck's density rules are not run. The results of the `make block` run of this change are given in the following table.
 
 | Item                                   | Result                                                   |
 |----------------------------------------|----------------------------------------------------------|
-| power grid, `check_power_grid`         | all shapes of VDD and of VSS connected (`PSM-0040`); worst static drop 0.57 mV on VDD and 1.06 mV on VSS, with no power counted for the stack, which has no Liberty view |
-| pins of the stack                      | every pin has an access point (`macroNoAp = 0`); none of the 72 data pins is on the platform's track grid (`MPL-0002`, section 1.3) |
+| power grid, `check_power_grid`         | all shapes of VDD and of VSS connected (`PSM-0040`); worst static drop 0.96 mV on VDD and 2.81 mV on VSS, with no power counted for the stack, which has no Liberty view |
+| pins of the stack                      | every pin has an access point (`macroNoAp = 0`); none of the 72 data pins is on the platform's track grid (`MPL-0002`, section 1.4) |
 | routing                                | no violation after the last detailed-routing pass; the router's DRC report is empty |
 | kit DRC deck, main and extra rules     | no violation; density rules not run                       |
-| timing                                 | worst slack +7.34 ns among the flops; paths through the stack are not timed |
-| wall time                              | 5 min 6 s, of which 87 s DRC, with four threads          |
+| timing                                 | worst slack +7.36 ns among the flops; paths through the stack are not timed |
+| wall time                              | 4 min 4 s, of which 63 s DRC, with four threads          |
 
 ## 2. Input timing
 
@@ -153,35 +183,35 @@ The domino CLK pins are clock pins and every Y is data. Note that a Y loaded clo
 
 `droopguard.verilog` writes `verilog/CELL.v` from the tt Liberty. Its specify delays are the table entries at 96.6 ps and 23.4 fF, and each limit is the largest entry of its table. The setup and hold of a data input are one `$nochange(posedge CLK, negedge P, setup, hold)` check, whose window runs from CLK rising less the setup to CLK falling plus the hold, signed as Liberty gives them. A `$setuphold` would bind both limits to one CLK edge, and `$setup` and `$hold` take no negative limit. Icarus Verilog and Verilator do not run timing checks, so the model's body follows the same window. Y is 0 while CLK is low and follows the function as CLK rises and as inputs rise. A true input that falls inside its setup after CLK rises takes the evaluate back, and one that falls later holds Y high, as a negative hold allows. If CLK is still high once the hold has passed, Y becomes unknown until CLK falls.
 
-The main figures of the three cells are given in the following two tables, from the Liberty files committed in `lib/`, which `make` writes with `droopguard.characterise` (800 to 813, 876 to 891 and 1,127 to 1,142 ngspice runs per corner for the AND3, OA21 and OA211). Delays are at 96.6 ps input slew and 23.4 fF, constraints and widths at 174 ps edges, and the energy is that of one whole cycle at the same point. The slowest input is named with its delay, and setup and hold are the largest over the inputs. The kit's `sg13g2_and3_1` is given beside the AND3 for its A to X rise at the same point, from its own typical and slow Liberty files.
+The main figures of the three cells are given in the following two tables, from the Liberty files committed in `lib/`, which `make` writes with `droopguard.characterise` (800 to 813, 876 to 889 and 1,127 to 1,142 ngspice runs per corner for the AND3, OA21 and OA211, in the `make` of this change). Delays are at 96.6 ps input slew and 23.4 fF, constraints and widths at 174 ps edges, and the energy is that of one whole cycle at the same point. The slowest input is named with its delay, and setup and hold are the largest over the inputs. The kit's `sg13g2_and3_1` is given beside the AND3 for its A to X rise at the same point, from its own typical and slow Liberty files.
 
 The figures at tt (1.20 V, 25 C) are the following.
 
 | Figure                         | `dg_and3_1` | `dg_oa21_1`  | `dg_oa211_1` | `sg13g2_and3_1`   |
 |--------------------------------|-------------|--------------|--------------|-------------------|
-| CLK to Y rise (ps)             | 230.8       | 204.9        | 246.7        |                   |
-| slowest input to Y rise (ps)   | 228.7 (C)   | 203.9 (C)    | 245.9 (D)    | 197.8 (A to X)    |
-| CLK to Y fall (ps)             | 260.0       | 260.5        | 267.6        |                   |
-| largest setup (ps)             | -107.6 (C)  | -81.3 (A, B)  | -107.6 (B, C) |                  |
-| largest hold (ps)              | -474.1 (A)  | -481.0 (A, B) | -464.1 (A)   |                   |
-| least CLK high width (ps)      | 898.4       | 869.1        | 908.2        |                   |
-| least CLK low width (ps)       | 332.0       | 332.0        | 341.8        |                   |
-| energy per evaluate (fJ)       | 60.6        | 60.4         | 63.2         |                   |
+| CLK to Y rise (ps)             | 226.8       | 202.4        | 248.1        |                   |
+| slowest input to Y rise (ps)   | 224.5 (C)   | 201.3 (C)    | 247.0 (D)    | 197.8 (A to X)    |
+| CLK to Y fall (ps)             | 255.1       | 256.4        | 268.1        |                   |
+| largest setup (ps)             | -107.6 (C)  | -81.3 (A, B)  | -116.4 (B, C) |                  |
+| largest hold (ps)              | -488.9 (A)  | -483.2 (A, B) | -471.6 (A)   |                   |
+| least CLK high width (ps)      | 898.4       | 859.4        | 908.2        |                   |
+| least CLK low width (ps)       | 322.3       | 322.3        | 341.8        |                   |
+| energy per evaluate (fJ)       | 59.5        | 59.3         | 63.0         |                   |
 | leakage, mean of 3 states (pW) | 140.6       | 142.2        | 152.5        |                   |
 
 The figures at ss (1.08 V, 125 C) are the following.
 
 | Figure                         | `dg_and3_1` | `dg_oa21_1`  | `dg_oa211_1` | `sg13g2_and3_1`   |
 |--------------------------------|-------------|--------------|--------------|-------------------|
-| CLK to Y rise (ps)             | 356.3       | 311.6        | 382.1        |                   |
-| slowest input to Y rise (ps)   | 350.6 (C)   | 306.7 (C)    | 378.3 (D)    | 295.6 (A to X)    |
-| CLK to Y fall (ps)             | 397.7       | 399.4        | 409.0        |                   |
+| CLK to Y rise (ps)             | 349.6       | 307.4        | 384.5        |                   |
+| slowest input to Y rise (ps)   | 343.7 (C)   | 302.2 (C)    | 380.3 (D)    | 295.6 (A to X)    |
+| CLK to Y fall (ps)             | 389.8       | 392.6        | 409.3        |                   |
 | largest setup (ps)             | -151.5 (C)  | -116.4 (A, B) | -160.3 (B, C) |                  |
-| largest hold (ps)              | -737.5 (A)  | -748.6 (A, B) | -728.9 (A)   |                   |
-| least CLK high width (ps)      | 1377.0      | 1328.1       | 1396.5       |                   |
-| least CLK low width (ps)       | 419.9       | 419.9        | 429.7        |                   |
-| energy per evaluate (fJ)       | 48.9        | 48.9         | 51.1         |                   |
-| leakage, mean of 3 states (pW) | 553.0       | 561.3        | 556.7        |                   |
+| largest hold (ps)              | -765.5 (A)  | -752.5 (A)   | -752.8 (A)   |                   |
+| least CLK high width (ps)      | 1377.0      | 1318.4       | 1406.2       |                   |
+| least CLK low width (ps)       | 400.4       | 410.2        | 429.7        |                   |
+| energy per evaluate (fJ)       | 48.0        | 48.0         | 51.0         |                   |
+| leakage, mean of 3 states (pW) | 553.0       | 561.3        | 556.8        |                   |
 
 The OA21 is the fastest of the three because its pull-down has two input devices in series above the foot, where the others have three.
 
@@ -267,66 +297,66 @@ Strikes while CLK is low are not simulated, because the precharge devices then d
 
 #### 2.2.9 Figures
 
-The figures of the cycle and hold benches are given in the following table, from the whole `signoff run signoff/droopguard.toml` that `.ci/run` made on a clean clone of this change. Shares are of VDD.
+The figures of the cycle and hold benches are given in the following table, from the whole `signoff run signoff/droopguard.toml` of this change, run on the build of `make` in the working tree. Shares are of VDD.
 
 | Row              | Limit          | `dg_and3_1` tt / ss | `dg_oa21_1` tt / ss | `dg_oa211_1` tt / ss |
 |------------------|----------------|---------------------|---------------------|----------------------|
-| `precharge_x`    | at least 0.95  | 0.9480 / 0.9501     | 0.9498 / 0.9433     | 0.9381 / 0.9468      |
-| `precharge_y`    | at most 0.05   | 0.899 / 0.899       | 0.900 / 0.907       | 0.907 / 0.909        |
-| `evaluate_true`  | at least 0.9   | 0.991 / 1.000       | 0.991 / 0.999       | 0.991 / 1.000        |
-| `evaluate_false` | at most 0.1    | 0.157 / 0.216       | 0.212 / 0.286       | 0.144 / 0.197        |
-| `monotonic_y`    | at most 0.05   | 0.065 / 0.074       | 0.097 / 0.104       | 0.075 / 0.094        |
-| `cascade_x`      | at least 0.8   | 0.983 / 0.983       | 0.970 / 0.968       | 0.982 / 0.982        |
-| `node_high`      | at most 0.3 V  | 0.396 / 0.369       | 0.442 / 0.394       | 0.425 / 0.388        |
-| `node_low`       | at least -0.3 V | -0.404 / -0.403    | -0.367 / -0.362     | -0.423 / -0.416      |
+| `precharge_x`    | at least 0.95  | 0.9686 / 0.9529     | 0.9483 / 0.9508     | 0.9439 / 0.9412      |
+| `precharge_y`    | at most 0.05   | 0.894 / 0.904       | 0.908 / 0.912       | 0.909 / 0.916        |
+| `evaluate_true`  | at least 0.9   | 0.991 / 0.999       | 0.989 / 0.999       | 0.991 / 0.999        |
+| `evaluate_false` | at most 0.1    | 0.141 / 0.197       | 0.196 / 0.259       | 0.130 / 0.178        |
+| `monotonic_y`    | at most 0.05   | 0.060 / 0.066       | 0.086 / 0.092       | 0.079 / 0.102        |
+| `cascade_x`      | at least 0.8   | 0.981 / 0.980       | 0.967 / 0.966       | 0.982 / 0.982        |
+| `node_high`      | at most 0.3 V  | 0.402 / 0.376       | 0.447 / 0.398       | 0.426 / 0.389        |
+| `node_low`       | at least -0.3 V | -0.406 / -0.404    | -0.367 / -0.363     | -0.424 / -0.416      |
 | `hold` (125 C)   | at least 0.9   | 1.000 / 1.000       | 1.000 / 1.000       | 1.000 / 1.000        |
-| `hold_evaluated` (125 C) | at most 0.05 | 0.00004 / 0.00018 | 0.00001 / 0.00007 | 0.00001 / 0.00019 |
+| `hold_evaluated` (125 C) | at most 0.05 | 0.00003 / 0.00018 | 0.00001 / 0.00004 | 0.00002 / 0.00012 |
 
-Only the evaluate, cascade and hold rows are met, and `precharge_x` of the AND3 at ss. The others stand in `signoff/pending` with these values, for the following reasons.
+Only the evaluate, cascade and hold rows are met, with `precharge_x` of the AND3 at both corners and of the OA21 at ss. The others stand in `signoff/pending` with these values, for the following reasons.
 
-- `precharge_x` is missed by up to 0.012 VDD in a row whose inputs fall as CLK falls. The least low width is characterised with every input held high, and a falling input couples X down through its gate-drain capacitance.
+- `precharge_x` is missed by up to 0.009 VDD in a row whose inputs fall as CLK falls. The least low width is characterised with every input held high, and a falling input couples X down through its gate-drain capacitance.
 - `precharge_y` and `evaluate_false` are missed because the least low width leaves Y's own fall out, as section 2.1 describes. Y is still near 0.9 VDD as the next evaluate starts, and at 108 fF the fall of Y after a true evaluate outlasts both least widths.
-- `monotonic_y` is missed as a true evaluate starts. X falls fast and pulls Y below ground through the inverter's gate-drain capacitance before the PMOS lifts it. Once Y has passed VDD/2 it falls by at most 0.031 VDD.
+- `monotonic_y` is missed as a true evaluate starts. X falls fast and pulls Y below ground through the inverter's gate-drain capacitance before the PMOS lifts it.
 - `node_high` is missed on `n1`, which floats high in evaluate while CLK and the inputs rising just after it couple it up. `node_low` is missed on `n2`, which floats low in precharge while the falling inputs couple it down. The circuit change is open.
 
 The droop and keeper figures are given in the following table, from the whole `signoff run signoff/droopguard.toml` of this change that wrote `reports/droop.rst`. Every row is met. The keeper figures are the worst over the five conditions of each run, `mos_sf` at 125 C in every case, so tt and ss read the same.
 
 | Row              | Limit          | `dg_and3_1` tt / ss | `dg_oa21_1` tt / ss | `dg_oa211_1` tt / ss |
 |------------------|----------------|---------------------|---------------------|----------------------|
-| `droop`          | at most 0.1    | 0.0520 / 0.0507     | 0.0507 / 0.0541     | 0.0599 / 0.0523      |
+| `droop`          | at most 0.1    | 0.0306 / 0.0407     | 0.0458 / 0.0452     | 0.0541 / 0.0579      |
 | `keeper_ratio`   | at least 4     | 6.81 / 6.81         | 8.94 / 8.94         | 6.76 / 6.76          |
 | `keeper_settle`  | at most 0.2    | 0.105 / 0.105       | 0.077 / 0.077       | 0.106 / 0.106        |
 
-The droop of these cells comes less from charge sharing than from two other effects. At the fastest CLK edge and 1 fF, X starts the evaluate short of VDD by the precharge shortfall of D19 and does not fall below that start. At 108 fF, Y is still high from the true evaluate as CLK rises, and its fall couples X down through the inverter's gate-drain capacitance before the keeper is on: X falls below its start by up to 0.053 VDD in the set timing and 0.024 VDD in the late one, and by as much in the rows that join only the precharged `n1` as in those that also join `n2`. In the late timing CLK and the rising inputs lift `n1` above VDD (design review, F1) before it shares with `n2`, which offsets the sharing. The formula, which starts `n2` at ground and counts no coupling, gives 0.18 VDD for the AND3's row 110 and 0.24 to 0.25 VDD for the OA211's rows with `n2` joined. The charge balance gives no droop in the set timing and a rise of X in the late one: 0.044 VDD on the OA211's row 1100 at tt, where X in the deck of the fastest edge reaches 1.255 V, 0.046 VDD above VDD.
+The droop of these cells comes less from charge sharing than from two other effects. At the fastest CLK edge and 1 fF, X starts the evaluate short of VDD by the precharge shortfall of D19 and does not fall below that start, and every worst droop of the table is of that kind. Where Y is still high from the true evaluate as CLK rises, its fall couples X down through the inverter's gate-drain capacitance before the keeper is on: X falls below its start by up to 0.029 VDD in the set timing and not at all in the late one, and by as much in the rows that join only the precharged `n1` as in those that also join `n2`. In the late timing CLK and the rising inputs lift `n1` above VDD (design review, F1) before it shares with `n2`, which offsets the sharing. The formula, which starts `n2` at ground and counts no coupling, gives 0.18 VDD for the AND3's row 110 and 0.23 to 0.24 VDD for the OA211's rows with `n2` joined. The charge balance gives no droop in the set timing and a rise of X in the late one, up to 0.22 VDD on the OA21's row 110 at tt.
 
 The upset figures are given in the following table, from the whole `signoff run signoff/droopguard.toml` of this change that wrote `reports/upset.rst`, and from `make spacing` on the same build. The row is met by every cell at both corners. In every cell and at both corners the softest strike is X with every input low, on the N+ drain of its top pull-down device, and the ratio is to the output of `sg13g2_inv_1` struck high, which holds 17.58 fC at tt and 11.52 fC at ss.
 
 | Figure                                     | `dg_and3_1` tt / ss | `dg_oa21_1` tt / ss | `dg_oa211_1` tt / ss |
 |--------------------------------------------|---------------------|---------------------|----------------------|
-| `critical_charge`, 5/50 ps (fC, at least 5) | 7.32 / 6.05        | 7.52 / 6.15         | 7.42 / 6.05          |
-| ratio to the kit inverter                  | 0.42 / 0.53         | 0.43 / 0.53         | 0.42 / 0.53          |
-| the same strike at 5/200 ps (fC, tt only)  | 12.50               | 12.70               | 12.60                |
-| hand estimate at 5/50 ps (fC)              | 6.80 / 5.05         | 7.10 / 5.33         | 6.86 / 5.10          |
-| X N+ to Y P+ spacing (um)                  | 3.289               | 3.569               | 3.289                |
+| `critical_charge`, 5/50 ps (fC, at least 5) | 7.03 / 5.76        | 7.32 / 5.96         | 7.42 / 6.15          |
+| ratio to the kit inverter                  | 0.40 / 0.50         | 0.42 / 0.52         | 0.42 / 0.53          |
+| the same strike at 5/200 ps (fC, tt only)  | 12.21               | 12.50               | 12.70                |
+| hand estimate at 5/50 ps (fC)              | 6.66 / 4.94         | 7.06 / 5.29         | 7.01 / 5.23          |
+| X N+ to Y P+ spacing (um)                  | 2.095               | 2.509               | 2.095                |
 
-X is the softest node because it holds its level on the keeper alone, a 0.20/0.18 um PMOS, with 5.4 to 5.9 fF on it. At ss the internal nodes joined to X take 7.62 fC or more, Y 10.94 fC or more, and an internal node cut from X 12.21 fC or more, because its strike must first pull it below ground far enough to turn on the device above it. In `dg_stack8` the least spacing from an N+ drain of X to one of the neighbouring bit across a VSS rail is 4.390 um (the OA21 column, bits 1 and 2), and the P+ drains of X across a VDD rail are 2.740 um apart (the AND3 column). `reports/upset.rst` gives every strike, the kit inverter at both pulses and both corners, and the hand estimate.
+X is the softest node because it holds its level on the keeper alone, a 0.20/0.18 um PMOS, with 5.2 to 5.9 fF on it. At ss every internal node takes 7.42 fC or more and Y 10.64 fC or more; an internal node cut from X takes more than one joined to it, because its strike must first pull it below ground far enough to turn on the device above it. The compact slice brought the N+ drain of X and the P+ drain of Y closer, from 3.289 to 2.095 um in the AND3 and the OA211 and from 3.569 to 2.509 um in the OA21, so one particle track reaches both more easily; the critical charge of X fell by 4 to 5 % in the AND3 and 3 % in the OA21, and held or rose in the OA211. In `dg_stack8` the least spacing from an N+ drain of X to one of the neighbouring bit across a VSS rail is 4.390 um (the OA21 column, bits 1 and 2), and the P+ drains of X across a VDD rail are 2.760 um apart (the AND3 column). `reports/upset.rst` gives every strike, the kit inverter at both pulses and both corners, and the hand estimate.
 
 The other figures of this run are given in the following table.
 
 | Row                     | Limit           | tt        | ss        |
 |-------------------------|-----------------|-----------|-----------|
-| `oa21_setup_parallel`   | at most 0.1     | 0.0045    | 0.0064    |
-| `oa21_setup_parallel_x` | at least 0.9    | 0.9078    | 0.9060    |
+| `oa21_setup_parallel`   | at most 0.1     | 0.0042    | 0.0060    |
+| `oa21_setup_parallel_x` | at least 0.9    | 0.9013    | 0.9039    |
 | `stack_precharge_x`     | at least 0.95   | 1.0000    | 1.0000    |
 | `stack_precharge_y`     | at most 0.05    | 2.1e-6    | 6.0e-6    |
 | `stack_evaluate_true`   | at least 0.9    | 1.0000    | 1.0000    |
-| `stack_evaluate_false`  | at most 0.1     | 6.8e-6    | 1.2e-5    |
+| `stack_evaluate_false`  | at most 0.1     | 7.5e-6    | 1.3e-5    |
 | `end_spine_capacitance` | at most 1.0 fF  | 0.144 fF  | 0.144 fF  |
-| `end_rail_ratio`        | at most 1.0     | 0.721     | 0.721     |
+| `end_rail_ratio`        | at most 1.0     | 0.737     | 0.737     |
 
-The setup rows are from the sign-off run of the change that judged the setup on X, and the other rows of this table from the run named above. The X row stands close to its limit by design, because the Liberty setup is the passing end of a bisection on the same 0.9 VDD, which binds before Y's 0.1 VDD at every point. Its worth is the state: a setup taken with A = 1 and B = 0 would let Y reach 0.12 to 0.2 VDD.
+Every row of this table is from the run named above. The X row stands close to its limit by design, because the Liberty setup is the passing end of a bisection on the same 0.9 VDD, which binds before Y's 0.1 VDD at every point. Its worth is the state: a setup taken with A = 1 and B = 0 would let Y reach 0.12 to 0.2 VDD.
 
-The stack's rows are taken on the stack's own extraction, whose rails are joined by its power straps (section 1.2), with no tie and no declaration that the level above joins them.
+The stack's rows are taken on the stack's own extraction, whose rails are joined by its power straps (section 1.3), with no tie and no declaration that the level above joins them.
 
 #### 2.2.10 Checks of the benches
 
@@ -335,6 +365,10 @@ The stack's rows are taken on the stack's own extraction, whose rails are joined
 `tests/test_droop_bench.py` checks the formula and the charge balance against hand calculations, among them the study of a small netlist written for the test, `tests/cases/droop_bench/share.spice`, whose wiring capacitances give V_final = 0.825 V. It runs the AND3's droop bench on its extraction at tt and takes the least X of the worst slice again with ngspice's own measure. `tests/test_keeper_bench.py` checks the ratio against a hand calculation and, on each central cell's extraction at tt, that the source holding X carries the pull-down's current less the keeper's to within 0.1 %, and that a ratio of at least 4 goes with a free X at most 0.2 VDD. `tests/test_droop_report.py` writes the report from study files copied from a run.
 
 `tests/test_upset.py` checks the search with made-up thresholds in both orders and just either side of the bound, the judging of a strike just either side of VDD/2, the strikes that each central cell's extraction gives, and that a missing node, a garbled netlist and a device without its diffusion area fail. It runs the pulse source into a 1 kohm load and takes its charge back from the load's voltage, within 0.2 % of the charge asked for and in the diffusion's direction, at both fall time constants. On the AND3's extraction at tt it strikes X in its softest row with the right polarity and four nodes with the wrong one, which must give no upset at 100 fC, and sets the critical charge of X beside the hand estimate, within a factor of 1.33 either way at both pulses. It also strikes `n1` cut from X and raises A and B 0.6 ns later (design review, D31). Sign-off's `faults` check plants the AND3 without its keeper, and the critical charge row catches it (3.32 fC at ss, 3.71 fC at tt). `tests/test_spacing.py` draws a test slice with the placer from `tests/cases/spacing/pairs.py`, with an X N+ to Y P+ pair 1.00 um apart and another 1.01 um apart in both places, a P+ drain of X and two taps nearer than either, and a 4-bit stack of it, and checks the figures, the pair taken and the failure on a missing label. `tests/test_upset_report.py` writes the report from study files copied from a run, and checks that the spacings in the committed report are those of the GDS just built.
+
+`tests/test_slice.py` checks the placer's chains against the networks: the series path of the AND3, the OA21's pair sharing X, the path with the fewest X strips of two in either order, an order that is no path, the chains of each central cell with the foot at the pull-down's width and at 1.5 um, and the OA211's later chain hung from the strip of its top net. It checks that a gate pad off its track fails, that an end slice of columns of unequal width fails, that a slice is a whole number of tracks wide, and the least width just at and 5 nm past a track edge for NMOS and PMOS Activ, Metal1 and Metal2. `tests/test_table.py` checks the sizing ranges at both ends and 5 nm past them, the finger count at and past the limit, and a keeper length past its range. `tests/test_wiring.py` checks the wiring of named nets against the capacitances that the comments of `tests/cases/droop_bench/share.spice` add up, and that a net that is not in the netlist, a garbled capacitor, a missing netlist and a missing cell fail.
+
+`tests/test_points.py` checks that each dimension of the hypercube hits each of its 8 strata once, that every snapped size lies in its range on the 0.01 um step and loads in the table, that the corners are the ends of the ranges, that one seed gives the same points, the folding of the greatest inverter PMOS into four fingers and of widths whose fingers fall off the step, that the OA211 never drops its kept `n1` precharge while the AND3's points both drop and keep theirs, and the verdict read from a report that passes, one whose LVS fails, and a missing, a garbled and an incomplete one, which must fail. Its full run builds and judges all 30 points, which must pass or be listed in `tests/cases/points/misses.toml`, and compares the committed `reports/points.rst` with the report of that run.
 
 `tests/test_rails.py` checks the resistance to the port on a small netlist whose resistances its comments work out (`tests/cases/rails/ladder.spice`), in both orders of its resistors, and on the case of two rails joined only through the substrate, which must fail. It checks the limit at 999.9 and 1000.1 ohm, the first name of equal resistances, and that a piece with no resistor path, a net with no port node, a resistor without a value, a garbled device line and a missing netlist fail. On the built extractions it finds every supply node of the three central cells and the stack within 1 kohm of its port, and drives 1 A into the stack's farthest VSS node in ngspice with the port grounded, where the voltage must equal the resistance within 0.1 %. `tests/test_stack.py` counts the strap cuts on the rails of the built stack, two on every rail of the strap's net and none on the other's, and draws the stack again with the straps moved in a copy of the template: a VSS strap whose landing lies 0.21 um from the OA211's D wire builds and one at 0.205 um fails, a VDD strap 0.24 um from the spine builds and one at 0.235 um fails, and a Via1 cut with 0.045 um of rail beyond it fails. `tests/test_lef.py` checks that the stack's supply pins are the Metal4 straps alone and that its cuts are obstructed.
 
@@ -359,7 +393,8 @@ Further targets are given in the following table.
 | `make signoff` | runs `signoff run signoff/droopguard.toml`                         |
 | `make spacing` | writes the spacing study of the built GDS into `build/spacing/spacing.json` |
 | `make report`  | writes `reports/droop.rst` and `reports/upset.rst` from the last sign-off run and the spacing study |
-| `make block`   | places and routes the stack among kit flops with ORFS into `build/block/`, then checks its power grid with OpenROAD and its GDS with the kit's DRC deck (section 1.4); not part of `make` or CI |
+| `make points`  | builds 8 Latin-hypercube sizing points and the two corners of the box of each central cell under `build/points/`, judges each with `signoff run --only drc,lvs` and writes `reports/points.rst` (section 1.1); not part of `make` |
+| `make block`   | places and routes the stack among kit flops with ORFS into `build/block/`, then checks its power grid with OpenROAD and its GDS with the kit's DRC deck (section 1.5); not part of `make` or CI |
 | `make clean`   | removes `build/`                                                   |
 
 Characterisation takes 6 to 9 minutes per cell and corner on one core (800 to 1,142 ngspice runs, timed with six running side by side on an eight-core machine), and `make -j` runs the cells and corners side by side. CI runs one job a core.
@@ -375,7 +410,7 @@ Each cell is built in the steps of the following table. Only sources and the vie
 | 1    | `droopguard.table`    | checked cell records (`build/records/`) |
 | 2    | `droopguard.netlist`  | `build/cdl/CELL.cdl`, from the cell table and never from layout |
 | 3    | `droopguard.magic`    | `build/devices/*.gds`, one per distinct device size, from the kit's Magic generators |
-| 4    | `droopguard.slice`    | `build/gds/CELL.gds`, placed and wired by the layout source `layout/CELL.py` |
+| 4    | `droopguard.slice`    | `build/gds/CELL.gds`, placed and wired by the layout source `layout/CELL.py`, with the slice's width in tracks printed |
 | 5    | `droopguard.lef`      | `build/lef/CELL.lef`, CLASS BLOCK |
 | 6    | `signoff extract`     | `build/extracted/CELL.spice`, with R and C |
 | 7    | `droopguard.characterise` | `build/characterise/CORNER/CELL.json`, one ngspice session per cell and corner |
@@ -384,7 +419,7 @@ Each cell is built in the steps of the following table. Only sources and the vie
 | 10   | `droopguard.benches`  | `build/benches/*.sp`, bench decks written from the cell records, the CDL and the committed Liberty |
 | 11   | `droopguard.spacing`  | `build/spacing/spacing.json`, the spacing of sensitive diffusions in the built GDS |
 
-The layout sources are written in the placer's vocabulary. `droopguard.slice` places a device by an anchor of its Activ box and a column of series devices whose diffusion strips take their nets from the cell record. `droopguard.domino` draws the parts shared by the logic slices (rings, input gates, the output inverter, the PMOS row and the wiring of X, `n1` and Y), and `droopguard.stack` is the placer's array mode. Layers and rule values of the kit are in `droopguard.kit`. The stack is remade when one of its slices is, from the prerequisites in `build/records/parts.mk`.
+`droopguard.slice` places a device by an anchor of its Activ box and draws the template's rings, rails and spine. `droopguard.domino` is the placer of the logic slices (section 1.1), whose layout sources only call it, and `droopguard.stack` is the placer's array mode, which reads each column's width from its built GDS. An end slice is built after the columns it closes, at their width. Layers and rule values of the kit are in `droopguard.kit`. The stack is remade when one of its slices is, from the prerequisites in `build/records/parts.mk`.
 
 ## 5. Sign-off
 
@@ -419,6 +454,6 @@ The tools in the following table must be on the machine. `make` installs the Pyt
 | `signoff/`      | sign-off configuration and pending list                 |
 | `benches/`      | the input edge bench, kept as a source; the decks written from the cell table go to `build/benches/` |
 | `doc/`          | design review table                                     |
-| `reports/`      | short reports of runs; `droop.rst` is generated by `droopguard.droop_report` and `upset.rst` by `droopguard.upset_report` |
+| `reports/`      | short reports of runs; `droop.rst` is generated by `droopguard.droop_report`, `upset.rst` by `droopguard.upset_report` and `points.rst` by `droopguard.points` |
 | `tests/`        | pytest, with `cases/` and `faults/`                     |
 | `.ci/run`       | continuous integration                                  |

@@ -177,7 +177,7 @@ Pin capacitance is the charge over the swing at 96.6 ps with Y still, leakage is
 | 1.0 ns high phase               | CLK high width violated on all three stages: AND3 1.38 ns required (slack -0.38 ns), OA21 1.32 ns, OA211 1.41 ns |
 | 1.6 ns high phase               | no pulse-width, capacitance or slew violation |
 | 109 fF added on the AND3's Y    | Y's capacitance past its 108 fF limit, and the 1.13 ns slew at the OA21's A past its 640.8 ps `max_transition` |
-| 100 fF added on the AND3's Y    | nothing on Y; the 1.05 ns slew at the OA21's A past its `max_transition` |
+| 100 fF added on the AND3's Y    | nothing on Y; the 1.04 ns slew at the OA21's A past its `max_transition` |
 
 The domino CLK pins are clock pins and every Y is data. Note that a Y loaded close to 108 fF rises more slowly than the next stage's inputs accept, so a designer meets the slew limit first.
 

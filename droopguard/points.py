@@ -224,12 +224,6 @@ def config_text(point):
     ])
 
 
-def raw_records(path=CELLS):
-    with open(path, "rb") as handle:
-        data = tomllib.load(handle)
-    return data["kit"], {entry["name"]: entry for entry in data.get("cell", [])}
-
-
 # ----------------------------------------------------------------------
 # Build and judge one point
 # ----------------------------------------------------------------------
@@ -324,7 +318,7 @@ def run_point(point, raw, kit):
 def run(chosen, jobs=JOBS):
     """Every point of the chosen cells, side by side in their own folders."""
     template, cells = table.load(CELLS, TEMPLATE)
-    kit, raws = raw_records(CELLS)
+    kit, raws = table.raw_records(CELLS)
     found = []
     for name in chosen:
         cell = table.find(cells, name, CELLS)

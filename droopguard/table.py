@@ -534,15 +534,21 @@ def _write_changed(path, content):
         path.write_text(content)
 
 
+def raw_records(cells_path="cells/cells.toml"):
+    """The table's kit and each cell's entry as written, by name, in table order."""
+    raw = _read_toml(Path(cells_path), "table")
+    return raw.get("kit"), {entry["name"]: entry for entry in raw.get("cell", [])}
+
+
 def write_records(folder, cells, cells_path="cells/cells.toml"):
     """One file per cell record and the stacks' prerequisites, rewritten only where changed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    raw = _read_toml(Path(cells_path), "table")
+    _, entries = raw_records(cells_path)
     names = []
-    for entry in raw.get("cell", []):
-        _write_changed(folder / f"{entry['name']}.json", json.dumps(entry, indent=2, sort_keys=True) + "\n")
-        names.append(entry["name"])
+    for name, entry in entries.items():
+        _write_changed(folder / f"{name}.json", json.dumps(entry, indent=2, sort_keys=True) + "\n")
+        names.append(name)
     for stale in folder.glob("*.json"):
         if stale.stem not in names:
             stale.unlink()

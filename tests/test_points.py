@@ -33,7 +33,7 @@ def test_each_dimension_hits_every_stratum_once(name, cells):
 
 @pytest.mark.parametrize("name", points.CENTRAL)
 def test_snapped_sizes_stay_in_range_and_load(name, cells, template, tmp_path):
-    kit, raws = points.raw_records()
+    kit, raws = table.raw_records()
     models = {device.role: device.model for device in cells[name].devices}
     found = points.points(cells[name], template)
     assert [point.label for point in found] == [f"p{index}" for index in range(1, 9)] + ["least", "greatest"]
@@ -95,7 +95,7 @@ def test_kept_precharge_is_never_dropped(cells, template):
 def test_droppable_precharge_is_both_present_and_absent(cells, template):
     drawn = points.points(cells["dg_and3_1"], template)[:points.COUNT]
     assert {tuple(point.precharged) for point in drawn} == {("n1",), ()}
-    kit, raws = points.raw_records()
+    kit, raws = table.raw_records()
     dropped = next(point for point in drawn if point.dropped)
     entry = points.record(raws["dg_and3_1"], dropped)
     assert entry["precharged"] == [] and "precharge_n1" not in entry["devices"]

@@ -170,3 +170,16 @@ def test_records_rewrite_only_changed_cell(tmp_path):
     assert (records / "dg_oa21_1.json").stat().st_mtime == 1_000_000_000
     assert (records / "dg_and3_1.json").stat().st_mtime != 1_000_000_000
     assert '"w": 0.25' in (records / "dg_and3_1.json").read_text()
+
+
+def test_raw_records_keep_the_table_order():
+    kit, entries = table.raw_records(CELLS)
+    assert kit == "ihp-sg13g2"
+    assert list(entries) == ["dg_and3_1", "dg_oa21_1", "dg_oa211_1", "dg_end", "dg_stack8"]
+
+
+def test_raw_records_of_a_missing_table_fail(tmp_path):
+    path = tmp_path / "absent.toml"
+    with pytest.raises(table.TableError) as caught:
+        table.raw_records(path)
+    assert_names(caught.value, path, "table", "file")

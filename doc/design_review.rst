@@ -388,3 +388,8 @@ The cases met while building the slices are listed in the following table.
      - minor
      - Kept. The slice stays at 13 tracks; moving the inverter NMOS under the riser would widen the PMOS row instead.
      - The X wiring table of the README (section 1.1).
+   * - D41
+     - A and B of the OA21, falling at their hold inside the high phase, drooped X by 0.131 VDD at tt and 0.143 at ss.
+     - serious
+     - The hold keeps X of false rows at or above 0.9 VDD.
+     - Rows ``*_droop_hold``.

@@ -36,13 +36,15 @@ CONSTRAINT_STEP = "10p"    # the same for constraint and pulse-width runs
 FULL_LEVEL   = 0.95     # Y fully up at the end of the least high width, share of VDD
 EVALUATED    = 0.9      # Y evaluated, share of VDD, within a tenth of its rail
 GLITCH_LEVEL = 0.1      # Y still low after a setup, share of VDD
-KEPT_LEVEL   = 0.9      # X still up after a setup, share of VDD
+KEPT_LEVEL   = 0.9      # X still up after a setup or a false row's hold, share of VDD
 PRECHARGED   = 0.95     # X and precharged nodes after the low phase
 SETTLED      = 0.01     # Y at the end of an energy window, off its rail
 
 SETUP_MARGIN = 0.3             # ns, setup range beyond the two edges
 WIDTH_RANGE  = (0.0, 2.5)      # ns, CLK pulse between 50 % points
 HOLD_LATE    = 0.5             # ns, latest input fall after CLK falls
+HOLD_POINTS  = 12              # falls of a false row's scan next to CLK's fall
+HOLD_FINE    = 4               # bisection steps inside one scan step
 
 # Kit libraries by process, for the thresholds
 KIT_LIBRARY = {"tt": "typ", "ss": "slow", "ff": "fast"}
@@ -230,13 +232,33 @@ def setup_candidates(cell, pin):
     return found
 
 
-def greatest(candidates, values, what):
-    """Candidate with the greatest value; the first of equal ones."""
+def hold_rows(cell, pin):
+    """False rows in which the pin is high, each with every high input of the row falling."""
+    found = []
+    for state in states(cell.inputs):
+        if state[pin] and not evaluate(cell.network, state):
+            found.append(([name for name in cell.inputs if state[name]], state))
+    return found
+
+
+def _checked(candidates, values, what):
     if not candidates or len(candidates) != len(values):
         raise CharacteriseError(f"{what} choice needs one value per candidate")
     if any(not math.isfinite(value) for value in values):
         raise CharacteriseError(f"{what} choice got a value that is not a number")
+
+
+def greatest(candidates, values, what):
+    """Candidate with the greatest value; the first of equal ones."""
+    _checked(candidates, values, what)
     best = max(range(len(values)), key=lambda index: (values[index], -index))
+    return candidates[best]
+
+
+def least(candidates, values, what):
+    """Candidate with the least value; the first of equal ones."""
+    _checked(candidates, values, what)
+    best = min(range(len(values)), key=lambda index: (values[index], index))
     return candidates[best]
 
 
@@ -386,6 +408,32 @@ class Edges:
         return values
 
 
+def hold_timing(edges, data_slew, clock_slew, width):
+    """Earliest fall, CLK references and stop time of a hold run, in ns."""
+    data_lead, data_length = edges.span(data_slew)
+    clock_lead, clock_length = edges.span(clock_slew)
+    early = width + data_length - data_lead + 0.1
+    rise = 0.3 + data_length + clock_lead
+    fall = rise + width
+    return early, rise, fall, fall + HOLD_LATE + 1.0 + 2 * (data_length + clock_length)
+
+
+def hold_window(edges, levels, data_slew, clock_slew, width):
+    """End of the high phase of a hold run, and the first and last fall of its scan, in ns.
+
+    The phase ends where CLK itself falls through its reference. A fall
+    whose edge starts there or later leaves X untouched inside it, and
+    the scan reaches back from that fall by the whole data edge and the
+    lead of CLK's edge, where the two edges overlap."""
+    _, rise, fall, _ = hold_timing(edges, data_slew, clock_slew, width)
+    end = edges.crossing(clock_slew, 0, [rise, fall], levels["input_threshold_pct_fall"] / 100, False, 1)
+    if end is None:
+        raise CharacteriseError(f"CLK at {clock_slew:g} ns never falls through its reference")
+    data_lead, data_length = edges.span(data_slew)
+    top = end - fall + data_lead
+    return end, top - data_length - edges.span(clock_slew)[0], top
+
+
 def setup_timing(edges, data_slew, clock_slew):
     """Setup range, CLK reference and stop time of a setup run, in ns."""
     data_lead, data_length = edges.span(data_slew)
@@ -412,6 +460,7 @@ class Bench:
         self.levels  = levels
         self.vdd     = corner.vdd
         self.count   = 0
+        self.kept    = {}
         self.session.load("bench", self.circuit())
 
     def circuit(self):
@@ -697,29 +746,84 @@ class Bench:
 
         return bisect(passes, -late, early)
 
-    def hold(self, pin, state, data_slew, clock_slew, width):
-        """Least time from CLK falling to the pin's fall, with Y still evaluating.
+    def evaluates(self, pin, state, time, data_slew, clock_slew, width):
+        """Y of a true row still reaches its level at the largest load with the pin falling at time."""
+        _, rise, fall, stop = hold_timing(self.edges, data_slew, clock_slew, width)
+        sources = self.steady({**state, pin: 1})
+        sources["CLK"] = (0, [(rise, clock_slew, 1), (fall, clock_slew, -1)])
+        sources[pin] = (1, [(fall + time, data_slew, -1)])
+        values = self.run(sources, LOADS[-1], stop, [f"tran y_most MAX v(y) FROM=0 TO={stop:.6f}n"],
+                          CONSTRAINT_STEP)
+        return values["y_most"] >= EVALUATED * self.vdd
+
+    def least_x(self, group, state, time, data_slew, clock_slew, width):
+        """Least X of a false row, share of VDD, until the high phase ends, with the group falling at time.
+
+        Runs are kept, because the pins of a parallel group share their
+        row and so every fall of its scan."""
+        key = (tuple(group), tuple(sorted(state.items())), time, data_slew, clock_slew, width)
+        if key not in self.kept:
+            _, rise, fall, _ = hold_timing(self.edges, data_slew, clock_slew, width)
+            end, _, _ = hold_window(self.edges, self.levels, data_slew, clock_slew, width)
+            sources = self.steady(state)
+            sources["CLK"] = (0, [(rise, clock_slew, 1), (fall, clock_slew, -1)])
+            for pin in group:
+                sources[pin] = (1, [(fall + time, data_slew, -1)])
+            values = self.run(sources, LOADS[0], end, [f"tran x_least MIN v(xcell.x) FROM=0 TO={end:.6f}n"],
+                              CONSTRAINT_STEP)
+            self.kept[key] = values["x_least"] / self.vdd
+        return self.kept[key]
+
+    def pick_hold_row(self, pin, width):
+        """False row whose falling inputs take X lowest at the middle of the grid, the fall in mid-phase."""
+        candidates = hold_rows(self.cell, pin)
+        if not candidates:
+            return None
+        middle = CONSTRAINT_SLEWS[1]
+        found = [self.least_x(group, state, -width / 2, middle, middle, width) for group, state in candidates]
+        return least(candidates, found, "hold-row")
+
+    def hold(self, pin, state, row, data_slew, clock_slew, width):
+        """Least time from CLK falling to the pin's fall that keeps a true row evaluating and X of a false row up.
 
         CLK stays high for the least high width, in which Y reaches its full
         level with the pin held. A pin that falls early leaves X partly
-        discharged, so Y rises more slowly and is cut short by CLK falling."""
-        data_lead, data_length = self.edges.span(data_slew)
-        clock_lead, clock_length = self.edges.span(clock_slew)
-        early = width + data_length - data_lead + 0.1
-        rise = 0.3 + data_length + clock_lead
-        fall = rise + width
-        stop = fall + HOLD_LATE + 1.0 + 2 * (data_length + clock_length)
+        discharged, so Y rises more slowly and is cut short by CLK falling.
 
-        def passes(time):
-            sources = self.steady({**state, pin: 1})
-            sources["CLK"] = (0, [(rise, clock_slew, 1), (fall, clock_slew, -1)])
-            sources[pin] = (1, [(fall + time, data_slew, -1)])
-            values = self.run(sources, LOADS[-1], stop, [f"tran y_most MAX v(y) FROM=0 TO={stop:.6f}n"],
-                              CONSTRAINT_STEP)
-            return values["y_most"] >= EVALUATED * self.vdd
+        In the false row every high input falls at once. Their gate-drain
+        capacitance pulls X down with only the keeper to restore it, so X
+        must stay at its setup level until CLK falls through its reference.
+        X is lowest for a fall that overlaps the start of CLK's own falling
+        edge, in a dip that can be narrower than the data edge, so a fall
+        in mid-phase can pass where a later one fails. Falls are scanned
+        at a fixed count of points over that overlap, from the last that
+        reaches X down, with one more at the true row's hold, and the bound
+        is bisected inside the step after the latest failing fall."""
+        early = hold_timing(self.edges, data_slew, clock_slew, width)[0]
 
         # At the bottom of the range the pin is low before CLK rises.
-        return bisect(passes, -early, HOLD_LATE)
+        evaluated = bisect(lambda time: self.evaluates(pin, state, time, data_slew, clock_slew, width),
+                           -early, HOLD_LATE)
+        if row is None:
+            return evaluated
+        group, high = row
+
+        def kept(time):
+            return self.least_x(group, high, time, data_slew, clock_slew, width) >= KEPT_LEVEL
+
+        _, first, top = hold_window(self.edges, self.levels, data_slew, clock_slew, width)
+        bottom = max(first, evaluated)
+        falls = [top - (top - bottom) * index / HOLD_POINTS for index in range(1, HOLD_POINTS + 1)]
+        if bottom > evaluated:
+            falls.append(evaluated)
+        later = top
+        for time in falls:
+            if time >= top:
+                break
+            if not kept(time):
+                return max(evaluated, bisect(kept, time, later, HOLD_FINE))
+            later = time
+        return evaluated
 
 # ----------------------------------------------------------------------
 # One cell at one corner
@@ -798,14 +902,18 @@ def characterise(cell, corner, netlist, folder, points=None, layout=None):
             group, state = bench.pick_setup(pin)
             setup = [[round(bench.setup(group, state, data, clock), 6) for clock in CONSTRAINT_SLEWS]
                      for data in CONSTRAINT_SLEWS]
-            hold = [[round(bench.hold(pin, side_states[pin], data, clock, width), 6)
+            row = bench.pick_hold_row(pin, high[1])
+            hold = [[round(bench.hold(pin, side_states[pin], row, data, clock, width), 6)
                      for clock, width in zip(CONSTRAINT_SLEWS, high)]
                     for data in CONSTRAINT_SLEWS]
+            held = when(side_states[pin])
+            if row is not None:
+                held += f"; X kept at {when(row[1])} ({' '.join(row[0])} falling)"
             constraints.append({"pin": pin, "related_pin": "CLK", "timing_type": "setup_rising",
                                 "side_state": when(state) + f" ({' '.join(group)} falling)",
                                 "fall_constraint": setup})
             constraints.append({"pin": pin, "related_pin": "CLK", "timing_type": "hold_falling",
-                                "side_state": when(side_states[pin]), "fall_constraint": hold})
+                                "side_state": held, "fall_constraint": hold})
         count = bench.count
 
     energy_row = clock_tables["rise_power"][1][1] + clock_tables["fall_power"][1][1]

@@ -11,15 +11,17 @@ from pathlib import Path
 
 import numpy
 
-from droopguard import cycle_bench, extracted, liberty, patterns, spice, table, waveform
+from droopguard import characterise, cycle_bench, extracted, liberty, patterns, setup_bench, spice, table, waveform
 from droopguard.characterise import CharacteriseError
 from droopguard.cycle_bench import Probe, Timeline
 from droopguard.patterns import BenchError
 
-LIMIT    = 0.1         # share of VDD, section 5.3 of the droopguard architecture
-TIMINGS  = ("set", "late")
-STUDY    = "droop_study.json"
-SETTINGS = cycle_bench.SETTINGS
+LIMIT     = 0.1         # share of VDD, section 5.3 of the droopguard architecture
+TIMINGS   = ("set", "late")
+HOLD      = "hold"
+HOLD_LOAD = characterise.LOADS[0]
+STUDY     = "droop_study.json"
+SETTINGS  = cycle_bench.SETTINGS
 
 # Inputs of a timing: a high input of the row stays high ("set") or rises
 # just after CLK ("late"); a low input falls as CLK first falls in both.
@@ -27,24 +29,65 @@ SOURCES = {"set": "high", "late": "late"}
 
 
 # ----------------------------------------------------------------------
+# Hold times from Liberty
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Holds:
+    """Liberty hold of every input at the fastest data edge and one CLK slew, in ns."""
+    data_slew: float
+    times:     dict
+
+
+def hold_times(library, cell, path, clock_slew):
+    """Each input's hold_falling entry at the first data slew of its table and the given CLK slew."""
+    data_slew, times = None, {}
+    for pin in cell.inputs:
+        data, clock, values = setup_bench.constraint_table(library, cell.name, pin, path, "hold_falling")
+        column = [index for index, slew in enumerate(clock) if math.isclose(slew, clock_slew, rel_tol=1e-6)]
+        if not column:
+            raise BenchError(f"{path}: {cell.name} pin {pin} has no hold at a CLK slew of {clock_slew:g} ns")
+        if data_slew is not None and not math.isclose(data[0], data_slew, rel_tol=1e-6):
+            raise BenchError(f"{path}: {cell.name} hold tables start at different data slews")
+        data_slew = data[0]
+        value = values[0][column[0]]
+        if not math.isfinite(value):
+            raise BenchError(f"{path}: {cell.name} pin {pin} hold is not a number")
+        times[pin] = value
+    return Holds(data_slew, times)
+
+
+# ----------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------
 
-def droop_deck(cell, nets, group, edges, vdd, header, corner):
-    """Every ground-isolating row in both timings after a true evaluate and a least precharge."""
+def droop_deck(cell, nets, group, edges, vdd, header, corner, holds):
+    """Every ground-isolating row in both timings after a true evaluate and a least precharge.
+
+    Each row is also run once at the smallest load with its high inputs
+    falling at their Liberty hold, which lies inside the high phase where
+    the hold is negative."""
     timeline = Timeline(group, edges, group.low)
     name = f"droop_{cell.name}_{group.index}"
+    rows = patterns.ground_isolating(cell)
     lines = cycle_bench._opening(name, cell, corner, timeline, vdd, header)
+    lines += [f"Vlate late  0  {timeline.late(vdd)}"]
+    falling = [pin for pin in cell.inputs if any(row.level(pin) for row, _ in rows)]
+    for pin in falling:
+        fall = timeline.second_fall + holds.times[pin]
+        lines.append(f"Vhold_{pin.lower()} hold_{pin.lower()}  0  "
+                     f"{cycle_bench.train(edges, holds.data_slew, vdd, 1, [fall])}")
     lines += [
-        f"Vlate late  0  {timeline.late(vdd)}",
         "",
         "* set: the row's high inputs stay high, so the precharge reaches the joined nodes",
         "* late: the row's high inputs fall with CLK and rise just after it, so the joined",
         "* nodes start from the true evaluate before",
+        "* hold: as set, then each high input falls at its Liberty hold after CLK falls",
+        f"* ({holds.data_slew * 1000:g} ps edges, {HOLD_LOAD * 1000:g} fF on Y)",
     ]
     probes = []
     for size, load in enumerate(cycle_bench.LOADS):
-        for row, _ in patterns.ground_isolating(cell):
+        for row, _ in rows:
             for timing in TIMINGS:
                 tag = f"{size}_{row.tag}_{timing}"
                 probe = Probe(f"xd{tag}", row, nets, f"yd{tag}", timing, cycle_bench._farads(load))
@@ -52,6 +95,13 @@ def droop_deck(cell, nets, group, edges, vdd, header, corner):
                 lines.append(cycle_bench._instance(probe.name, cell, wiring, probe.output))
                 lines.append(f"Cd{tag}  {probe.output}  0  {probe.load}")
                 probes.append(probe)
+    for row, _ in rows:
+        tag = f"{row.tag}_{HOLD}"
+        probe = Probe(f"xd{tag}", row, nets, f"yd{tag}", HOLD, cycle_bench._farads(HOLD_LOAD))
+        wiring = {pin: f"hold_{pin.lower()}" if level else "fall" for pin, level in row.state}
+        lines.append(cycle_bench._instance(probe.name, cell, wiring, probe.output))
+        lines.append(f"Cd{tag}  {probe.output}  0  {probe.load}")
+        probes.append(probe)
     lines += cycle_bench._closing(probes, timeline)
     return cycle_bench.Deck(name, "\n".join(lines), probes, timeline, vdd)
 
@@ -261,7 +311,8 @@ def sharing_of(cell, row, text, models, netlist, vdd, session):
 
 @dataclass
 class Result:
-    worst:    Measured
+    worst:    Measured     # set and late timings
+    hold:     Measured     # high inputs falling at their Liberty hold
     measured: list
     study:    list         # one entry per row and timing
 
@@ -285,8 +336,10 @@ def study_rows(measured, sharings, vdd):
     return found
 
 
-def run(cell, nets, groups, edges, vdd, models, corner, netlist, folder):
-    """Every droop deck of a cell at one corner, and the study of each row."""
+def run(cell, nets, groups, edges, vdd, models, corner, netlist, folder, holds):
+    """Every droop deck of a cell at one corner, and the study of each row.
+
+    The holds are given by group index, one set per CLK slew."""
     folder = Path(folder)
     if not Path(netlist).is_file():
         raise BenchError(f"{netlist} is missing")
@@ -294,7 +347,9 @@ def run(cell, nets, groups, edges, vdd, models, corner, netlist, folder):
     header = [*models, f".include {netlist}"]
     measured = []
     for group in groups:
-        deck = droop_deck(cell, nets, group, edges, vdd, header, corner)
+        if group.index not in holds:
+            raise BenchError(f"{cell.name}: no hold times for the CLK slew of {group.slew:g} ns")
+        deck = droop_deck(cell, nets, group, edges, vdd, header, corner, holds[group.index])
         measured += measure(deck, cycle_bench.simulate(deck, folder / deck.name))
     try:
         with spice.Session(folder / "study", "study.log") as session:
@@ -302,7 +357,9 @@ def run(cell, nets, groups, edges, vdd, models, corner, netlist, folder):
                         for row, _ in patterns.ground_isolating(cell)]
     except extracted.NetlistError as error:
         raise BenchError(str(error)) from error
-    return Result(worst(measured), measured, study_rows(measured, sharings, vdd))
+    timed = [item for item in measured if item.timing in TIMINGS]
+    held = [item for item in measured if item.timing == HOLD]
+    return Result(worst(timed), worst(held), measured, study_rows(timed, sharings, vdd))
 
 
 def report(result, corner):
@@ -316,7 +373,9 @@ def report(result, corner):
         lines.append(f"* {entry['row']} {entry['timing']}: {entry['droop_vdd']:.4f} "
                      f"{entry['formula_vdd']:.4f} {entry['balance_vdd']:.4f}")
     lines.append(f"* worst: {result.worst.deck} {result.worst.probe} row {result.worst.row} {result.worst.timing}")
+    lines.append(f"* worst at the hold: {result.hold.deck} {result.hold.probe} row {result.hold.row}")
     lines.append(f"droop_vdd = {result.worst.droop:.6g}")
+    lines.append(f"hold_droop_vdd = {result.hold.droop:.6g}")
     return "\n".join(lines)
 
 
@@ -332,16 +391,18 @@ def main(argv=None):
         if not patterns.ground_isolating(cell):
             raise BenchError(f"{cell.name} has no ground-isolating row")
         groups, edges = cycle_bench.corner_setup(settings["SIGNOFF_CORNER"], cell)
+        path, library = setup_bench.corner_library(settings["SIGNOFF_CORNER"], cell.name)
+        holds = {group.index: hold_times(library, cell, path, group.slew) for group in groups}
         models = [f".include {settings['SIGNOFF_HEADER']}"]
         nets = cycle_bench.slice_nets(cell, cycle_bench.CDL / f"{cell.name}.cdl")
         result = run(cell, nets, groups, edges, settings["SIGNOFF_VDD"], models, settings["SIGNOFF_CORNER"],
-                     settings["SIGNOFF_NETLIST"], settings["SIGNOFF_DIR"])
+                     settings["SIGNOFF_NETLIST"], settings["SIGNOFF_DIR"], holds)
     except (BenchError, CharacteriseError, liberty.LibertyError, spice.SimulationError, table.TableError,
             waveform.WaveformError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     study = {"cell": cell.name, "corner": settings["SIGNOFF_CORNER"], "vdd": settings["SIGNOFF_VDD"],
-             "worst": asdict(result.worst), "study": result.study}
+             "worst": asdict(result.worst), "hold": asdict(result.hold), "study": result.study}
     (Path(settings["SIGNOFF_DIR"]) / STUDY).write_text(json.dumps(study, indent=1) + "\n")
     print(report(result, settings["SIGNOFF_CORNER"]))
     return 0

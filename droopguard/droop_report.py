@@ -88,6 +88,17 @@ def share(value):
     return "0.0000" if text == "-0.0000" else text
 
 
+def worst_rows(studies, cells, corners, key, fields):
+    """One table row per cell and corner from a worst slice of its study."""
+    rows = []
+    for name in cells:
+        for corner in corners:
+            item = studies[name, corner][key]
+            rows.append([name, corner, share(item["droop"]), share(item["drop"]), item["row"],
+                         *(item[field] for field in fields), item["deck"]])
+    return rows
+
+
 def write(run, config=CONFIG):
     """The report text from a sign-off run folder."""
     run = Path(run)
@@ -102,7 +113,7 @@ def write(run, config=CONFIG):
         raise ReportError(f"{config}: no droop or keeper bench for {', '.join(absent)}")
 
     studies = {(name, corner): load(run / "spec" / droop[name] / corner / droop_bench.STUDY,
-                                    ["cell", "corner", "vdd", "worst", "study"])
+                                    ["cell", "corner", "vdd", "worst", "hold", "study"])
                for name in central for corner in corners}
     keepers = {(name, corner): load(run / "spec" / keeper[name] / corner / keeper_bench.STUDY,
                                     ["cell", "corner", "keeper", "points"])
@@ -140,17 +151,23 @@ def write(run, config=CONFIG):
         "and both ends of the load index.",
         "",
     ]
-    rows = []
-    for name in central:
-        for corner in corners:
-            worst = studies[name, corner]["worst"]
-            rows.append([name, corner, share(worst['droop']), share(worst['drop']), worst["row"],
-                         worst["timing"], worst["load"], worst["deck"]])
+    rows = worst_rows(studies, central, corners, "worst", ["timing", "load"])
     lines += simple_table(["cell", "corner", "droop", "from start", "row", "timing", "load", "deck"], rows)
 
     lines += [
         "",
         "\"from start\" is the fall of X below its level as CLK rises, as a share of VDD.",
+        "",
+        "Each row is also run at 1 fF in the set timing with its high inputs falling at their Liberty hold "
+        "at the fastest data edge, each at its own entry for the deck's CLK slew. Where the hold is negative "
+        "the falls lie inside the high phase and couple X down through the gate-drain capacitance of the "
+        f"falling devices. The limit is again {droop_bench.LIMIT:g} VDD. The following table gives the worst "
+        "such slice of each cell and corner.",
+        "",
+    ]
+    rows = worst_rows(studies, central, corners, "hold", [])
+    lines += simple_table(["cell", "corner", "droop", "from start", "row", "deck"], rows)
+    lines += [
         "",
         "3. Formula beside each measured droop",
         "=====================================",

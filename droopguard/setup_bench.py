@@ -47,10 +47,10 @@ def pin_group(library, cell, pin, path):
     return pins[0]
 
 
-def setup_table(library, cell, pin, path):
-    """Index and values of the pin's setup_rising fall_constraint."""
+def constraint_table(library, cell, pin, path, kind="setup_rising"):
+    """Index and values of one of the pin's fall_constraint tables, by timing type."""
     for timing in pin_group(library, cell, pin, path).all("timing"):
-        if timing.attributes.get("timing_type") != "setup_rising":
+        if timing.attributes.get("timing_type") != kind:
             continue
         tables = timing.all("fall_constraint")
         if not tables:
@@ -58,11 +58,16 @@ def setup_table(library, cell, pin, path):
         try:
             indices, values = liberty.table(tables[0], library)
         except ValueError as error:
-            raise BenchError(f"{path}: {cell} pin {pin} setup table: {error}") from error
+            raise BenchError(f"{path}: {cell} pin {pin} {kind} table: {error}") from error
         if len(indices) != 2:
-            raise BenchError(f"{path}: {cell} pin {pin} setup table has no index")
+            raise BenchError(f"{path}: {cell} pin {pin} {kind} table has no index")
         return indices[0], indices[1], values
-    raise BenchError(f"{path}: {cell} pin {pin} has no setup_rising fall_constraint")
+    raise BenchError(f"{path}: {cell} pin {pin} has no {kind} fall_constraint")
+
+
+def setup_table(library, cell, pin, path):
+    """Index and values of the pin's setup_rising fall_constraint."""
+    return constraint_table(library, cell, pin, path, "setup_rising")
 
 
 # ----------------------------------------------------------------------

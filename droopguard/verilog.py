@@ -351,7 +351,14 @@ def _body(cell):
         lines.append("  // Liberty limits of the data pins (ns)")
         lines += [f"  localparam real {name:<{limit_width}} = {number(value):>7};" for name, value in limits]
         lines.append("")
-    groups = [["phase"], [f"settled_{pin}" for pin in data], [f"expired_{pin}" for pin in data if hold[pin] < 0],
+    lines += [
+        "  // An unknown evaluate stays unknown until Y would have fallen, so that",
+        "  // its X outlasts the path delay of a fall just before CLK falls.",
+        f"  localparam real CLEAR = {number(cell.delays[CLOCK][1])};",
+        "",
+    ]
+    groups = [["phase", "cleared"], [f"settled_{pin}" for pin in data],
+              [f"expired_{pin}" for pin in data if hold[pin] < 0],
               [f"fallen_{pin}" for pin in early], [f"aged_{pin}" for pin in early]]
     counters = [name for group in groups for name in group]
     seen = ", ".join(f"seen_{pin}" for pin in data)
@@ -375,7 +382,7 @@ def _body(cell):
 
     # Sensitivity
     expiring = [f"expired_{pin}" for pin in data if hold[pin] < 0]
-    lines.append(f"  always @({' or '.join(cell.inputs + ['notifier'] + expiring)}) begin")
+    lines.append(f"  always @({' or '.join(cell.inputs + ['notifier', 'cleared'] + expiring)}) begin")
 
     # Falls ahead of the rise
     if early:
@@ -410,6 +417,8 @@ def _body(cell):
             lines.append(f"        settled_{pin} = phase;")
     lines += [
         "      end",
+        f"      else if ({CLOCK} === 1'b0 && state === 1'bx)",
+        "        cleared <= #(CLEAR) phase;",
         f"      else if ({CLOCK} === 1'b0)",
         "        state = 1'b0;",
         f"      else if (state !== 1'b0 || ({cell.network}) !== 1'b0)",
@@ -422,10 +431,20 @@ def _body(cell):
         "",
         "    // Inputs during evaluate. A fall that turns the network false inside",
         "    // every fallen pin's setup takes the evaluate back. Any later fall",
-        "    // keeps Y high until that pin's hold runs out.",
+        "    // keeps Y high until that pin's hold runs out. A fall of a false",
+        "    // row after its setup is timed by the same hold.",
         f"    else if ({CLOCK} === 1'b1) begin",
-        "      if (state === 1'b0)",
+        "      if (state === 1'b0) begin",
         f"        state = {cell.network};",
+    ]
+    for pin in data:
+        lines.append(f"        if (seen_{pin} === 1'b1 && {pin} === 1'b0 && settled_{pin} == phase)")
+        if hold[pin] < 0:
+            lines.append(f"          expired_{pin} <= #(-HOLD_{pin}) phase;")
+        else:
+            lines.append("          state = 1'bx;")
+    lines += [
+        "      end",
         f"      else if (state === 1'b1 && ({cell.network}) !== 1'b1) begin",
         "        late = 1'b0;",
         f"        violated = ({cell.network}) !== 1'b0;",
@@ -452,11 +471,13 @@ def _body(cell):
     ]
 
     # Holds and timing checks
-    lines += ["", "    // Holds run out and timing-check violations"]
+    lines += ["", "    // Holds run out, unknown evaluates end and timing-check violations"]
     if expiring:
         ended = " || ".join(f"{name} == phase" for name in expiring)
         lines += [f"    if ({CLOCK} === 1'b1 && ({ended}))", "      state = 1'bx;"]
     lines += [
+        f"    if ({CLOCK} === 1'b0 && cleared == phase)",
+        "      state = 1'b0;",
         "    if (notifier !== seen_notifier)",
         "      state = 1'bx;",
         "",

@@ -147,6 +147,137 @@ def test_setup_state_refuses_a_broken_setup():
         characterise.Bench.pick_setup(bench, "A")
 
 
+def test_hold_rows_are_the_false_rows_with_every_high_input_falling():
+    oa21 = network("(A+B)*C", ["A", "B", "C"])
+    assert characterise.hold_rows(oa21, "A") == [
+        (["A"], {"A": 1, "B": 0, "C": 0}), (["A", "B"], {"A": 1, "B": 1, "C": 0})]
+    assert characterise.hold_rows(oa21, "C") == [(["C"], {"A": 0, "B": 0, "C": 1})]
+    and3 = network("A*B*C", ["A", "B", "C"])
+    assert [group for group, _ in characterise.hold_rows(and3, "B")] == [["B"], ["B", "C"], ["A", "B"]]
+    assert characterise.hold_rows(network("A+B", ["A", "B"]), "A") == []
+
+
+def test_least_picks_the_smallest_value_in_both_orders():
+    first, second = {"A": 1, "B": 0}, {"A": 1, "B": 1}
+    assert characterise.least([first, second], [0.93, 0.86], "row") == second
+    assert characterise.least([first, second], [0.86, 0.93], "row") == first
+    assert characterise.least([first, second], [0.86, 0.86], "row") == first
+    with pytest.raises(characterise.CharacteriseError, match="one value per candidate"):
+        characterise.least([first, second], [0.86], "row")
+    with pytest.raises(characterise.CharacteriseError, match="not a number"):
+        characterise.least([first, second], [0.86, float("nan")], "row")
+
+
+class HoldBench:
+    """Hold runs that pass by set bounds, standing in for the simulations."""
+
+    def __init__(self, cell, edges, evaluated, kept, dip=0.86):
+        self.cell = cell
+        self.edges = edges
+        self.levels = LEVELS
+        self.evaluated = evaluated     # ns, least fall time at which Y still evaluates
+        self.kept_from = kept          # ns, least fall time at which X stays up, or a function of time
+        self.dip = dip
+        self.calls = []
+
+    def evaluates(self, pin, state, time, *point):
+        return time >= self.evaluated
+
+    def least_x(self, group, state, time, *point):
+        self.calls.append((tuple(group), tuple(sorted(state.items())), time, point))
+        if callable(self.kept_from):
+            return self.kept_from(time)
+        return 0.9 if time >= self.kept_from else self.dip
+
+
+OA21_ROW = (["A", "B"], {"A": 1, "B": 1, "C": 0})
+WIDTH    = 0.86
+SLEW     = 0.174
+
+
+def hold_of(bench, row=OA21_ROW):
+    return characterise.Bench.hold(bench, "A", {"B": 0, "C": 1}, row, SLEW, SLEW, WIDTH)
+
+
+def scan(edges, evaluated):
+    """First and last fall of the scan, and its step, for a true row's hold."""
+    _, first, top = characterise.hold_window(edges, LEVELS, SLEW, SLEW, WIDTH)
+    return first, top, (top - max(first, evaluated)) / characterise.HOLD_POINTS
+
+
+def test_hold_window_reaches_back_over_both_edges(edges):
+    end, first, top = characterise.hold_window(edges, LEVELS, SLEW, SLEW, WIDTH)
+    _, rise, fall, _ = characterise.hold_timing(edges, SLEW, SLEW, WIDTH)
+    lead, length = edges.span(SLEW)
+    assert end == pytest.approx(fall, abs=1e-3)
+    assert top == pytest.approx(end - fall + lead, abs=1e-9)
+    assert first == pytest.approx(top - length - lead, abs=1e-9)
+
+
+def test_hold_is_set_by_x_of_the_false_row_where_that_binds(edges):
+    bench = HoldBench(network("(A+B)*C", ["A", "B", "C"]), edges, evaluated=-0.48, kept=0.012)
+    _, _, step = scan(edges, -0.48)
+    assert 0.012 <= hold_of(bench) <= 0.012 + step / 2 ** characterise.HOLD_FINE
+    assert all(call[:2] == (("A", "B"), (("A", 1), ("B", 1), ("C", 0))) for call in bench.calls)
+
+
+def test_hold_is_set_by_the_true_row_where_x_stays_up(edges):
+    cell = network("(A+B)*C", ["A", "B", "C"])
+    bench = HoldBench(cell, edges, evaluated=-0.2, kept=-1.0)
+    found = hold_of(bench)
+    early = characterise.hold_timing(edges, SLEW, SLEW, WIDTH)[0]
+    assert -0.2 <= found <= -0.2 + (characterise.HOLD_LATE + early) / 2 ** characterise.STEPS
+
+    # The scan's points, from the last fall that reaches X down to the true row's hold
+    _, top, step = scan(edges, found)
+    times = [call[2] for call in bench.calls]
+    assert times == pytest.approx([top - index * step for index in range(1, characterise.HOLD_POINTS + 1)])
+    assert times[-1] == pytest.approx(found)
+    assert hold_of(HoldBench(cell, edges, evaluated=-0.2, kept=0.0), row=None) == found
+
+
+def test_x_just_at_its_level_passes_and_just_below_fails(edges):
+    cell = network("(A+B)*C", ["A", "B", "C"])
+    level = characterise.KEPT_LEVEL
+    assert hold_of(HoldBench(cell, edges, evaluated=-0.2, kept=lambda time: level)) < 0
+    below = HoldBench(cell, edges, evaluated=-0.2, kept=lambda time: level if time > 0.1 else level - 1e-4)
+    _, _, step = scan(edges, -0.2)
+    assert 0.1 < hold_of(below) <= 0.1 + step / 2 ** characterise.HOLD_FINE
+
+
+def test_a_dip_late_in_the_phase_binds_where_mid_phase_passes(edges):
+    cell = network("(A+B)*C", ["A", "B", "C"])
+    bench = HoldBench(cell, edges, evaluated=-0.6, kept=lambda time: 0.86 if -0.13 <= time < -0.07 else 0.95)
+    _, _, step = scan(edges, -0.6)
+    assert -0.07 <= hold_of(bench) <= -0.07 + step / 2 ** characterise.HOLD_FINE
+    assert -0.6 / 2 not in [call[2] for call in bench.calls]
+
+
+def test_a_dip_before_the_scan_is_found_at_the_true_rows_hold(edges):
+    cell = network("(A+B)*C", ["A", "B", "C"])
+    bench = HoldBench(cell, edges, evaluated=-0.7, kept=lambda time: 0.86 if -0.75 <= time < -0.6 else 0.95)
+    first, _, _ = scan(edges, -0.7)
+    assert first > -0.7
+    assert -0.6 <= hold_of(bench) <= -0.6 + (first + 0.7) / 2 ** characterise.HOLD_FINE
+
+
+def test_x_that_never_reaches_its_level_fails(edges):
+    bench = HoldBench(network("(A+B)*C", ["A", "B", "C"]), edges, evaluated=-0.2, kept=lambda time: 0.86)
+    with pytest.raises(characterise.CharacteriseError, match="top of the range"):
+        hold_of(bench)
+
+
+def test_hold_row_takes_the_lowest_x_in_both_orders(edges):
+    cell = network("(A+B)*C", ["A", "B", "C"])
+    for alone, both in ((0.93, 0.86), (0.86, 0.93)):
+        levels = {("A",): alone, ("A", "B"): both}
+        bench = HoldBench(cell, edges, evaluated=0, kept=0)
+        bench.least_x = lambda group, state, time, *point: levels[tuple(group)]
+        chosen = characterise.Bench.pick_hold_row(bench, "A", WIDTH)
+        assert chosen[0] == (["A", "B"] if both < alone else ["A"])
+    assert characterise.Bench.pick_hold_row(HoldBench(network("A+B", ["A", "B"]), edges, 0, 0), "A", WIDTH) is None
+
+
 def test_function_of_each_network():
     assert characterise.function(network("A*B*C", ["A", "B", "C"])) == "CLK&A&B&C"
     assert characterise.function(network("(A+B)*C", ["A", "B", "C"])) == "CLK&(A|B)&C"

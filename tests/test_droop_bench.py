@@ -5,9 +5,9 @@
 
 import pytest
 
-from droopguard import cycle_bench, droop_bench, extracted, patterns, spice
+from droopguard import characterise, cycle_bench, droop_bench, extracted, liberty, patterns, spice, table
 
-from conftest import CASES, ROOT
+from conftest import CASES, LIBERTY, ROOT
 
 SHARE   = CASES / "droop_bench"
 VDD     = 1.2
@@ -29,15 +29,71 @@ def sharing(high=1000, low=500, stop=0.7, coupled=200):
 # Deck
 # ----------------------------------------------------------------------
 
-def test_deck_holds_every_ground_isolating_row_in_both_timings(cells, groups, edges):
+def holds_of(cell, group):
+    return droop_bench.hold_times(liberty.parse(LIBERTY), cell, LIBERTY, group.slew)
+
+
+def test_deck_holds_every_ground_isolating_row_in_both_timings_and_at_the_hold(cells, groups, edges):
     cell = cells["dg_and3_1"]
     nets = cycle_bench.slice_nets(cell, ROOT / "cdl" / "dg_and3_1.cdl")
-    deck = droop_bench.droop_deck(cell, nets, groups[0], edges, VDD, [], "tt")
+    holds = droop_bench.Holds(0.0186, {"A": -0.35, "B": -0.30, "C": 0.02})
+    deck = droop_bench.droop_deck(cell, nets, groups[0], edges, VDD, [], "tt", holds)
+    rows = ("100", "101", "110")
     assert [(probe.row.tag, probe.role, probe.load) for probe in deck.probes] == [
-        (tag, timing, load) for load in ("1f", "108f") for tag in ("100", "101", "110") for timing in ("set", "late")]
+        (tag, timing, load) for load in ("1f", "108f") for tag in rows for timing in ("set", "late")
+    ] + [(tag, "hold", "1f") for tag in rows]
     assert "xd0_110_set  high high fall clk yd0_110_set" in deck.text
     assert "xd0_110_late  late late fall clk yd0_110_late" in deck.text
+    assert "xd110_hold  hold_a hold_b fall clk yd110_hold" in deck.text
+    assert "xd101_hold  hold_a fall hold_c clk yd101_hold" in deck.text
     assert deck.timeline.low == groups[0].low
+
+    # Each high input falls at its own hold after the second CLK fall.
+    for pin, hold in holds.times.items():
+        line = next(line for line in deck.text.splitlines() if line.startswith(f"Vhold_{pin.lower()} "))
+        expected = cycle_bench.train(edges, holds.data_slew, VDD, 1, [deck.timeline.second_fall + hold])
+        assert line.split(None, 3)[3] == expected
+
+
+def test_hold_times_are_read_at_the_fastest_data_edge(cells, groups):
+    cell = cells["dg_oa21_1"]
+    for group in groups:
+        found = holds_of(cell, group)
+        assert found.data_slew == characterise.CONSTRAINT_SLEWS[0]
+        assert sorted(found.times) == ["A", "B", "C"]
+        for pin, value in found.times.items():
+            data, clock, values = droop_bench.setup_bench.constraint_table(
+                liberty.parse(LIBERTY), cell.name, pin, LIBERTY, "hold_falling")
+            assert value == values[0][clock.index(group.slew)]
+
+
+def case_cell():
+    return table.Cell(name="dg_case_1", kind="domino", layout="", width=1, height=1, inputs=["A"],
+                      network=table.parse_network("A"))
+
+
+@pytest.mark.parametrize("case, text", [
+    ("no_hold.lib",   "no hold_falling"),
+    ("word_hold.lib", "not numbers"),
+])
+def test_broken_hold_table_fails(case, text):
+    path = SHARE / case
+    with pytest.raises(patterns.BenchError, match=text):
+        droop_bench.hold_times(liberty.parse(path), case_cell(), path, 0.174)
+
+
+def test_clk_slew_off_the_index_fails(cells):
+    with pytest.raises(patterns.BenchError, match="no hold at a CLK slew of 0.2 ns"):
+        droop_bench.hold_times(liberty.parse(LIBERTY), cells["dg_oa21_1"], LIBERTY, 0.2)
+
+
+def test_group_without_hold_times_fails(cells, groups, edges, tmp_path):
+    cell = cells["dg_and3_1"]
+    nets = cycle_bench.slice_nets(cell, ROOT / "cdl" / "dg_and3_1.cdl")
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("* stand-in\n")
+    with pytest.raises(patterns.BenchError, match="no hold times"):
+        droop_bench.run(cell, nets, groups, edges, VDD, [], "tt", netlist, tmp_path, {})
 
 
 # ----------------------------------------------------------------------
@@ -130,8 +186,9 @@ def test_netlist_of_another_cell_fails():
 def test_missing_netlist_fails(cells, groups, edges, tmp_path):
     cell = cells["dg_and3_1"]
     nets = cycle_bench.slice_nets(cell, ROOT / "cdl" / "dg_and3_1.cdl")
+    holds = {group.index: holds_of(cell, group) for group in groups}
     with pytest.raises(patterns.BenchError, match="is missing"):
-        droop_bench.run(cell, nets, groups, edges, VDD, [], "tt", tmp_path / "absent.spice", tmp_path)
+        droop_bench.run(cell, nets, groups, edges, VDD, [], "tt", tmp_path / "absent.spice", tmp_path, holds)
 
 
 def test_netlist_without_a_joined_net_fails(cells, tmp_path):
@@ -180,22 +237,27 @@ def test_command_outside_signoff_fails(monkeypatch, capsys):
 # ----------------------------------------------------------------------
 
 def test_and3_at_tt_agrees_with_ngspice_measures(cells, built, groups, edges, tmp_path):
-    """The worst slice at tt meets the limit, and ngspice's own MIN gives the same least X."""
+    """The worst slices at tt meet the limit, and ngspice's own MIN gives the same least X."""
     cell = cells["dg_and3_1"]
     nets = cycle_bench.slice_nets(cell, ROOT / "cdl" / "dg_and3_1.cdl")
     netlist = built("build/extracted/dg_and3_1.spice")
     models = spice.header("tt", 25, VDD)
-    result = droop_bench.run(cell, nets, groups, edges, VDD, models, "tt", netlist, tmp_path)
+    holds = {group.index: holds_of(cell, group) for group in groups}
+    result = droop_bench.run(cell, nets, groups, edges, VDD, models, "tt", netlist, tmp_path, holds)
     assert 0 < result.worst.droop <= droop_bench.LIMIT
+    assert 0 < result.hold.droop <= droop_bench.LIMIT
+    assert result.worst.timing in droop_bench.TIMINGS and result.hold.timing == droop_bench.HOLD
     assert {(entry["row"], entry["timing"]) for entry in result.study} == {
         (tag, timing) for tag in ("100", "101", "110") for timing in ("set", "late")}
 
-    # The worst slice's deck again in batch, with a MIN measure
-    group = groups[int(result.worst.deck.rsplit("_", 1)[1])]
-    deck = droop_bench.droop_deck(cell, nets, group, edges, VDD, [*models, f".include {netlist}"], "tt")
-    start, stop = deck.timeline.precharge_end, deck.timeline.evaluate_end
-    measures = [f".meas tran x_least MIN v({result.worst.probe}.x) FROM={start:.6f}n TO={stop:.6f}n"]
-    path = tmp_path / "droop_meas.sp"
-    path.write_text(deck.text.replace("\n.end\n", "\n" + "\n".join(measures) + "\n.end\n"))
-    found = spice.run_deck(path, tmp_path / "droop_meas", ["x_least"])
-    assert 1 - found["x_least"] / VDD == pytest.approx(result.worst.droop, abs=2e-3)
+    # The worst slices' decks again in batch, with a MIN measure
+    for worst in (result.worst, result.hold):
+        group = groups[int(worst.deck.rsplit("_", 1)[1])]
+        deck = droop_bench.droop_deck(cell, nets, group, edges, VDD, [*models, f".include {netlist}"], "tt",
+                                      holds[group.index])
+        start, stop = deck.timeline.precharge_end, deck.timeline.evaluate_end
+        measures = [f".meas tran x_least MIN v({worst.probe}.x) FROM={start:.6f}n TO={stop:.6f}n"]
+        path = tmp_path / f"droop_meas_{worst.timing}.sp"
+        path.write_text(deck.text.replace("\n.end\n", "\n" + "\n".join(measures) + "\n.end\n"))
+        found = spice.run_deck(path, tmp_path / f"droop_meas_{worst.timing}", ["x_least"])
+        assert 1 - found["x_least"] / VDD == pytest.approx(worst.droop, abs=2e-3)

@@ -48,8 +48,8 @@ def timing(group, timing_type, related="CLK"):
     pytest.fail(f"no {timing_type} timing on {group.label}")
 
 
-def simulate(deck, folder, names, **parameters):
-    netlist = ROOT / "build" / "extracted" / "dg_and3_1.spice"
+def simulate(deck, folder, names, cell="dg_and3_1", **parameters):
+    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
     if not netlist.is_file():
         pytest.fail(f"{netlist} is missing; run make first")
     folder = spice.prepare(folder)
@@ -91,6 +91,23 @@ def test_hold_point(tmp_path):
 
     assert peak(hold + LATE, "late") >= 0.9 * VDD
     assert peak(hold - EARLY, "early") < 0.9 * VDD
+
+
+def test_hold_point_of_a_false_row(tmp_path):
+    """X of the OA21 with A and B falling together stays up at the hold, not short of it.
+
+    At the fastest data edge the hold of A is set by X of the row
+    A = B = 1, C = 0, while CLK is high, and not by a true row."""
+    cell = cell_group("dg_oa21_1")
+    hold = values(timing(pin(cell, "A"), "hold_falling"), "fall_constraint")[0][POINT]
+    width = values(timing(pin(cell, "CLK"), "min_pulse_width", "CLK"), "rise_constraint")[0][POINT]
+
+    def least(time, run):
+        return simulate("hold_oa21.sp", tmp_path / run, ["x_least"], "dg_oa21_1", data_slew=0.0186e-9,
+                        clock_slew=0.174e-9, width=width * 1e-9, hold=time * 1e-9)["x_least"]
+
+    assert least(hold + LATE, "late") >= 0.9 * VDD
+    assert least(hold - EARLY, "early") < 0.9 * VDD
 
 
 # The high width is set at the largest load. The low width at 174 ps is

@@ -152,12 +152,22 @@ def alone(cell, pin, library=LIBERTY):
     raise AssertionError(f"no state of {cell} where {pin} alone makes Y")
 
 
-def allowed(fall, setup, hold):
-    """What Liberty allows on Y for a fall at `fall` ps from the CLK rise."""
+def stays_low(cell, pin, library=LIBERTY):
+    """Data pin levels with the pin alone high, where the function is false."""
+    pins = list(limits(cell, library))
+    levels = {name: int(name == pin) for name in pins}
+    (output,) = [group for group in cell_group(cell, library).all("pin") if group.args == ["Y"]]
+    function = output.attributes["function"].replace("&", " and ").replace("|", " or ")
+    assert not eval(function, {}, {**levels, "CLK": 1}), f"{pin} alone makes Y of {cell}"
+    return levels
+
+
+def allowed(fall, setup, hold, row="true"):
+    """What Liberty allows on Y for a fall at `fall` ps from the CLK rise, in a true or a false row."""
     if fall <= -setup:
         return "low"
     if fall >= HIGH + hold:
-        return "held"
+        return "held" if row == "true" else "low"
     return "x"
 
 
@@ -171,15 +181,17 @@ def cases():
             offsets["setup outside"] = round(-setup - MARGIN)
             offsets["hold inside"] = round(HIGH + hold - MARGIN)
             offsets["hold outside"] = round(HIGH + hold + MARGIN)
-            for name, fall in offsets.items():
-                marks = []
-                if fall > HIGH and allowed(fall, setup, hold) == "x":
-                    marks = [pytest.mark.xfail(strict=True, reason="the body keeps Y low for a fall after CLK "
-                                                                   "falls inside a positive hold; only $nochange "
-                                                                   "flags it")]
-                found.append(pytest.param((library, cell), pin, name, fall, allowed(fall, setup, hold),
-                                          marks=marks,
-                                          id=f"{library.stem}-{cell}-{pin}-{name.replace(' ', '_')}"))
+            for row in ("true", "false"):
+                for name, fall in offsets.items():
+                    name = name if row == "true" else f"false row, {name}"
+                    marks = []
+                    if fall > HIGH and allowed(fall, setup, hold, row) == "x":
+                        marks = [pytest.mark.xfail(strict=True, reason="the body keeps Y low for a fall after "
+                                                                       "CLK falls inside a positive hold; only "
+                                                                       "$nochange flags it")]
+                    found.append(pytest.param((library, cell), pin, name, fall, allowed(fall, setup, hold, row),
+                                              marks=marks,
+                                              id=f"{library.stem}-{cell}-{pin}-{name.replace(' ', '_')}"))
     return found
 
 
@@ -192,9 +204,10 @@ def bench(library, cell):
     """Testbench text that runs every case of one cell and prints each change of Y in ps."""
     pins = list(limits(cell, library))
     events = []
-    for slot, (pin, _, fall) in enumerate(CASES_BY_CELL[library, cell]):
+    for slot, (pin, name, fall) in enumerate(CASES_BY_CELL[library, cell]):
         start = slot * SLOT
-        levels = " ".join(f"{name} = {level};" for name, level in alone(cell, pin, library).items())
+        state = stays_low(cell, pin, library) if name.startswith("false row") else alone(cell, pin, library)
+        levels = " ".join(f"{name} = {level};" for name, level in state.items())
         events += [(start, 0, f"CLK = 0; {levels}"), (start + RISE, 1, "CLK = 1;"),
                    (start + RISE + fall, 2, f"{pin} = 0;"), (start + RISE + HIGH, 1, "CLK = 0;")]
     events.sort()
@@ -240,9 +253,12 @@ def seen(trace, slot, fall):
         return "low"
     if evaluate == ["1"] and "x" not in [value for _, value in changes] and level(SLOT) == "0":
         return "held"
+
+    # A fall just before CLK falls reaches Y only after its path delay, so
+    # the X may first show in the precharge; it must then last until Y falls.
     unknown = [time for time, value in changes if value == "x"]
-    if evaluate and unknown and unknown[0] > RISE + min(fall, 0) and level(RISE + HIGH) == "x" \
-            and level(SLOT) == "0":
+    if unknown and unknown[0] > RISE + min(fall, 0) and level(SLOT) == "0" \
+            and [value for time, value in changes if time >= unknown[0]] == ["x", "0"]:
         return "x"
     return f"changes {changes}"
 
@@ -260,6 +276,8 @@ def test_windows_give_both_outcomes():
             outcomes[case.values[2]].add(case.values[4])
     assert outcomes["0.3 before fall"] == {"held", "x"}
     assert {"held", "x"} <= outcomes["hold inside"] | outcomes["hold outside"]
+    assert outcomes["false row, 0.3 before fall"] == {"low", "x"}
+    assert {"low", "x"} <= outcomes["false row, hold inside"] | outcomes["false row, hold outside"]
 
 
 # ----------------------------------------------------------------------

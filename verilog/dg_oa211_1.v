@@ -25,10 +25,14 @@ module dg_oa211_1 (A, B, C, D, CLK, Y);
   localparam real HOLD_C  = -0.3510;
   localparam real HOLD_D  = -0.3750;
 
+  // An unknown evaluate stays unknown until Y would have fallen, so that
+  // its X outlasts the path delay of a fall just before CLK falls.
+  localparam real CLEAR = 0.2681;
+
   reg     state;
   reg     clock, seen_A, seen_B, seen_C, seen_D, seen_notifier;
   reg     late, violated;
-  integer phase;
+  integer phase, cleared;
   integer settled_A, settled_B, settled_C, settled_D;
   integer expired_A, expired_B, expired_C, expired_D;
 
@@ -39,6 +43,7 @@ module dg_oa211_1 (A, B, C, D, CLK, Y);
 
   initial begin
     phase     = 0;
+    cleared   = 0;
     settled_A = 0;
     settled_B = 0;
     settled_C = 0;
@@ -49,7 +54,7 @@ module dg_oa211_1 (A, B, C, D, CLK, Y);
     expired_D = 0;
   end
 
-  always @(A or B or C or D or CLK or notifier or expired_A or expired_B or expired_C or expired_D) begin
+  always @(A or B or C or D or CLK or notifier or cleared or expired_A or expired_B or expired_C or expired_D) begin
 
     // Clock edges
     if (CLK !== clock) begin
@@ -61,6 +66,8 @@ module dg_oa211_1 (A, B, C, D, CLK, Y);
         settled_C <= #(-SETUP_C) phase;
         settled_D <= #(-SETUP_D) phase;
       end
+      else if (CLK === 1'b0 && state === 1'bx)
+        cleared <= #(CLEAR) phase;
       else if (CLK === 1'b0)
         state = 1'b0;
       else if (state !== 1'b0 || (A & (B | C) & D) !== 1'b0)
@@ -69,10 +76,20 @@ module dg_oa211_1 (A, B, C, D, CLK, Y);
 
     // Inputs during evaluate. A fall that turns the network false inside
     // every fallen pin's setup takes the evaluate back. Any later fall
-    // keeps Y high until that pin's hold runs out.
+    // keeps Y high until that pin's hold runs out. A fall of a false
+    // row after its setup is timed by the same hold.
     else if (CLK === 1'b1) begin
-      if (state === 1'b0)
+      if (state === 1'b0) begin
         state = A & (B | C) & D;
+        if (seen_A === 1'b1 && A === 1'b0 && settled_A == phase)
+          expired_A <= #(-HOLD_A) phase;
+        if (seen_B === 1'b1 && B === 1'b0 && settled_B == phase)
+          expired_B <= #(-HOLD_B) phase;
+        if (seen_C === 1'b1 && C === 1'b0 && settled_C == phase)
+          expired_C <= #(-HOLD_C) phase;
+        if (seen_D === 1'b1 && D === 1'b0 && settled_D == phase)
+          expired_D <= #(-HOLD_D) phase;
+      end
       else if (state === 1'b1 && (A & (B | C) & D) !== 1'b1) begin
         late = 1'b0;
         violated = (A & (B | C) & D) !== 1'b0;
@@ -103,9 +120,11 @@ module dg_oa211_1 (A, B, C, D, CLK, Y);
     else if (CLK !== 1'b0 && (state !== 1'b0 || (A & (B | C) & D) !== 1'b0))
       state = 1'bx;
 
-    // Holds run out and timing-check violations
+    // Holds run out, unknown evaluates end and timing-check violations
     if (CLK === 1'b1 && (expired_A == phase || expired_B == phase || expired_C == phase || expired_D == phase))
       state = 1'bx;
+    if (CLK === 1'b0 && cleared == phase)
+      state = 1'b0;
     if (notifier !== seen_notifier)
       state = 1'bx;
 

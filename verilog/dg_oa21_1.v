@@ -18,16 +18,18 @@ module dg_oa21_1 (A, B, C, CLK, Y);
   localparam real SETUP_A =  0.1234;
   localparam real SETUP_B =  0.1234;
   localparam real SETUP_C = -0.0354;
-  localparam real HOLD_A  = -0.3520;
-  localparam real HOLD_B  = -0.3638;
   localparam real HOLD_C  = -0.3757;
+
+  // An unknown evaluate stays unknown until Y would have fallen, so that
+  // its X outlasts the path delay of a fall just before CLK falls.
+  localparam real CLEAR = 0.2564;
 
   reg     state;
   reg     clock, seen_A, seen_B, seen_C, seen_notifier;
   reg     late, violated;
-  integer phase;
+  integer phase, cleared;
   integer settled_A, settled_B, settled_C;
-  integer expired_A, expired_B, expired_C;
+  integer expired_C;
   integer fallen_A, fallen_B;
   integer aged_A, aged_B;
 
@@ -38,11 +40,10 @@ module dg_oa21_1 (A, B, C, CLK, Y);
 
   initial begin
     phase     = 0;
+    cleared   = 0;
     settled_A = 0;
     settled_B = 0;
     settled_C = 0;
-    expired_A = 0;
-    expired_B = 0;
     expired_C = 0;
     fallen_A  = 0;
     fallen_B  = 0;
@@ -50,7 +51,7 @@ module dg_oa21_1 (A, B, C, CLK, Y);
     aged_B    = 0;
   end
 
-  always @(A or B or C or CLK or notifier or expired_A or expired_B or expired_C) begin
+  always @(A or B or C or CLK or notifier or cleared or expired_C) begin
 
     // Falls that a positive setup counts back from the next CLK rise
     if (seen_A === 1'b1 && A === 1'b0) begin
@@ -75,6 +76,8 @@ module dg_oa21_1 (A, B, C, CLK, Y);
         settled_B = phase;
         settled_C <= #(-SETUP_C) phase;
       end
+      else if (CLK === 1'b0 && state === 1'bx)
+        cleared <= #(CLEAR) phase;
       else if (CLK === 1'b0)
         state = 1'b0;
       else if (state !== 1'b0 || ((A | B) & C) !== 1'b0)
@@ -83,20 +86,28 @@ module dg_oa21_1 (A, B, C, CLK, Y);
 
     // Inputs during evaluate. A fall that turns the network false inside
     // every fallen pin's setup takes the evaluate back. Any later fall
-    // keeps Y high until that pin's hold runs out.
+    // keeps Y high until that pin's hold runs out. A fall of a false
+    // row after its setup is timed by the same hold.
     else if (CLK === 1'b1) begin
-      if (state === 1'b0)
+      if (state === 1'b0) begin
         state = (A | B) & C;
+        if (seen_A === 1'b1 && A === 1'b0 && settled_A == phase)
+          state = 1'bx;
+        if (seen_B === 1'b1 && B === 1'b0 && settled_B == phase)
+          state = 1'bx;
+        if (seen_C === 1'b1 && C === 1'b0 && settled_C == phase)
+          expired_C <= #(-HOLD_C) phase;
+      end
       else if (state === 1'b1 && ((A | B) & C) !== 1'b1) begin
         late = 1'b0;
         violated = ((A | B) & C) !== 1'b0;
         if (seen_A === 1'b1 && A === 1'b0 && settled_A == phase) begin
           late = 1'b1;
-          expired_A <= #(-HOLD_A) phase;
+          violated = 1'b1;
         end
         if (seen_B === 1'b1 && B === 1'b0 && settled_B == phase) begin
           late = 1'b1;
-          expired_B <= #(-HOLD_B) phase;
+          violated = 1'b1;
         end
         if (seen_C === 1'b1 && C === 1'b0 && settled_C == phase) begin
           late = 1'b1;
@@ -113,9 +124,11 @@ module dg_oa21_1 (A, B, C, CLK, Y);
     else if (CLK !== 1'b0 && (state !== 1'b0 || ((A | B) & C) !== 1'b0))
       state = 1'bx;
 
-    // Holds run out and timing-check violations
-    if (CLK === 1'b1 && (expired_A == phase || expired_B == phase || expired_C == phase))
+    // Holds run out, unknown evaluates end and timing-check violations
+    if (CLK === 1'b1 && (expired_C == phase))
       state = 1'bx;
+    if (CLK === 1'b0 && cleared == phase)
+      state = 1'b0;
     if (notifier !== seen_notifier)
       state = 1'bx;
 
@@ -141,8 +154,8 @@ module dg_oa21_1 (A, B, C, CLK, Y);
     // Liberty puts the setup on the rising CLK edge and the hold on the
     // falling one, which a $setuphold cannot bind, and $setup and $hold
     // take no limit below zero, so one $nochange spans both.
-    $nochange(posedge CLK, negedge A,  0.1234, -0.3520, notifier);
-    $nochange(posedge CLK, negedge B,  0.1234, -0.3638, notifier);
+    $nochange(posedge CLK, negedge A,  0.1234,  0.0026, notifier);
+    $nochange(posedge CLK, negedge B,  0.1234,  0.0026, notifier);
     $nochange(posedge CLK, negedge C, -0.0354, -0.3757, notifier);
 
     $width(posedge CLK, 0.9375);

@@ -49,7 +49,7 @@ module and2_bench;
     A = 1;
     check(1'b0, "A high, B low");
     A = 0;
-    check(1'b0, "A falls while Y is 0");
+    check(1'bx, "A falls while Y is 0, inside its hold");
     CLK = 0;
     check(1'b0, "precharge");
 

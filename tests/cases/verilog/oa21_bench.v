@@ -53,7 +53,7 @@ module oa21_bench;
     C = 1;
     check(1'b0, "C high, group low");
     C = 0;
-    check(1'b0, "C falls while Y is 0");
+    check(1'bx, "C falls while Y is 0, inside its hold");
     CLK = 0;
     check(1'b0, "precharge");
 

@@ -145,7 +145,7 @@ Every logic slice assumes the inputs of a domino stage, in the rules of the foll
 | An input falls only while CLK is low, and settles before the setup time | setup is characterised with a whole parallel group falling together |
 | The CLK low phase lasts at least the characterised least width | a short precharge leaves X and `n1` partly charged |
 
-The Liberty and Verilog views carry these rules as a setup against CLK rising, a hold against CLK falling and least CLK pulse widths, as described in section 2.1.
+The Liberty and Verilog views carry these rules as a setup against CLK rising, a hold against CLK falling and least CLK pulse widths, as described in section 2.1. A negative hold lets an input fall before CLK falls, but no earlier than Y of a true row still evaluates and X of a false row stays at 0.9 VDD or above.
 
 ### 2.1 Timing views
 
@@ -231,7 +231,7 @@ The OA21 is the fastest of the three because its pull-down has two input devices
 
 Judging X in the setup moved the largest setups at 174 ps edges 61 to 88 ps earlier than a setup judged on Y alone (the AND3 at tt from -169.0 to -107.6 ps). With fast data edges and a slow CLK the setup of the OA21's A and B, falling together, becomes positive: 112.7 ps at tt and 273.1 ps at ss, at 18.6 ps data edges and 640.8 ps CLK edges. A slow CLK turns the foot on while the precharge device is still partly on, so X starts to fall before the inputs do. Two inputs falling fast in parallel also couple X down: in a run at tt with A and B falling 300 ps before CLK, X dipped to 0.92 VDD with 18.6 ps data edges and to 0.98 VDD with 174 ps edges.
 
-The CLK high width is long because the 1.2 um inverter PMOS must lift 108 fF to 0.95 VDD. A negative hold lets an input with a slow edge fall before CLK falls, provided that the high phase lasts at least its least width. With 18.6 ps edges the holds are close to zero or positive, and an input falls only as CLK falls or after it.
+The CLK high width is long because the 1.2 um inverter PMOS must lift 108 fF to 0.95 VDD. A negative hold is valid only where the high phase lasts at least its least width. Where the false row sets the hold (the table above), an input falls no more than 33 ps before CLK's reference.
 
 Sign-off re-simulates delays, slews, capacitances, leakage and energies, and it notes that it does not simulate the setup, hold and pulse widths of these cells. One point of each of those, and the energy of a whole cycle, is simulated again with straight ramps by `tests/test_second_simulation.py`. For the hold that is one point of the AND3's true row and one of the OA21's false row (A and B falling at 18.6 ps with 174 ps CLK edges), where X must stay at 0.9 VDD 20 ps after the hold and fall below it 40 ps before. `tests/test_characterise.py` checks the hold search with made-up bounds: X binding, the true row binding, X just at and just below its level, a narrow dip late in the phase where mid-phase passes, a dip found only at the true row's hold, and a row whose X never reaches its level, which must fail.
 

@@ -417,7 +417,7 @@ def _body(cell):
             lines.append(f"        settled_{pin} = phase;")
     lines += [
         "      end",
-        f"      else if ({CLOCK} === 1'b0 && state === 1'bx)",
+        f"      else if ({CLOCK} === 1'b0 && clock === 1'b1 && state === 1'bx)",
         "        cleared <= #(CLEAR) phase;",
         f"      else if ({CLOCK} === 1'b0)",
         "        state = 1'b0;",

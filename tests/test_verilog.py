@@ -240,8 +240,10 @@ def traces(models, tmp_path_factory):
     return found
 
 
-def seen(trace, slot, fall):
-    """What Y did in one slot: low, held or x, or its changes when none of those."""
+def seen(trace, slot, fall, row="true"):
+    """What Y did in one slot: low, held or x, or its changes when none of those.
+
+    In a true row Y must change in the evaluate before it is x."""
     start = slot * SLOT
     changes = [(time - start, level) for time, level in trace if start < time < start + SLOT]
 
@@ -255,10 +257,13 @@ def seen(trace, slot, fall):
         return "held"
 
     # A fall just before CLK falls reaches Y only after its path delay, so
-    # the X may first show in the precharge; it must then last until Y falls.
+    # the X may first show in the precharge; it must then last past CLK's
+    # fall until Y falls.
     unknown = [time for time, value in changes if value == "x"]
-    if unknown and unknown[0] > RISE + min(fall, 0) and level(SLOT) == "0" \
-            and [value for time, value in changes if time >= unknown[0]] == ["x", "0"]:
+    moved = bool(evaluate) or row != "true"
+    if moved and unknown and unknown[0] > RISE + min(fall, 0) \
+            and [value for time, value in changes if time >= unknown[0]] == ["x", "0"] \
+            and changes[-1][0] > RISE + HIGH:
         return "x"
     return f"changes {changes}"
 
@@ -266,7 +271,8 @@ def seen(trace, slot, fall):
 @pytest.mark.parametrize("cell, pin, name, fall, expected", cases())
 def test_liberty_window(traces, cell, pin, name, fall, expected):
     slot = CASES_BY_CELL[cell].index((pin, name, fall))
-    assert seen(traces[cell], slot, fall) == expected
+    row = "false" if name.startswith("false row") else "true"
+    assert seen(traces[cell], slot, fall, row) == expected
 
 
 def test_windows_give_both_outcomes():

@@ -60,7 +60,7 @@ module dg_and3_1 (A, B, C, CLK, Y);
         settled_B <= #(-SETUP_B) phase;
         settled_C <= #(-SETUP_C) phase;
       end
-      else if (CLK === 1'b0 && state === 1'bx)
+      else if (CLK === 1'b0 && clock === 1'b1 && state === 1'bx)
         cleared <= #(CLEAR) phase;
       else if (CLK === 1'b0)
         state = 1'b0;

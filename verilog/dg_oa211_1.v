@@ -66,7 +66,7 @@ module dg_oa211_1 (A, B, C, D, CLK, Y);
         settled_C <= #(-SETUP_C) phase;
         settled_D <= #(-SETUP_D) phase;
       end
-      else if (CLK === 1'b0 && state === 1'bx)
+      else if (CLK === 1'b0 && clock === 1'b1 && state === 1'bx)
         cleared <= #(CLEAR) phase;
       else if (CLK === 1'b0)
         state = 1'b0;

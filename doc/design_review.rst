@@ -393,3 +393,8 @@ The cases met while building the slices are listed in the following table.
      - serious
      - The hold keeps X of false rows at or above 0.9 VDD.
      - Rows ``*_droop_hold``.
+   * - D42
+     - Between and below the hold index points timing analysis read the OA21's hold far inside the high phase; A and B falling there drooped X by 0.159 VDD at ss.
+     - serious
+     - Hold tables on a 6-point index from 6 ps, each entry clear of its neighbours' false-row bounds, searched at 0.91 VDD.
+     - Rows ``*_droop_hold`` with their hold decks; fault ``oa21_hold_coarse_index``.

@@ -29,6 +29,10 @@ SLEWS            = [0.0186, 0.0966, 0.174, 0.3294, 0.6408]    # ns
 LOADS            = [0.001, 0.0234, 0.039, 0.0648, 0.108]      # pF
 CONSTRAINT_SLEWS = [0.0186, 0.174, 0.6408]                    # ns
 
+# The hold index starts below the fastest edge in the kit's own tables
+# (7.2 ps at tt) and is densest where X of a false row binds.
+HOLD_SLEWS       = [0.006, 0.0186, 0.04, 0.08, 0.174, 0.6408]  # ns
+
 STEPS           = 8        # bisection steps of every constraint
 TIME_STEP       = "5p"     # transient step of the tables, also its largest step
 CONSTRAINT_STEP = "10p"    # the same for constraint and pulse-width runs
@@ -37,6 +41,7 @@ FULL_LEVEL   = 0.95     # Y fully up at the end of the least high width, share o
 EVALUATED    = 0.9      # Y evaluated, share of VDD, within a tenth of its rail
 GLITCH_LEVEL = 0.1      # Y still low after a setup, share of VDD
 KEPT_LEVEL   = 0.9      # X still up after a setup or a false row's hold, share of VDD
+HOLD_GUARD   = 0.01     # share of VDD above KEPT_LEVEL that the hold search asks of X
 PRECHARGED   = 0.95     # X and precharged nodes after the low phase
 SETTLED      = 0.01     # Y at the end of an energy window, off its rail
 
@@ -272,6 +277,23 @@ def when(state, lead=""):
     return "&".join(terms)
 
 
+def latest_near(bounds, row, column):
+    """Latest bound at an index point and at the points next to it; None where none binds."""
+    if not bounds or len({len(line) for line in bounds}) != 1:
+        raise CharacteriseError("bounds must form a table of equal rows")
+    if not (0 <= row < len(bounds) and 0 <= column < len(bounds[0])):
+        raise CharacteriseError(f"index point ({row}, {column}) lies outside the bounds")
+    found = None
+    for line in bounds[max(row - 1, 0):row + 2]:
+        for value in line[max(column - 1, 0):column + 2]:
+            if value is None:
+                continue
+            if not math.isfinite(value):
+                raise CharacteriseError("a bound is not a number")
+            found = value if found is None else max(found, value)
+    return found
+
+
 def bisect(passes, low, high, steps=STEPS):
     """Least passing value between low and high, in a fixed count of steps."""
     if not passes(high):
@@ -299,12 +321,13 @@ class Edges:
     """Edge shape scaled to a slew by the kit's thresholds."""
 
     def __init__(self, points, levels):
-        self.times  = [point[0] for point in points]
-        self.shares = [point[1] for point in points]
-        self.lower  = levels["slew_lower_threshold_pct_rise"] / 100
+        self.times     = [point[0] for point in points]
+        self.shares    = [point[1] for point in points]
+        self.lower     = levels["slew_lower_threshold_pct_rise"] / 100
+        self.reference = levels["input_threshold_pct_rise"] / 100
         upper = levels["slew_upper_threshold_pct_rise"] / 100
-        self.unit   = self.time_at(upper) - self.time_at(self.lower)
-        self.middle = self.time_at(levels["input_threshold_pct_rise"] / 100)
+        self.unit      = self.time_at(upper) - self.time_at(self.lower)
+        self.middle    = self.time_at(self.reference)
 
     def time_at(self, share):
         pairs = list(zip(self.shares, self.times))
@@ -783,12 +806,12 @@ class Bench:
         found = [self.least_x(group, state, -width / 2, middle, middle, width) for group, state in candidates]
         return least(candidates, found, "hold-row")
 
-    def hold(self, pin, state, row, data_slew, clock_slew, width):
-        """Least time from CLK falling to the pin's fall that keeps a true row evaluating and X of a false row up.
+    def keeps_x(self, group, high, time, data_slew, clock_slew, width):
+        """X of the false row stays at the hold's level with the group falling at time."""
+        return self.least_x(group, high, time, data_slew, clock_slew, width) >= KEPT_LEVEL + HOLD_GUARD
 
-        CLK stays high for the least high width, in which Y reaches its full
-        level with the pin held. A pin that falls early leaves X partly
-        discharged, so Y rises more slowly and is cut short by CLK falling.
+    def false_bound(self, row, data_slew, clock_slew, width):
+        """Latest fall of a false row that takes X below the hold's level, bisected; None where none does.
 
         In the false row every high input falls at once. Their gate-drain
         capacitance pulls X down with only the keeper to restore it, so X
@@ -796,34 +819,71 @@ class Bench:
         X is lowest for a fall that overlaps the start of CLK's own falling
         edge, in a dip that can be narrower than the data edge, so a fall
         in mid-phase can pass where a later one fails. Falls are scanned
-        at a fixed count of points over that overlap, from the last that
-        reaches X down, with one more at the true row's hold, and the bound
-        is bisected inside the step after the latest failing fall."""
-        early = hold_timing(self.edges, data_slew, clock_slew, width)[0]
-
-        # At the bottom of the range the pin is low before CLK rises.
-        evaluated = bisect(lambda time: self.evaluates(pin, state, time, data_slew, clock_slew, width),
-                           -early, HOLD_LATE)
-        if row is None:
-            return evaluated
+        at a fixed count of points over that overlap, from the last, and
+        the bound is bisected inside the step after the latest failing fall."""
         group, high = row
-
-        def kept(time):
-            return self.least_x(group, high, time, data_slew, clock_slew, width) >= KEPT_LEVEL
-
         _, first, top = hold_window(self.edges, self.levels, data_slew, clock_slew, width)
-        bottom = max(first, evaluated)
-        falls = [top - (top - bottom) * index / HOLD_POINTS for index in range(1, HOLD_POINTS + 1)]
-        if bottom > evaluated:
-            falls.append(evaluated)
         later = top
-        for time in falls:
-            if time >= top:
-                break
-            if not kept(time):
-                return max(evaluated, bisect(kept, time, later, HOLD_FINE))
+        for index in range(1, HOLD_POINTS + 1):
+            time = top - (top - first) * index / HOLD_POINTS
+            if not self.keeps_x(group, high, time, data_slew, clock_slew, width):
+                return bisect(lambda moment: self.keeps_x(group, high, moment, data_slew, clock_slew, width),
+                              time, later, HOLD_FINE)
             later = time
-        return evaluated
+        return None
+
+    def hold(self, pin, state, row, data_slew, clock_slew, width, bound=None):
+        """Least time from CLK falling to the pin's fall that keeps a true row evaluating and X of a false row up.
+
+        CLK stays high for the least high width, in which Y reaches its full
+        level with the pin held. A pin that falls early leaves X partly
+        discharged, so Y rises more slowly and is cut short by CLK falling.
+        The bound is the latest false-row fall to keep clear of, from this
+        index point and the points next to it (hold_table). A fall before
+        the overlap that the false row's scan covers is tried once, at the
+        result, and bisected up to the overlap where X drops there."""
+        if bound is not None and self.evaluates(pin, state, bound, data_slew, clock_slew, width):
+            found = bound
+        else:
+            early = hold_timing(self.edges, data_slew, clock_slew, width)[0]
+
+            # At the bottom of the range the pin is low before CLK rises.
+            found = bisect(lambda time: self.evaluates(pin, state, time, data_slew, clock_slew, width),
+                           -early, HOLD_LATE)
+            if bound is not None:
+                found = max(found, bound)
+        if row is None:
+            return found
+        group, high = row
+        first = hold_window(self.edges, self.levels, data_slew, clock_slew, width)[1]
+        if found < first and not self.keeps_x(group, high, found, data_slew, clock_slew, width):
+            return bisect(lambda time: self.keeps_x(group, high, time, data_slew, clock_slew, width),
+                          found, first, HOLD_FINE)
+        return found
+
+    def hold_table(self, pin, state, row, high):
+        """Hold of the pin over the hold index, data slew by CLK slew, CLK high for its least width.
+
+        Timing analysis interpolates between index points, and the false
+        row's bound is not linear in either slew: it rises and then falls
+        with the data slew and stops binding past a slew that differs from
+        cell to cell. Each entry therefore keeps clear of the latest bound
+        at its own point and at the points next to it, so that every
+        interpolated hold lies at or after the bounds at the corners of
+        its square of the index."""
+        try:
+            widths = [liberty.lookup([CONSTRAINT_SLEWS], high, [clock]) for clock in HOLD_SLEWS]
+        except ValueError as error:
+            raise CharacteriseError(f"least high widths: {error}") from error
+        if any(width <= 0 for width in widths):
+            raise CharacteriseError("a least high width read at a hold slew is not above zero")
+        bounds = [[self.false_bound(row, data, clock, width) if row else None
+                   for clock, width in zip(HOLD_SLEWS, widths)]
+                  for data in HOLD_SLEWS]
+        return [[self.hold(pin, state, row, data, clock, width, latest_near(bounds, data_index, clock_index))
+                 for clock_index, (clock, width) in enumerate(zip(HOLD_SLEWS, widths))]
+                for data_index, data in enumerate(HOLD_SLEWS)]
+
 
 # ----------------------------------------------------------------------
 # One cell at one corner
@@ -903,9 +963,7 @@ def characterise(cell, corner, netlist, folder, points=None, layout=None):
             setup = [[round(bench.setup(group, state, data, clock), 6) for clock in CONSTRAINT_SLEWS]
                      for data in CONSTRAINT_SLEWS]
             row = bench.pick_hold_row(pin, high[1])
-            hold = [[round(bench.hold(pin, side_states[pin], row, data, clock, width), 6)
-                     for clock, width in zip(CONSTRAINT_SLEWS, high)]
-                    for data in CONSTRAINT_SLEWS]
+            hold = [[round(value, 6) for value in line] for line in bench.hold_table(pin, side_states[pin], row, high)]
             held = when(side_states[pin])
             if row is not None:
                 held += f"; X kept at {when(row[1])} ({' '.join(row[0])} falling)"
@@ -927,7 +985,8 @@ def characterise(cell, corner, netlist, folder, points=None, layout=None):
         "function":       function(cell),
         "inputs":         cell.inputs + ["CLK"],
         "output":         "Y",
-        "index":          {"slew_ns": SLEWS, "load_pf": LOADS, "constraint_slew_ns": CONSTRAINT_SLEWS},
+        "index":          {"slew_ns": SLEWS, "load_pf": LOADS, "constraint_slew_ns": CONSTRAINT_SLEWS,
+                           "hold_slew_ns": HOLD_SLEWS},
         "capacitance_pf": capacitance,
         "arcs":           arcs,
         "constraints":    constraints,

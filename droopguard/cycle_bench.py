@@ -5,7 +5,7 @@
 
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy
@@ -133,6 +133,11 @@ class Timeline:
         return self.crossing(self.edges.lower, True, "falls below its lower slew threshold between the evaluates")
 
     @property
+    def evaluate_reference(self):
+        """CLK falling again through its reference."""
+        return self.crossing(self.edges.reference, False, "falls through its reference after the second evaluate")
+
+    @property
     def evaluate_end(self):
         """CLK falling again through the upper slew threshold."""
         return self.crossing(1 - self.edges.lower, False, "rises above its upper slew threshold in the second evaluate")
@@ -224,6 +229,7 @@ class Deck:
     probes:   list
     timeline: Timeline
     vdd:      float
+    notes:    dict = field(default_factory=dict)    # instance: what sets its inputs
 
     def vectors(self):
         return vectors(self.probes)

@@ -32,41 +32,85 @@ SOURCES = {"set": "high", "late": "late"}
 # Hold times from Liberty
 # ----------------------------------------------------------------------
 
+# Slews of the hold decks, between the points of the hold index (ns),
+# and the falls after each hold up to CLK's fall (ps, from CLK's
+# reference).
+CLOCK_SLEWS = (0.0186, 0.028)
+DATA_SLEWS  = (0.013, 0.022, 0.03, 0.045, 0.07, 0.1)
+LATER       = (0, -5, -10, -15, -20, -30, -40, -60, -80, -100, -150, -200, -300, -400)
+
+
 @dataclass(frozen=True)
 class Holds:
-    """Liberty hold of every input at the fastest data edge and one CLK slew, in ns."""
-    data_slew: float
-    times:     dict
+    """Each input's hold_falling table, as ([data slews, CLK slews], values), in ns."""
+    tables: dict
+
+    def first_slew(self, pin):
+        """The first data slew of a pin's table."""
+        if pin not in self.tables:
+            raise BenchError(f"no hold table of pin {pin}")
+        return self.tables[pin][0][0][0]
+
+    def at(self, pin, data_slew, clock_slew):
+        """A pin's hold as timing analysis reads it, between and beyond the index points."""
+        if pin not in self.tables:
+            raise BenchError(f"no hold table of pin {pin}")
+        indices, values = self.tables[pin]
+        try:
+            return liberty.lookup(indices, values, [data_slew, clock_slew])
+        except ValueError as error:
+            raise BenchError(f"pin {pin} hold table: {error}") from error
 
 
-def hold_times(library, cell, path, clock_slew):
-    """Each input's hold_falling entry at the first data slew of its table and the given CLK slew."""
-    data_slew, times = None, {}
+def hold_tables(library, cell, path):
+    """Each input's hold_falling table."""
+    tables = {}
     for pin in cell.inputs:
         data, clock, values = setup_bench.constraint_table(library, cell.name, pin, path, "hold_falling")
-        column = [index for index, slew in enumerate(clock) if math.isclose(slew, clock_slew, rel_tol=1e-6)]
-        if not column:
-            raise BenchError(f"{path}: {cell.name} pin {pin} has no hold at a CLK slew of {clock_slew:g} ns")
-        if data_slew is not None and not math.isclose(data[0], data_slew, rel_tol=1e-6):
-            raise BenchError(f"{path}: {cell.name} hold tables start at different data slews")
-        data_slew = data[0]
-        value = values[0][column[0]]
-        if not math.isfinite(value):
-            raise BenchError(f"{path}: {cell.name} pin {pin} hold is not a number")
-        times[pin] = value
-    return Holds(data_slew, times)
+        for row in values:
+            if not all(math.isfinite(value) for value in row):
+                raise BenchError(f"{path}: {cell.name} pin {pin} hold is not a number")
+        tables[pin] = ([data, clock], values)
+    return Holds(tables)
+
+
+def falls(holds, pins, data_slew, clock_slew):
+    """Fall times (ns from CLK's reference) of pins falling together: at their latest hold, then later ones."""
+    start = max(holds.at(pin, data_slew, clock_slew) for pin in pins)
+    return [start] + [later / 1000 for later in LATER if start < later / 1000]
+
+
+def least_widths(groups, clock_slew):
+    """Least high and low widths at a CLK slew, as timing analysis reads the min_pulse_width tables."""
+    slews = [group.slew for group in groups]
+    try:
+        high = liberty.lookup([slews], [group.high for group in groups], [clock_slew])
+        low = liberty.lookup([slews], [group.low for group in groups], [clock_slew])
+    except ValueError as error:
+        raise BenchError(f"least widths: {error}") from error
+    if high <= 0 or low <= 0:
+        raise BenchError(f"least widths at a CLK slew of {clock_slew * 1000:g} ps are not above zero")
+    return high, low
 
 
 # ----------------------------------------------------------------------
-# Deck
+# Decks
 # ----------------------------------------------------------------------
+
+def hold_slice(cell, nets, row, tag, wiring, lines):
+    """One slice at the hold load: its instance and load lines, and its probe."""
+    probe = Probe(f"x{tag}", row, nets, f"y{tag}", HOLD, cycle_bench._farads(HOLD_LOAD))
+    lines.append(cycle_bench._instance(probe.name, cell, wiring, probe.output))
+    lines.append(f"C{tag}  {probe.output}  0  {probe.load}")
+    return probe
+
 
 def droop_deck(cell, nets, group, edges, vdd, header, corner, holds):
     """Every ground-isolating row in both timings after a true evaluate and a least precharge.
 
-    Each row is also run once at the smallest load with its high inputs
-    falling at their Liberty hold, which lies inside the high phase where
-    the hold is negative."""
+    Each row is also run once at the smallest load with each high input
+    falling at its Liberty hold at the first data slew of its hold table,
+    which lies inside the high phase where the hold is negative."""
     timeline = Timeline(group, edges, group.low)
     name = f"droop_{cell.name}_{group.index}"
     rows = patterns.ground_isolating(cell)
@@ -74,16 +118,17 @@ def droop_deck(cell, nets, group, edges, vdd, header, corner, holds):
     lines += [f"Vlate late  0  {timeline.late(vdd)}"]
     falling = [pin for pin in cell.inputs if any(row.level(pin) for row, _ in rows)]
     for pin in falling:
-        fall = timeline.second_fall + holds.times[pin]
+        slew = holds.first_slew(pin)
+        fall = timeline.second_fall + holds.at(pin, slew, group.slew)
         lines.append(f"Vhold_{pin.lower()} hold_{pin.lower()}  0  "
-                     f"{cycle_bench.train(edges, holds.data_slew, vdd, 1, [fall])}")
+                     f"{cycle_bench.train(edges, slew, vdd, 1, [fall])}  $ {slew * 1000:g} ps edge")
     lines += [
         "",
         "* set: the row's high inputs stay high, so the precharge reaches the joined nodes",
         "* late: the row's high inputs fall with CLK and rise just after it, so the joined",
         "* nodes start from the true evaluate before",
-        "* hold: as set, then each high input falls at its Liberty hold after CLK falls",
-        f"* ({holds.data_slew * 1000:g} ps edges, {HOLD_LOAD * 1000:g} fF on Y)",
+        "* hold: as set, then each high input falls at its Liberty hold after CLK falls,",
+        f"* on the first data slew of its table, {HOLD_LOAD * 1000:g} fF on Y",
     ]
     probes = []
     for size, load in enumerate(cycle_bench.LOADS):
@@ -95,15 +140,57 @@ def droop_deck(cell, nets, group, edges, vdd, header, corner, holds):
                 lines.append(cycle_bench._instance(probe.name, cell, wiring, probe.output))
                 lines.append(f"Cd{tag}  {probe.output}  0  {probe.load}")
                 probes.append(probe)
+    notes = {}
     for row, _ in rows:
-        tag = f"{row.tag}_{HOLD}"
-        probe = Probe(f"xd{tag}", row, nets, f"yd{tag}", HOLD, cycle_bench._farads(HOLD_LOAD))
         wiring = {pin: f"hold_{pin.lower()}" if level else "fall" for pin, level in row.state}
-        lines.append(cycle_bench._instance(probe.name, cell, wiring, probe.output))
-        lines.append(f"Cd{tag}  {probe.output}  0  {probe.load}")
+        probe = hold_slice(cell, nets, row, f"d{row.tag}_{HOLD}", wiring, lines)
         probes.append(probe)
+        slews = sorted({holds.first_slew(pin) for pin, level in row.state if level})
+        notes[probe.name] = (f"data {' and '.join(f'{slew * 1000:g}' for slew in slews)} ps, "
+                             f"CLK {group.slew * 1000:g} ps, each at its own hold")
     lines += cycle_bench._closing(probes, timeline)
-    return cycle_bench.Deck(name, "\n".join(lines), probes, timeline, vdd)
+    return cycle_bench.Deck(name, "\n".join(lines), probes, timeline, vdd, notes)
+
+
+def hold_deck(cell, nets, group, data_slew, edges, vdd, header, corner, holds):
+    """Every ground-isolating row with its high inputs falling at and after their Liberty hold, at one pair of slews.
+
+    The holds are read as timing analysis reads them, between and beyond
+    the index points. Each row's high inputs fall together at the latest
+    of their holds and at later times up to CLK's fall, and once more
+    each at its own hold where those differ."""
+    timeline = Timeline(group, edges, group.low)
+    name = f"hold_{cell.name}_{group.index}_{DATA_SLEWS.index(data_slew)}"
+    lines = cycle_bench._opening(name, cell, corner, timeline, vdd, header)
+    lines += [
+        "",
+        f"* Data edges of {data_slew * 1000:g} ps, {HOLD_LOAD * 1000:g} fF on Y. Each row as set in the droop",
+        "* decks, its high inputs falling after CLK's second fall by the time in the source's comment",
+    ]
+    probes, notes, sources = [], {}, {}
+
+    def source(fall):
+        key = round(fall, 6)
+        if key not in sources:
+            sources[key] = f"f{len(sources)}"
+            edge = cycle_bench.train(edges, data_slew, vdd, 1, [timeline.second_fall + fall])
+            lines.append(f"V{sources[key]} {sources[key]}  0  {edge}  $ {fall * 1000:.1f} ps")
+        return sources[key]
+
+    for row, _ in patterns.ground_isolating(cell):
+        high = [pin for pin, level in row.state if level]
+        own = {pin: holds.at(pin, data_slew, group.slew) for pin in high}
+        plans = [(f"together at {fall * 1000:.1f} ps", {pin: fall for pin in high})
+                 for fall in falls(holds, high, data_slew, group.slew)]
+        if len({round(value, 6) for value in own.values()}) > 1:
+            plans.append(("each at its own hold", own))
+        for number, (text, times) in enumerate(plans):
+            wiring = {pin: source(times[pin]) if level else "fall" for pin, level in row.state}
+            probe = hold_slice(cell, nets, row, f"h{row.tag}_{number}", wiring, lines)
+            probes.append(probe)
+            notes[probe.name] = f"data {data_slew * 1000:g} ps, CLK {group.slew * 1000:g} ps, {text}"
+    lines += cycle_bench._closing(probes, timeline)
+    return cycle_bench.Deck(name, "\n".join(lines), probes, timeline, vdd, notes)
 
 
 # ----------------------------------------------------------------------
@@ -121,17 +208,25 @@ class Measured:
     lowest: dict       # node: V when X is least in the evaluate
     droop:  float      # share of VDD, VDD less least X
     drop:   float      # share of VDD, X at the start less least X
+    note:   str = ""   # slews and fall times of a hold slice
 
 
 def measure(deck, waves):
-    """X and the internal nodes as the evaluate starts and when X is least, for every slice."""
+    """X and the internal nodes as the evaluate starts and when X is least, for every slice.
+
+    A hold slice is judged until CLK falls through its reference, as
+    the hold is defined; the others until CLK leaves its upper slew
+    threshold."""
     time = waves["time"]
-    begin, end = deck.timeline.precharge_end, deck.timeline.evaluate_end
-    inside = numpy.flatnonzero((time >= begin * 1e-9) & (time <= end * 1e-9))
-    if len(inside) == 0:
-        raise BenchError(f"{deck.name}: no time step inside the evaluate")
+    begin = deck.timeline.precharge_end
+    windows = {}
+    for role, end in ((HOLD, deck.timeline.evaluate_reference), (None, deck.timeline.evaluate_end)):
+        windows[role] = numpy.flatnonzero((time >= begin * 1e-9) & (time <= end * 1e-9))
+        if len(windows[role]) == 0:
+            raise BenchError(f"{deck.name}: no time step inside the evaluate")
     found = []
     for probe in deck.probes:
+        inside = windows[HOLD if probe.role == HOLD else None]
         traces = probe.traces(waves)
         dynamic = traces[probe.nets.dynamic]
         where = inside[int(numpy.argmin(dynamic[inside]))]
@@ -142,7 +237,8 @@ def measure(deck, waves):
             if not math.isfinite(value):
                 raise BenchError(f"{deck.name} {probe.name}: a level is not a number")
         found.append(Measured(deck.name, probe.name, probe.row.tag, probe.role, probe.load, start, lowest,
-                              (deck.vdd - least) / deck.vdd, (start[probe.nets.dynamic] - least) / deck.vdd))
+                              (deck.vdd - least) / deck.vdd, (start[probe.nets.dynamic] - least) / deck.vdd,
+                              deck.notes.get(probe.name, "")))
     return found
 
 
@@ -336,20 +432,26 @@ def study_rows(measured, sharings, vdd):
     return found
 
 
-def run(cell, nets, groups, edges, vdd, models, corner, netlist, folder, holds):
-    """Every droop deck of a cell at one corner, and the study of each row.
+def decks(cell, nets, groups, edges, vdd, header, corner, holds):
+    """The droop deck of each group, then the hold deck of each pair of hold-deck slews."""
+    found = [droop_deck(cell, nets, group, edges, vdd, header, corner, holds) for group in groups]
+    for index, clock_slew in enumerate(CLOCK_SLEWS):
+        high, low = least_widths(groups, clock_slew)
+        group = cycle_bench.Group(index, clock_slew, low, high)
+        found += [hold_deck(cell, nets, group, data_slew, edges, vdd, header, corner, holds)
+                  for data_slew in DATA_SLEWS]
+    return found
 
-    The holds are given by group index, one set per CLK slew."""
+
+def run(cell, nets, groups, edges, vdd, models, corner, netlist, folder, holds):
+    """Every droop and hold deck of a cell at one corner, and the study of each row."""
     folder = Path(folder)
     if not Path(netlist).is_file():
         raise BenchError(f"{netlist} is missing")
     text = Path(netlist).read_text()
     header = [*models, f".include {netlist}"]
     measured = []
-    for group in groups:
-        if group.index not in holds:
-            raise BenchError(f"{cell.name}: no hold times for the CLK slew of {group.slew:g} ns")
-        deck = droop_deck(cell, nets, group, edges, vdd, header, corner, holds[group.index])
+    for deck in decks(cell, nets, groups, edges, vdd, header, corner, holds):
         measured += measure(deck, cycle_bench.simulate(deck, folder / deck.name))
     try:
         with spice.Session(folder / "study", "study.log") as session:
@@ -373,7 +475,8 @@ def report(result, corner):
         lines.append(f"* {entry['row']} {entry['timing']}: {entry['droop_vdd']:.4f} "
                      f"{entry['formula_vdd']:.4f} {entry['balance_vdd']:.4f}")
     lines.append(f"* worst: {result.worst.deck} {result.worst.probe} row {result.worst.row} {result.worst.timing}")
-    lines.append(f"* worst at the hold: {result.hold.deck} {result.hold.probe} row {result.hold.row}")
+    lines.append(f"* worst at the hold: {result.hold.deck} {result.hold.probe} row {result.hold.row}, "
+                 f"{result.hold.note}")
     lines.append(f"droop_vdd = {result.worst.droop:.6g}")
     lines.append(f"hold_droop_vdd = {result.hold.droop:.6g}")
     return "\n".join(lines)
@@ -392,7 +495,7 @@ def main(argv=None):
             raise BenchError(f"{cell.name} has no ground-isolating row")
         groups, edges = cycle_bench.corner_setup(settings["SIGNOFF_CORNER"], cell)
         path, library = setup_bench.corner_library(settings["SIGNOFF_CORNER"], cell.name)
-        holds = {group.index: hold_times(library, cell, path, group.slew) for group in groups}
+        holds = hold_tables(library, cell, path)
         models = [f".include {settings['SIGNOFF_HEADER']}"]
         nets = cycle_bench.slice_nets(cell, cycle_bench.CDL / f"{cell.name}.cdl")
         result = run(cell, nets, groups, edges, settings["SIGNOFF_VDD"], models, settings["SIGNOFF_CORNER"],

@@ -94,6 +94,9 @@ def worst_rows(studies, cells, corners, key, fields):
     for name in cells:
         for corner in corners:
             item = studies[name, corner][key]
+            missing = [field for field in ["droop", "drop", "row", "deck", *fields] if field not in item]
+            if missing:
+                raise ReportError(f"{name} at {corner}: the {key} slice has no {', '.join(missing)}")
             rows.append([name, corner, share(item["droop"]), share(item["drop"]), item["row"],
                          *(item[field] for field in fields), item["deck"]])
     return rows
@@ -158,15 +161,23 @@ def write(run, config=CONFIG):
         "",
         "\"from start\" is the fall of X below its level as CLK rises, as a share of VDD.",
         "",
-        "Each row is also run at 1 fF in the set timing with its high inputs falling at their Liberty hold "
-        "at the fastest data edge, each at its own entry for the deck's CLK slew. Where the hold is negative "
-        "the falls lie inside the high phase and couple X down through the gate-drain capacitance of the "
-        f"falling devices. The limit is again {droop_bench.LIMIT:g} VDD. The following table gives the worst "
-        "such slice of each cell and corner.",
+        "Each row is also run at 1 fF in the set timing with its high inputs falling at their Liberty hold, "
+        "and the least X is taken until CLK falls through its reference, as the hold is defined. The droop "
+        "decks run each input at its own hold at the first data slew of its hold table and each CLK slew of "
+        "the pulse-width table. The hold decks run data slews of "
+        f"{', '.join(f'{slew * 1000:g}' for slew in droop_bench.DATA_SLEWS)} ps, between the "
+        "points of the hold index, with CLK slews of "
+        f"{' and '.join(f'{slew * 1000:g}' for slew in droop_bench.CLOCK_SLEWS)} ps and CLK high for the "
+        "least high width there; each hold is read as timing analysis interpolates or extrapolates the "
+        "table. A row's high inputs fall together at the latest of their holds and at later times up to "
+        "CLK's fall, and once more each at its own hold. Where the hold is negative the falls lie inside "
+        "the high phase and couple X down through the gate-drain capacitance of the falling devices. The "
+        f"limit is again {droop_bench.LIMIT:g} VDD. The following table gives the worst such slice of each "
+        "cell and corner.",
         "",
     ]
-    rows = worst_rows(studies, central, corners, "hold", [])
-    lines += simple_table(["cell", "corner", "droop", "from start", "row", "deck"], rows)
+    rows = worst_rows(studies, central, corners, "hold", ["note"])
+    lines += simple_table(["cell", "corner", "droop", "from start", "row", "slews and fall", "deck"], rows)
     lines += [
         "",
         "3. Formula beside each measured droop",

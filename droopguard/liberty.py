@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------
 
 import argparse
+import bisect
 import json
 import math
 import re
@@ -48,6 +49,7 @@ INDICES = {
     "slew":       "slew_ns",
     "load":       "load_pf",
     "constraint": "constraint_slew_ns",
+    "hold":       "hold_slew_ns",
 }
 
 NAME       = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
@@ -246,6 +248,41 @@ def table(group, library=None):
     return indices, values
 
 
+def _between(index, value):
+    """Position and weight of a value on an index, the end segments carried on past the ends."""
+    if len(index) < 2 or any(low >= high for low, high in zip(index, index[1:])):
+        raise ValueError("an index needs two or more strictly increasing points")
+    if not math.isfinite(value):
+        raise ValueError(f"{value} is not a number")
+    position = max(0, min(bisect.bisect_right(index, value) - 1, len(index) - 2))
+    low, high = index[position], index[position + 1]
+    return position, (value - low) / (high - low)
+
+
+def lookup(indices, values, point):
+    """Value of a table at a point, as timing analysis reads it.
+
+    OpenSTA interpolates linearly along each index and extrapolates the
+    end segments beyond the first and last points; it does not clamp."""
+    if len(point) != len(indices) or len(indices) not in (1, 2):
+        raise ValueError(f"a point of {len(point)} values on a table of {len(indices)} indices")
+    rows = values if len(indices) == 2 else [values]
+    if len(rows) != (len(indices[0]) if len(indices) == 2 else 1):
+        raise ValueError("values do not match the index")
+    if any(len(row) != len(indices[-1]) for row in rows):
+        raise ValueError("values do not match the index")
+    if any(not math.isfinite(entry) for row in rows for entry in row):
+        raise ValueError("a table entry is not a number")
+
+    # Along the last index, then along the first
+    column, weight = _between(indices[-1], point[-1])
+    line = [row[column] + weight * (row[column + 1] - row[column]) for row in rows]
+    if len(indices) == 1:
+        return line[0]
+    row, weight = _between(indices[0], point[0])
+    return line[row] + weight * (line[row + 1] - line[row])
+
+
 # ----------------------------------------------------------------------
 # Checked fields
 # ----------------------------------------------------------------------
@@ -427,7 +464,7 @@ def _arcs(fields, data, inputs, shape):
     return arcs
 
 
-def _constraints(fields, data, inputs, shape):
+def _constraints(fields, data, inputs, shapes):
     checks = {pin: {} for pin in inputs if pin != CLOCK}
     for where, entry in fields.entries(data, "constraints"):
         pin = fields.choice(entry, "pin", where, list(checks))
@@ -437,7 +474,7 @@ def _constraints(fields, data, inputs, shape):
             fields.fail(where, f"second {kind} check on {pin}")
         checks[pin][kind] = {
             "side_state": fields.text(entry, "side_state", where, COMMENT),
-            "tables":     _tables(fields, entry, where, ("rise_constraint", "fall_constraint"), shape),
+            "tables":     _tables(fields, entry, where, ("rise_constraint", "fall_constraint"), shapes[kind]),
         }
         if "fall_constraint" not in checks[pin][kind]["tables"]:
             fields.fail(f"{where}.fall_constraint", "missing")
@@ -554,7 +591,9 @@ def read(path, corner_name, cell=None):
                               for edge in ("rise", "fall")}
                         for pin in inputs},
         "arcs":        _arcs(fields, data, inputs, (sizes["slew"], sizes["load"])),
-        "constraints": _constraints(fields, data, inputs, (sizes["constraint"], sizes["constraint"])),
+        "constraints": _constraints(fields, data, inputs,
+                                    {"setup_rising": (sizes["constraint"], sizes["constraint"]),
+                                     "hold_falling": (sizes["hold"], sizes["hold"])}),
         "pulse_width": _pulse_width(fields, data, sizes["constraint"]),
         "leakage":     _leakage(fields, data, inputs + [output]),
         "power":       power,
@@ -619,12 +658,13 @@ class _Writer:
 
 
 def _templates(index):
-    slew, load, constraint = index["slew"], index["load"], index["constraint"]
+    slew, load, constraint, hold = index["slew"], index["load"], index["constraint"], index["hold"]
     names = {
         "delay":      f"delay_{len(slew)}x{len(load)}",
         "power":      f"power_{len(slew)}x{len(load)}",
         "passive":    f"passive_{len(slew)}",
         "constraint": f"constraint_{len(constraint)}x{len(constraint)}",
+        "hold":       f"hold_{len(hold)}x{len(hold)}",
         "pulse":      f"pulse_{len(constraint)}",
     }
     groups = [
@@ -635,6 +675,8 @@ def _templates(index):
         ("power_lut_template", names["passive"], ("input_transition_time",), (slew,)),
         ("lu_table_template", names["constraint"],
          ("constrained_pin_transition", "related_pin_transition"), (constraint, constraint)),
+        ("lu_table_template", names["hold"],
+         ("constrained_pin_transition", "related_pin_transition"), (hold, hold)),
         ("lu_table_template", names["pulse"], ("related_pin_transition",), (constraint,)),
     ]
     return names, groups
@@ -706,8 +748,9 @@ def _input_pin(writer, record, pin, names):
             writer.attribute("related_pin", f'"{CLOCK}"')
             writer.attribute("timing_type", kind)
             _side_state(writer, check)
+            template = "hold" if kind == "hold_falling" else "constraint"
             for name, values in check["tables"].items():
-                writer.table(name, names["constraint"], [index["constraint"]] * 2, values)
+                writer.table(name, names[template], [index[template]] * 2, values)
             writer.close()
 
     if pin in record["passive"]:

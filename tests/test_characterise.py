@@ -171,6 +171,11 @@ def test_least_picks_the_smallest_value_in_both_orders():
 class HoldBench:
     """Hold runs that pass by set bounds, standing in for the simulations."""
 
+    keeps_x     = characterise.Bench.keeps_x
+    false_bound = characterise.Bench.false_bound
+    hold        = characterise.Bench.hold
+    hold_table  = characterise.Bench.hold_table
+
     def __init__(self, cell, edges, evaluated, kept, dip=0.86):
         self.cell = cell
         self.edges = edges
@@ -179,30 +184,37 @@ class HoldBench:
         self.kept_from = kept          # ns, least fall time at which X stays up, or a function of time
         self.dip = dip
         self.calls = []
+        self.evaluations = []
 
     def evaluates(self, pin, state, time, *point):
+        self.evaluations.append(time)
         return time >= self.evaluated
 
     def least_x(self, group, state, time, *point):
         self.calls.append((tuple(group), tuple(sorted(state.items())), time, point))
         if callable(self.kept_from):
             return self.kept_from(time)
-        return 0.9 if time >= self.kept_from else self.dip
+        return HOLD_LEVEL if time >= self.kept_from else self.dip
 
 
-OA21_ROW = (["A", "B"], {"A": 1, "B": 1, "C": 0})
-WIDTH    = 0.86
-SLEW     = 0.174
+OA21_ROW   = (["A", "B"], {"A": 1, "B": 1, "C": 0})
+WIDTH      = 0.86
+SLEW       = 0.174
+HOLD_LEVEL = characterise.KEPT_LEVEL + characterise.HOLD_GUARD
 
 
-def hold_of(bench, row=OA21_ROW):
-    return characterise.Bench.hold(bench, "A", {"B": 0, "C": 1}, row, SLEW, SLEW, WIDTH)
+def bound_of(bench, row=OA21_ROW):
+    return characterise.Bench.false_bound(bench, row, SLEW, SLEW, WIDTH)
 
 
-def scan(edges, evaluated):
-    """First and last fall of the scan, and its step, for a true row's hold."""
+def hold_of(bench, row=OA21_ROW, bound=None):
+    return characterise.Bench.hold(bench, "A", {"B": 0, "C": 1}, row, SLEW, SLEW, WIDTH, bound)
+
+
+def scan(edges):
+    """First and last fall of the scan, and its step."""
     _, first, top = characterise.hold_window(edges, LEVELS, SLEW, SLEW, WIDTH)
-    return first, top, (top - max(first, evaluated)) / characterise.HOLD_POINTS
+    return first, top, (top - first) / characterise.HOLD_POINTS
 
 
 def test_hold_window_reaches_back_over_both_edges(edges):
@@ -214,57 +226,69 @@ def test_hold_window_reaches_back_over_both_edges(edges):
     assert first == pytest.approx(top - length - lead, abs=1e-9)
 
 
-def test_hold_is_set_by_x_of_the_false_row_where_that_binds(edges):
+def test_false_bound_is_the_latest_fall_that_takes_x_down(edges):
     bench = HoldBench(network("(A+B)*C", ["A", "B", "C"]), edges, evaluated=-0.48, kept=0.012)
-    _, _, step = scan(edges, -0.48)
-    assert 0.012 <= hold_of(bench) <= 0.012 + step / 2 ** characterise.HOLD_FINE
+    _, _, step = scan(edges)
+    assert 0.012 <= bound_of(bench) <= 0.012 + step / 2 ** characterise.HOLD_FINE
     assert all(call[:2] == (("A", "B"), (("A", 1), ("B", 1), ("C", 0))) for call in bench.calls)
 
 
-def test_hold_is_set_by_the_true_row_where_x_stays_up(edges):
-    cell = network("(A+B)*C", ["A", "B", "C"])
-    bench = HoldBench(cell, edges, evaluated=-0.2, kept=-1.0)
-    found = hold_of(bench)
-    early = characterise.hold_timing(edges, SLEW, SLEW, WIDTH)[0]
-    assert -0.2 <= found <= -0.2 + (characterise.HOLD_LATE + early) / 2 ** characterise.STEPS
-
-    # The scan's points, from the last fall that reaches X down to the true row's hold
-    _, top, step = scan(edges, found)
+def test_false_bound_is_none_where_x_stays_up_over_the_scan(edges):
+    bench = HoldBench(network("(A+B)*C", ["A", "B", "C"]), edges, evaluated=-0.2, kept=-1.0)
+    assert bound_of(bench) is None
+    first, top, step = scan(edges)
     times = [call[2] for call in bench.calls]
     assert times == pytest.approx([top - index * step for index in range(1, characterise.HOLD_POINTS + 1)])
-    assert times[-1] == pytest.approx(found)
-    assert hold_of(HoldBench(cell, edges, evaluated=-0.2, kept=0.0), row=None) == found
+    assert times[-1] == pytest.approx(first)
 
 
-def test_x_just_at_its_level_passes_and_just_below_fails(edges):
+def test_x_just_at_the_hold_level_passes_and_just_below_fails(edges):
     cell = network("(A+B)*C", ["A", "B", "C"])
-    level = characterise.KEPT_LEVEL
-    assert hold_of(HoldBench(cell, edges, evaluated=-0.2, kept=lambda time: level)) < 0
-    below = HoldBench(cell, edges, evaluated=-0.2, kept=lambda time: level if time > 0.1 else level - 1e-4)
-    _, _, step = scan(edges, -0.2)
-    assert 0.1 < hold_of(below) <= 0.1 + step / 2 ** characterise.HOLD_FINE
+    assert bound_of(HoldBench(cell, edges, evaluated=-0.2, kept=lambda time: HOLD_LEVEL)) is None
+    below = HoldBench(cell, edges, evaluated=-0.2, kept=lambda time: HOLD_LEVEL if time > 0.1 else HOLD_LEVEL - 1e-4)
+    _, _, step = scan(edges)
+    assert 0.1 < bound_of(below) <= 0.1 + step / 2 ** characterise.HOLD_FINE
+
+    # The guard lies above the setup's level: X at that level fails the hold.
+    assert characterise.HOLD_GUARD > 0
+    plain = HoldBench(cell, edges, evaluated=-0.2, kept=lambda time: characterise.KEPT_LEVEL if time < 0.1 else 1.0)
+    assert bound_of(plain) is not None
 
 
 def test_a_dip_late_in_the_phase_binds_where_mid_phase_passes(edges):
     cell = network("(A+B)*C", ["A", "B", "C"])
     bench = HoldBench(cell, edges, evaluated=-0.6, kept=lambda time: 0.86 if -0.13 <= time < -0.07 else 0.95)
-    _, _, step = scan(edges, -0.6)
-    assert -0.07 <= hold_of(bench) <= -0.07 + step / 2 ** characterise.HOLD_FINE
+    _, _, step = scan(edges)
+    assert -0.07 <= bound_of(bench) <= -0.07 + step / 2 ** characterise.HOLD_FINE
     assert -0.6 / 2 not in [call[2] for call in bench.calls]
-
-
-def test_a_dip_before_the_scan_is_found_at_the_true_rows_hold(edges):
-    cell = network("(A+B)*C", ["A", "B", "C"])
-    bench = HoldBench(cell, edges, evaluated=-0.7, kept=lambda time: 0.86 if -0.75 <= time < -0.6 else 0.95)
-    first, _, _ = scan(edges, -0.7)
-    assert first > -0.7
-    assert -0.6 <= hold_of(bench) <= -0.6 + (first + 0.7) / 2 ** characterise.HOLD_FINE
 
 
 def test_x_that_never_reaches_its_level_fails(edges):
     bench = HoldBench(network("(A+B)*C", ["A", "B", "C"]), edges, evaluated=-0.2, kept=lambda time: 0.86)
     with pytest.raises(characterise.CharacteriseError, match="top of the range"):
-        hold_of(bench)
+        bound_of(bench)
+
+
+def test_hold_is_the_bound_where_the_true_row_evaluates_there(edges):
+    bench = HoldBench(network("(A+B)*C", ["A", "B", "C"]), edges, evaluated=-0.48, kept=-1.0)
+    assert hold_of(bench, bound=0.012) == 0.012
+    assert bench.evaluations == [0.012] and bench.calls == []
+
+
+def test_hold_is_the_true_rows_where_it_is_later_than_the_bound(edges):
+    bench = HoldBench(network("(A+B)*C", ["A", "B", "C"]), edges, evaluated=-0.2, kept=-1.0)
+    early = characterise.hold_timing(edges, SLEW, SLEW, WIDTH)[0]
+    found = hold_of(bench, bound=-0.3)
+    assert -0.2 <= found <= -0.2 + (characterise.HOLD_LATE + early) / 2 ** characterise.STEPS
+    assert hold_of(HoldBench(bench.cell, edges, evaluated=-0.2, kept=-1.0), row=None) == found
+
+
+def test_a_dip_before_the_scan_is_found_at_the_true_rows_hold(edges):
+    cell = network("(A+B)*C", ["A", "B", "C"])
+    bench = HoldBench(cell, edges, evaluated=-0.7, kept=lambda time: 0.86 if -0.75 <= time < -0.6 else 0.95)
+    first, _, _ = scan(edges)
+    assert first > -0.7
+    assert -0.6 <= hold_of(bench) <= -0.6 + (first + 0.7) / 2 ** characterise.HOLD_FINE
 
 
 def test_hold_row_takes_the_lowest_x_in_both_orders(edges):
@@ -276,6 +300,76 @@ def test_hold_row_takes_the_lowest_x_in_both_orders(edges):
         chosen = characterise.Bench.pick_hold_row(bench, "A", WIDTH)
         assert chosen[0] == (["A", "B"] if both < alone else ["A"])
     assert characterise.Bench.pick_hold_row(HoldBench(network("A+B", ["A", "B"]), edges, 0, 0), "A", WIDTH) is None
+
+
+# ----------------------------------------------------------------------
+# Hold table
+# ----------------------------------------------------------------------
+
+def test_latest_near_takes_the_latest_bound_of_a_point_and_its_neighbours():
+    bounds = [[None, 0.003, None],
+              [0.001, None, None],
+              [None, None, -0.02]]
+    assert characterise.latest_near(bounds, 0, 0) == 0.003
+    assert characterise.latest_near(bounds, 1, 1) == 0.003
+    assert characterise.latest_near(bounds, 2, 2) == -0.02
+    assert characterise.latest_near(bounds, 2, 0) == 0.001
+    assert characterise.latest_near([[None, None], [None, None]], 1, 1) is None
+
+    # Unequal values in both orders
+    assert characterise.latest_near([[0.001, 0.002]], 0, 0) == 0.002
+    assert characterise.latest_near([[0.002, 0.001]], 0, 0) == 0.002
+
+    # A point two steps away does not count.
+    assert characterise.latest_near([[0.004, None, None]], 0, 2) is None
+
+
+@pytest.mark.parametrize("bounds, point, text", [
+    ([[0.001, None], [None]],     (0, 0), "equal rows"),
+    ([],                          (0, 0), "equal rows"),
+    ([[0.001, None]],             (1, 0), "outside"),
+    ([[0.001, None]],             (0, -1), "outside"),
+    ([[float("nan"), None]],      (0, 1), "not a number"),
+])
+def test_latest_near_refuses_a_broken_table(bounds, point, text):
+    with pytest.raises(characterise.CharacteriseError, match=text):
+        characterise.latest_near(bounds, *point)
+
+
+def test_hold_table_keeps_each_entry_clear_of_the_bounds_next_to_it(edges, monkeypatch):
+    monkeypatch.setattr(characterise, "HOLD_SLEWS", [0.01, 0.02, 0.04])
+    monkeypatch.setattr(characterise, "CONSTRAINT_SLEWS", [0.02, 0.04])
+    bounds = {(0.01, 0.01): 0.004, (0.02, 0.02): 0.001}
+    bench = HoldBench(network("(A+B)*C", ["A", "B", "C"]), edges, evaluated=-0.5, kept=-1.0)
+    widths = []
+
+    def false_bound(row, data, clock, width):
+        widths.append((clock, width))
+        return bounds.get((data, clock))
+
+    bench.false_bound = false_bound
+    bench.hold = lambda pin, state, row, data, clock, width, bound: -0.5 if bound is None else bound
+    table = characterise.Bench.hold_table(bench, "A", {"B": 0, "C": 1}, OA21_ROW, [0.8, 1.0])
+    assert table == [[0.004, 0.004, 0.001],
+                     [0.004, 0.004, 0.001],
+                     [0.001, 0.001, 0.001]]
+
+    # The least high width at each CLK slew, carried on below the pulse index
+    found = dict(widths)
+    assert sorted(found) == [0.01, 0.02, 0.04]
+    assert [found[clock] for clock in sorted(found)] == pytest.approx([0.7, 0.8, 1.0])
+
+    # A pin with no false row takes the true row's hold at every point.
+    bench.false_bound = lambda *point: pytest.fail("no false row to scan")
+    assert characterise.Bench.hold_table(bench, "A", {"B": 0, "C": 1}, None, [0.8, 1.0]) == [[-0.5] * 3] * 3
+
+
+def test_hold_table_refuses_a_width_below_zero_at_a_hold_slew(edges, monkeypatch):
+    monkeypatch.setattr(characterise, "HOLD_SLEWS", [0.01, 0.02, 0.04])
+    monkeypatch.setattr(characterise, "CONSTRAINT_SLEWS", [0.02, 0.04])
+    bench = HoldBench(network("(A+B)*C", ["A", "B", "C"]), edges, evaluated=-0.5, kept=-1.0)
+    with pytest.raises(characterise.CharacteriseError, match="not above zero"):
+        characterise.Bench.hold_table(bench, "A", {"B": 0, "C": 1}, OA21_ROW, [0.1, 1.0])
 
 
 def test_function_of_each_network():

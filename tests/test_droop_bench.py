@@ -3,6 +3,12 @@
 # Charge-sharing droop bench and its formula study.
 # ----------------------------------------------------------------------
 
+import os
+import re
+import shutil
+import subprocess
+
+import numpy
 import pytest
 
 from droopguard import characterise, cycle_bench, droop_bench, extracted, liberty, patterns, spice, table
@@ -29,14 +35,20 @@ def sharing(high=1000, low=500, stop=0.7, coupled=200):
 # Deck
 # ----------------------------------------------------------------------
 
-def holds_of(cell, group):
-    return droop_bench.hold_times(liberty.parse(LIBERTY), cell, LIBERTY, group.slew)
+def holds_of(cell, path=LIBERTY):
+    return droop_bench.hold_tables(liberty.parse(path), cell, path)
+
+
+def flat_holds(times, index=(0.0186, 0.174)):
+    """Hold tables of one value each over a small index."""
+    return droop_bench.Holds({pin: ([list(index), list(index)], [[value] * len(index)] * len(index))
+                              for pin, value in times.items()})
 
 
 def test_deck_holds_every_ground_isolating_row_in_both_timings_and_at_the_hold(cells, groups, edges):
     cell = cells["dg_and3_1"]
     nets = cycle_bench.slice_nets(cell, ROOT / "cdl" / "dg_and3_1.cdl")
-    holds = droop_bench.Holds(0.0186, {"A": -0.35, "B": -0.30, "C": 0.02})
+    holds = flat_holds({"A": -0.35, "B": -0.30, "C": 0.02})
     deck = droop_bench.droop_deck(cell, nets, groups[0], edges, VDD, [], "tt", holds)
     rows = ("100", "101", "110")
     assert [(probe.row.tag, probe.role, probe.load) for probe in deck.probes] == [
@@ -47,24 +59,87 @@ def test_deck_holds_every_ground_isolating_row_in_both_timings_and_at_the_hold(c
     assert "xd110_hold  hold_a hold_b fall clk yd110_hold" in deck.text
     assert "xd101_hold  hold_a fall hold_c clk yd101_hold" in deck.text
     assert deck.timeline.low == groups[0].low
+    assert deck.notes["xd110_hold"] == f"data 18.6 ps, CLK {groups[0].slew * 1000:g} ps, each at its own hold"
 
     # Each high input falls at its own hold after the second CLK fall.
-    for pin, hold in holds.times.items():
+    for pin, hold in {"A": -0.35, "B": -0.30, "C": 0.02}.items():
         line = next(line for line in deck.text.splitlines() if line.startswith(f"Vhold_{pin.lower()} "))
-        expected = cycle_bench.train(edges, holds.data_slew, VDD, 1, [deck.timeline.second_fall + hold])
-        assert line.split(None, 3)[3] == expected
+        expected = cycle_bench.train(edges, 0.0186, VDD, 1, [deck.timeline.second_fall + hold])
+        assert line.split(None, 3)[3] == f"{expected}  $ 18.6 ps edge"
 
 
-def test_hold_times_are_read_at_the_fastest_data_edge(cells, groups):
+def test_hold_deck_falls_at_the_hold_and_later_up_to_clk(cells, groups, edges):
+    cell = cells["dg_and3_1"]
+    nets = cycle_bench.slice_nets(cell, ROOT / "cdl" / "dg_and3_1.cdl")
+    holds = flat_holds({"A": -0.012, "B": -0.031, "C": 0.004})
+    high, low = droop_bench.least_widths(groups, 0.028)
+    group = cycle_bench.Group(1, 0.028, low, high)
+    deck = droop_bench.hold_deck(cell, nets, group, 0.022, edges, VDD, [], "tt", holds)
+    assert deck.name == "hold_dg_and3_1_1_1"
+    assert deck.timeline.group.high == high and deck.timeline.low == low
+
+    # Row 110: A and B together from A's hold, then each at its own
+    notes = {name: text for name, text in deck.notes.items() if name.startswith("xh110_")}
+    assert list(notes.values()) == [
+        "data 22 ps, CLK 28 ps, together at -12.0 ps",
+        "data 22 ps, CLK 28 ps, together at 0.0 ps",
+        "data 22 ps, CLK 28 ps, together at -5.0 ps",
+        "data 22 ps, CLK 28 ps, together at -10.0 ps",
+        "data 22 ps, CLK 28 ps, each at its own hold",
+    ]
+
+    # Row 101: C's hold lies after CLK's fall, so only that fall
+    assert [text for name, text in deck.notes.items() if name.startswith("xh101_")] == [
+        "data 22 ps, CLK 28 ps, together at 4.0 ps", "data 22 ps, CLK 28 ps, each at its own hold"]
+    assert all(probe.role == droop_bench.HOLD and probe.load == "1f" for probe in deck.probes)
+
+    # One source per fall time, each a 22 ps edge after CLK's second fall
+    sources = {line.split()[1]: line for line in deck.text.splitlines() if line.startswith("Vf")}
+    wiring = next(line for line in deck.text.splitlines() if line.startswith("xh110_4 "))
+    a_source, b_source = wiring.split()[1:3]
+    assert sources[b_source].endswith("$ -31.0 ps")
+    expected = cycle_bench.train(edges, 0.022, VDD, 1, [deck.timeline.second_fall - 0.031])
+    assert sources[b_source].split(None, 3)[3] == f"{expected}  $ -31.0 ps"
+    assert sources[a_source].endswith("$ -12.0 ps")
+
+
+@pytest.mark.parametrize("start, expected", [
+    (-0.005,  [-0.005, 0.0]),              # at a later point, which is not repeated
+    (-0.0049, [-0.0049, 0.0]),
+    (-0.0051, [-0.0051, 0.0, -0.005]),     # just past it
+    (0.002,   [0.002]),                    # after CLK's fall
+])
+def test_falls_start_at_the_latest_hold(start, expected):
+    holds = flat_holds({"A": start, "B": start - 0.3})
+    for pins in (["A", "B"], ["B", "A"]):
+        assert droop_bench.falls(holds, pins, 0.05, 0.05) == pytest.approx(expected)
+
+
+def test_hold_between_and_below_the_index_points_against_a_hand_calculation():
+    holds = droop_bench.Holds({"A": ([[0.01, 0.03], [0.02, 0.06]], [[0.004, -0.010], [-0.020, -0.060]])})
+    # Halfway along both indices: the mean of the four corners
+    assert holds.at("A", 0.02, 0.04) == pytest.approx((0.004 - 0.010 - 0.020 - 0.060) / 4)
+    # Below the first data slew the first segment carries on: 0.004 + 0.25 * 0.024
+    assert holds.at("A", 0.005, 0.02) == pytest.approx(0.010)
+    # Past the last CLK slew: -0.060 - 0.5 * 0.040
+    assert holds.at("A", 0.03, 0.08) == pytest.approx(-0.080)
+    with pytest.raises(patterns.BenchError, match="no hold table of pin B"):
+        holds.at("B", 0.02, 0.04)
+    with pytest.raises(patterns.BenchError, match="not a number"):
+        holds.at("A", float("nan"), 0.04)
+
+
+def test_hold_tables_are_read_from_liberty(cells):
     cell = cells["dg_oa21_1"]
-    for group in groups:
-        found = holds_of(cell, group)
-        assert found.data_slew == characterise.CONSTRAINT_SLEWS[0]
-        assert sorted(found.times) == ["A", "B", "C"]
-        for pin, value in found.times.items():
-            data, clock, values = droop_bench.setup_bench.constraint_table(
-                liberty.parse(LIBERTY), cell.name, pin, LIBERTY, "hold_falling")
-            assert value == values[0][clock.index(group.slew)]
+    found = holds_of(cell)
+    assert sorted(found.tables) == ["A", "B", "C"]
+    for pin in cell.inputs:
+        data, clock, values = droop_bench.setup_bench.constraint_table(
+            liberty.parse(LIBERTY), cell.name, pin, LIBERTY, "hold_falling")
+        assert found.first_slew(pin) == data[0]
+        for row, data_slew in enumerate(data):
+            for column, clock_slew in enumerate(clock):
+                assert found.at(pin, data_slew, clock_slew) == pytest.approx(values[row][column], abs=1e-12)
 
 
 def case_cell():
@@ -79,21 +154,60 @@ def case_cell():
 def test_broken_hold_table_fails(case, text):
     path = SHARE / case
     with pytest.raises(patterns.BenchError, match=text):
-        droop_bench.hold_times(liberty.parse(path), case_cell(), path, 0.174)
+        droop_bench.hold_tables(liberty.parse(path), case_cell(), path)
 
 
-def test_clk_slew_off_the_index_fails(cells):
-    with pytest.raises(patterns.BenchError, match="no hold at a CLK slew of 0.2 ns"):
-        droop_bench.hold_times(liberty.parse(LIBERTY), cells["dg_oa21_1"], LIBERTY, 0.2)
+def test_each_input_falls_on_the_first_data_slew_of_its_own_table(cells, groups, edges):
+    path = SHARE / "split_hold.lib"
+    cell = table.Cell(name="dg_case_2", kind="domino", layout="", width=1, height=1, inputs=["A", "B"],
+                      network=table.parse_network("A*B"))
+    holds = droop_bench.hold_tables(liberty.parse(path), cell, path)
+    assert (holds.first_slew("A"), holds.first_slew("B")) == (0.006, 0.0186)
+    with pytest.raises(patterns.BenchError, match="no hold table of pin C"):
+        holds.first_slew("C")
+
+    # In the AND3's droop deck, A and B on their own slews
+    and3 = cells["dg_and3_1"]
+    nets = cycle_bench.slice_nets(and3, ROOT / "cdl" / "dg_and3_1.cdl")
+    split = droop_bench.Holds({"A": holds.tables["A"], "B": holds.tables["B"], "C": holds.tables["A"]})
+    deck = droop_bench.droop_deck(and3, nets, groups[0], edges, VDD, [], "tt", split)
+    for pin, slew in (("A", 0.006), ("B", 0.0186)):
+        line = next(line for line in deck.text.splitlines() if line.startswith(f"Vhold_{pin.lower()} "))
+        fall = deck.timeline.second_fall + split.at(pin, slew, groups[0].slew)
+        assert line.split(None, 3)[3] == f"{cycle_bench.train(edges, slew, VDD, 1, [fall])}  $ {slew * 1000:g} ps edge"
+    assert deck.notes["xd110_hold"] == f"data 6 and 18.6 ps, CLK {groups[0].slew * 1000:g} ps, each at its own hold"
 
 
-def test_group_without_hold_times_fails(cells, groups, edges, tmp_path):
+def test_least_widths_between_and_below_the_pulse_index(groups):
+    first, second = groups[0], groups[1]
+    high, low = droop_bench.least_widths(groups, (first.slew + second.slew) / 2)
+    assert high == pytest.approx((first.high + second.high) / 2)
+    assert low == pytest.approx((first.low + second.low) / 2)
+    share = 0.01 / (second.slew - first.slew)
+    below = droop_bench.least_widths(groups, first.slew - 0.01)
+    assert below == pytest.approx((first.high - share * (second.high - first.high),
+                                   first.low - share * (second.low - first.low)))
+    broken = [cycle_bench.Group(0, 0.02, 0.1, 0.1), cycle_bench.Group(1, 0.04, -0.1, 0.1)]
+    with pytest.raises(patterns.BenchError, match="not above zero"):
+        droop_bench.least_widths(broken, 0.05)
+
+
+def test_hold_slices_are_judged_until_clk_falls_through_its_reference(cells, groups, edges):
     cell = cells["dg_and3_1"]
     nets = cycle_bench.slice_nets(cell, ROOT / "cdl" / "dg_and3_1.cdl")
-    netlist = tmp_path / "cell.spice"
-    netlist.write_text("* stand-in\n")
-    with pytest.raises(patterns.BenchError, match="no hold times"):
-        droop_bench.run(cell, nets, groups, edges, VDD, [], "tt", netlist, tmp_path, {})
+    deck = droop_bench.droop_deck(cell, nets, groups[0], edges, VDD, [], "tt", flat_holds({"A": 0, "B": 0, "C": 0}))
+    timeline = deck.timeline
+    assert timeline.evaluate_end < timeline.evaluate_reference == pytest.approx(timeline.second_fall, abs=1e-9)
+
+    # X dips between CLK's upper slew threshold and its reference.
+    time = numpy.linspace(0, timeline.stop, 4001) * 1e-9
+    dip = (time > (timeline.evaluate_end + 0.002) * 1e-9) & (time < (timeline.evaluate_reference - 0.002) * 1e-9)
+    waves = {"time": time, **{name: numpy.full(time.shape, VDD) for name in deck.vectors()}}
+    for probe in deck.probes:
+        waves[probe.vector(probe.nets.dynamic)] = numpy.where(dip, 0.8 * VDD, VDD)
+    found = droop_bench.measure(deck, waves)
+    assert {item.timing for item in found if item.droop == pytest.approx(0.2)} == {droop_bench.HOLD}
+    assert {item.timing for item in found if item.droop == pytest.approx(0.0)} == set(droop_bench.TIMINGS)
 
 
 # ----------------------------------------------------------------------
@@ -186,7 +300,7 @@ def test_netlist_of_another_cell_fails():
 def test_missing_netlist_fails(cells, groups, edges, tmp_path):
     cell = cells["dg_and3_1"]
     nets = cycle_bench.slice_nets(cell, ROOT / "cdl" / "dg_and3_1.cdl")
-    holds = {group.index: holds_of(cell, group) for group in groups}
+    holds = holds_of(cell)
     with pytest.raises(patterns.BenchError, match="is missing"):
         droop_bench.run(cell, nets, groups, edges, VDD, [], "tt", tmp_path / "absent.spice", tmp_path, holds)
 
@@ -233,16 +347,18 @@ def test_command_outside_signoff_fails(monkeypatch, capsys):
 
 
 # ----------------------------------------------------------------------
-# Bench on the AND3 extraction at tt, about 20 s
+# Bench on the AND3 extraction at tt, one pair of hold-deck slews, about 40 s
 # ----------------------------------------------------------------------
 
-def test_and3_at_tt_agrees_with_ngspice_measures(cells, built, groups, edges, tmp_path):
+def test_and3_at_tt_agrees_with_ngspice_measures(cells, built, groups, edges, tmp_path, monkeypatch):
     """The worst slices at tt meet the limit, and ngspice's own MIN gives the same least X."""
+    monkeypatch.setattr(droop_bench, "CLOCK_SLEWS", (0.028,))
+    monkeypatch.setattr(droop_bench, "DATA_SLEWS", (0.022,))
     cell = cells["dg_and3_1"]
     nets = cycle_bench.slice_nets(cell, ROOT / "cdl" / "dg_and3_1.cdl")
     netlist = built("build/extracted/dg_and3_1.spice")
     models = spice.header("tt", 25, VDD)
-    holds = {group.index: holds_of(cell, group) for group in groups}
+    holds = holds_of(cell)
     result = droop_bench.run(cell, nets, groups, edges, VDD, models, "tt", netlist, tmp_path, holds)
     assert 0 < result.worst.droop <= droop_bench.LIMIT
     assert 0 < result.hold.droop <= droop_bench.LIMIT
@@ -251,13 +367,52 @@ def test_and3_at_tt_agrees_with_ngspice_measures(cells, built, groups, edges, tm
         (tag, timing) for tag in ("100", "101", "110") for timing in ("set", "late")}
 
     # The worst slices' decks again in batch, with a MIN measure
+    decks = {deck.name: deck for deck in droop_bench.decks(cell, nets, groups, edges, VDD,
+                                                          [*models, f".include {netlist}"], "tt", holds)}
+    assert len(decks) == len(groups) + 1
     for worst in (result.worst, result.hold):
-        group = groups[int(worst.deck.rsplit("_", 1)[1])]
-        deck = droop_bench.droop_deck(cell, nets, group, edges, VDD, [*models, f".include {netlist}"], "tt",
-                                      holds[group.index])
-        start, stop = deck.timeline.precharge_end, deck.timeline.evaluate_end
+        deck = decks[worst.deck]
+        start = deck.timeline.precharge_end
+        stop = deck.timeline.evaluate_reference if worst.timing == droop_bench.HOLD else deck.timeline.evaluate_end
         measures = [f".meas tran x_least MIN v({worst.probe}.x) FROM={start:.6f}n TO={stop:.6f}n"]
         path = tmp_path / f"droop_meas_{worst.timing}.sp"
         path.write_text(deck.text.replace("\n.end\n", "\n" + "\n".join(measures) + "\n.end\n"))
         found = spice.run_deck(path, tmp_path / f"droop_meas_{worst.timing}", ["x_least"])
         assert 1 - found["x_least"] / VDD == pytest.approx(worst.droop, abs=2e-3)
+
+
+# ----------------------------------------------------------------------
+# Holds read by OpenSTA
+# ----------------------------------------------------------------------
+
+STA_HOLD = CASES / "sta_hold"
+HOLD_LIB = ROOT / "lib" / "droopguard_ss_1p08V_125C.lib"
+LIBRARY  = re.compile(r"^\s*(-?[\d.]+)\s+[-\d.]+\s+library hold time$", re.M)
+
+
+def sta_hold(data_slew, clock_slew):
+    """OpenSTA's library hold time of the OA21's A falling, in ns."""
+    program = shutil.which("sta")
+    if program is None:
+        pytest.fail("OpenSTA (sta) is not installed")
+    environment = {**os.environ, "DOMINO_LIBERTY": str(HOLD_LIB), "DESIGN": str(STA_HOLD / "hold.v"),
+                   "DATA_SLEW_NS": f"{data_slew:g}", "CLOCK_SLEW_NS": f"{clock_slew:g}"}
+    result = subprocess.run([program, "-no_init", "-exit", str(STA_HOLD / "hold.tcl")], cwd=ROOT,
+                            env=environment, capture_output=True, text=True, timeout=120)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert not re.search(r"^(Warning|Error)", output, re.M), output
+    assert "== end" in output, output
+    found = LIBRARY.findall(output)
+    assert len(found) == 1, output
+    return float(found[0])
+
+
+@pytest.mark.parametrize("data_slew, clock_slew", [
+    (0.022, 0.028),     # between index points on both axes
+    (0.003, 0.003),     # below the first point of both
+    (0.03,  0.7),       # past the last CLK slew
+])
+def test_hold_lookup_agrees_with_opensta(cells, data_slew, clock_slew):
+    holds = holds_of(cells["dg_oa21_1"], HOLD_LIB)
+    assert holds.at("A", data_slew, clock_slew) == pytest.approx(sta_hold(data_slew, clock_slew), abs=2e-6)

@@ -45,7 +45,8 @@ def test_report_of_a_run(tmp_path):
     assert "(signoff 1.6c, verdict OPEN)" in text
     found = rows(text)
     assert ("dg_oa211_1", "ss", "0.0306", "0.0000", "100", "late", "1f", "droop_dg_and3_1_0") in found
-    assert ("dg_oa211_1", "ss", "0.0747", "0.0742", "110", "droop_dg_and3_1_2") in found
+    assert ("dg_oa211_1", "ss", "0.0862", "0.0578", "110", "data", "6", "ps,", "CLK", "18.6", "ps,", "each", "at",
+            "its", "own", "hold", "droop_dg_and3_1_0") in found
     assert ("tt", "110", "late", "0.0306", "0.0000", "0.1843", "-0.1328", "7.78", "1.76", "2.02", "n2",
             "0.676") in found
     assert ("dg_and3_1", "tt", "sf_125C", "111", "24.19", "41.19", "6.81", "0.1051", "sf_125C") in found
@@ -86,6 +87,16 @@ def test_study_without_a_key_fails(tmp_path):
     folder = run_folder(tmp_path)
     (folder / "spec" / "droop_and3" / "ss" / "droop_study.json").write_text('{"cell": "dg_and3_1"}')
     with pytest.raises(droop_report.ReportError, match="no corner, vdd, worst, hold, study"):
+        droop_report.write(folder, CONFIG)
+
+
+def test_hold_slice_without_its_note_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    path = folder / "spec" / "droop_oa21" / "ss" / "droop_study.json"
+    study = json.loads(path.read_text())
+    del study["hold"]["note"]
+    path.write_text(json.dumps(study))
+    with pytest.raises(droop_report.ReportError, match="dg_oa21_1 at ss: the hold slice has no note"):
         droop_report.write(folder, CONFIG)
 
 

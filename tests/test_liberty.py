@@ -113,6 +113,52 @@ def test_broken_table_is_refused(tmp_path, text, fault):
         liberty.table(cell.groups[0])
 
 
+def test_hold_tables_take_their_own_index(tmp_path):
+    library = liberty.parse(liberty.write("tt", [CELL], RECORDS, tmp_path))
+    templates = {group.args[0] for group in library.all("lu_table_template")}
+    assert set(templates) >= {"constraint_3x3", "hold_4x4"}
+    (cell,) = library.all("cell")
+    pin = next(group for group in cell.all("pin") if group.args == ["A"])
+    tables = {timing.attributes["timing_type"]: timing.all("fall_constraint")[0] for timing in pin.all("timing")}
+    assert tables["hold_falling"].args == ["hold_4x4"] and tables["setup_rising"].args == ["constraint_3x3"]
+    indices, values = liberty.table(tables["hold_falling"], library)
+    assert indices == [[0.006, 0.0186, 0.174, 0.6408]] * 2
+    assert values[0] == [-0.01577, -0.01577, 0.01687, 0.11489]
+    assert liberty.table(tables["setup_rising"], library)[0] == [[0.0186, 0.174, 0.6408]] * 2
+
+
+# ----------------------------------------------------------------------
+# Table lookup
+# ----------------------------------------------------------------------
+
+def test_lookup_between_and_beyond_the_points_against_a_hand_calculation():
+    indices, values = [[1.0, 2.0, 4.0]], [10.0, 20.0, 0.0]
+    assert liberty.lookup(indices, values, [1.5]) == pytest.approx(15.0)
+    assert liberty.lookup(indices, values, [3.0]) == pytest.approx(10.0)
+    assert liberty.lookup(indices, values, [0.0]) == pytest.approx(0.0)       # first segment on
+    assert liberty.lookup(indices, values, [5.0]) == pytest.approx(-10.0)     # last segment on
+    assert liberty.lookup(indices, values, [2.0]) == 20.0
+
+    # Two indices: along the second, then the first
+    table = [[0.0, 10.0], [100.0, 110.0]]
+    assert liberty.lookup([[0.0, 1.0], [0.0, 2.0]], table, [0.25, 1.0]) == pytest.approx(30.0)
+    assert liberty.lookup([[0.0, 1.0], [0.0, 2.0]], table, [2.0, -2.0]) == pytest.approx(190.0)
+
+
+@pytest.mark.parametrize("indices, values, point, text", [
+    ([[1.0, 2.0]],             [1.0, 2.0, 3.0],       [1.5],       "do not match"),
+    ([[2.0, 1.0]],             [1.0, 2.0],            [1.5],       "strictly increasing"),
+    ([[1.0]],                  [1.0],                 [1.0],       "two or more"),
+    ([[1.0, 2.0]],             [1.0, float("nan")],   [1.5],       "not a number"),
+    ([[1.0, 2.0]],             [1.0, 2.0],            [float("nan")], "not a number"),
+    ([[1.0, 2.0]],             [1.0, 2.0],            [1.0, 1.0],  "a point of 2 values"),
+    ([[1.0, 2.0], [1.0, 2.0]], [[1.0, 2.0]],          [1.0, 1.0],  "do not match"),
+])
+def test_lookup_refuses_a_broken_table(indices, values, point, text):
+    with pytest.raises(ValueError, match=text):
+        liberty.lookup(indices, values, point)
+
+
 def test_small_leakage_is_kept(tmp_path):
     data = record()
     data["leakage"]["states"][0]["value_pw"] = 0.001
@@ -207,6 +253,17 @@ def negative_cell_leakage(data):
     return [data]
 
 
+def hold_on_the_setup_index(data):
+    hold = next(entry for entry in data["constraints"] if entry["timing_type"] == "hold_falling")
+    hold["fall_constraint"] = [row[1:] for row in hold["fall_constraint"][1:]]
+    return [data]
+
+
+def no_hold_index(data):
+    del data["index"]["hold_slew_ns"]
+    return [data]
+
+
 def no_defaults(data):
     del data["defaults"]
     return [data]
@@ -233,6 +290,8 @@ def unknown_default(data):
     (negative_leakage,            r"leakage\.states\[1\]\.value_pw: -63\.6 is not above zero"),
     (zero_leakage,                r"leakage\.states\[0\]\.value_pw: 0 is not above zero"),
     (negative_cell_leakage,       r"leakage\.cell_pw: -0\.01 is not above zero"),
+    (hold_on_the_setup_index,     r"constraints\[1\]\.fall_constraint: expected 4x4 values, found 3x3"),
+    (no_hold_index,               r"index\.hold_slew_ns: missing"),
     (no_defaults,                 r"defaults"),
     (missing_default,             r"defaults\.default_max_transition"),
     (unknown_default,             r"defaults\.default_wire_load_mode: is not a Liberty default"),

@@ -41,6 +41,16 @@ def values(group, kind):
     return liberty.table(table)[1]
 
 
+def entry(group, kind, data_slew, clock_slew):
+    """A constraint table's entry at an index point, found by its slews."""
+    (table,) = group.all(kind)
+    (data, clock), found = liberty.table(table, liberty.parse(LIBERTY))
+    for slew, index in ((data_slew, data), (clock_slew, clock)):
+        if slew not in index:
+            pytest.fail(f"{slew} ns is not a point of {index}")
+    return found[data.index(data_slew)][clock.index(clock_slew)]
+
+
 def timing(group, timing_type, related="CLK"):
     for entry in group.all("timing"):
         if entry.attributes.get("timing_type") == timing_type and entry.attributes.get("related_pin") == related:
@@ -82,7 +92,7 @@ def test_setup_point(tmp_path):
 
 def test_hold_point(tmp_path):
     cell = cell_group()
-    hold = values(timing(pin(cell, "A"), "hold_falling"), "fall_constraint")[POINT][POINT]
+    hold = entry(timing(pin(cell, "A"), "hold_falling"), "fall_constraint", 0.174, 0.174)
     width = values(timing(pin(cell, "CLK"), "min_pulse_width", "CLK"), "rise_constraint")[0][POINT]
 
     def peak(time, run):
@@ -96,10 +106,10 @@ def test_hold_point(tmp_path):
 def test_hold_point_of_a_false_row(tmp_path):
     """X of the OA21 with A and B falling together stays up at the hold, not short of it.
 
-    At the fastest data edge the hold of A is set by X of the row
+    At an 18.6 ps data edge the hold of A is set by X of the row
     A = B = 1, C = 0, while CLK is high, and not by a true row."""
     cell = cell_group("dg_oa21_1")
-    hold = values(timing(pin(cell, "A"), "hold_falling"), "fall_constraint")[0][POINT]
+    hold = entry(timing(pin(cell, "A"), "hold_falling"), "fall_constraint", 0.0186, 0.174)
     width = values(timing(pin(cell, "CLK"), "min_pulse_width", "CLK"), "rise_constraint")[0][POINT]
 
     def least(time, run):

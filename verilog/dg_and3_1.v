@@ -18,8 +18,8 @@ module dg_and3_1 (A, B, C, CLK, Y);
   localparam real SETUP_A = -0.0475;
   localparam real SETUP_B = -0.0445;
   localparam real SETUP_C = -0.0384;
-  localparam real HOLD_A  = -0.0124;
-  localparam real HOLD_B  = -0.0124;
+  localparam real HOLD_A  = -0.0003;
+  localparam real HOLD_B  = -0.0003;
   localparam real HOLD_C  = -0.3961;
 
   // An unknown evaluate stays unknown until Y would have fallen, so that
@@ -138,8 +138,8 @@ module dg_and3_1 (A, B, C, CLK, Y);
     // Liberty puts the setup on the rising CLK edge and the hold on the
     // falling one, which a $setuphold cannot bind, and $setup and $hold
     // take no limit below zero, so one $nochange spans both.
-    $nochange(posedge CLK, negedge A, -0.0475, -0.0124, notifier);
-    $nochange(posedge CLK, negedge B, -0.0445, -0.0124, notifier);
+    $nochange(posedge CLK, negedge A, -0.0475, -0.0003, notifier);
+    $nochange(posedge CLK, negedge B, -0.0445, -0.0003, notifier);
     $nochange(posedge CLK, negedge C, -0.0384, -0.3961, notifier);
 
     $width(posedge CLK, 0.9668);

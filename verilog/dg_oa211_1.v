@@ -20,10 +20,10 @@ module dg_oa211_1 (A, B, C, D, CLK, Y);
   localparam real SETUP_B = -0.0445;
   localparam real SETUP_C = -0.0445;
   localparam real SETUP_D = -0.0445;
-  localparam real HOLD_A  = -0.3270;
-  localparam real HOLD_B  = -0.3510;
-  localparam real HOLD_C  = -0.3510;
-  localparam real HOLD_D  = -0.3750;
+  localparam real HOLD_A  = -0.0006;
+  localparam real HOLD_B  = -0.0006;
+  localparam real HOLD_C  = -0.0006;
+  localparam real HOLD_D  = -0.0005;
 
   // An unknown evaluate stays unknown until Y would have fallen, so that
   // its X outlasts the path delay of a fall just before CLK falls.
@@ -152,10 +152,10 @@ module dg_oa211_1 (A, B, C, D, CLK, Y);
     // Liberty puts the setup on the rising CLK edge and the hold on the
     // falling one, which a $setuphold cannot bind, and $setup and $hold
     // take no limit below zero, so one $nochange spans both.
-    $nochange(posedge CLK, negedge A, -0.0566, -0.3270, notifier);
-    $nochange(posedge CLK, negedge B, -0.0445, -0.3510, notifier);
-    $nochange(posedge CLK, negedge C, -0.0445, -0.3510, notifier);
-    $nochange(posedge CLK, negedge D, -0.0445, -0.3750, notifier);
+    $nochange(posedge CLK, negedge A, -0.0566, -0.0006, notifier);
+    $nochange(posedge CLK, negedge B, -0.0445, -0.0006, notifier);
+    $nochange(posedge CLK, negedge C, -0.0445, -0.0006, notifier);
+    $nochange(posedge CLK, negedge D, -0.0445, -0.0005, notifier);
 
     $width(posedge CLK, 0.9766);
     $width(negedge CLK, 0.8984);

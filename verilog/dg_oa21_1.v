@@ -154,8 +154,8 @@ module dg_oa21_1 (A, B, C, CLK, Y);
     // Liberty puts the setup on the rising CLK edge and the hold on the
     // falling one, which a $setuphold cannot bind, and $setup and $hold
     // take no limit below zero, so one $nochange spans both.
-    $nochange(posedge CLK, negedge A,  0.1234,  0.0026, notifier);
-    $nochange(posedge CLK, negedge B,  0.1234,  0.0026, notifier);
+    $nochange(posedge CLK, negedge A,  0.1234,  0.0077, notifier);
+    $nochange(posedge CLK, negedge B,  0.1234,  0.0077, notifier);
     $nochange(posedge CLK, negedge C, -0.0354, -0.3757, notifier);
 
     $width(posedge CLK, 0.9375);

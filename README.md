@@ -145,18 +145,18 @@ Every logic slice assumes the inputs of a domino stage, in the rules of the foll
 | An input falls only while CLK is low, and settles before the setup time | setup is characterised with a whole parallel group falling together |
 | The CLK low phase lasts at least the characterised least width | a short precharge leaves X and `n1` partly charged |
 
-The Liberty and Verilog views carry these rules as a setup against CLK rising, a hold against CLK falling and least CLK pulse widths, as described in section 2.1. A negative hold lets an input fall before CLK falls, but no earlier than Y of a true row still evaluates and X of a false row stays at 0.9 VDD or above.
+The Liberty and Verilog views carry these rules as a setup against CLK rising, a hold against CLK falling and least CLK pulse widths, as described in section 2.1. A negative hold lets an input fall before CLK falls, but no earlier than Y of a true row still evaluates and X of a false row stays at 0.9 VDD or above, at any data and CLK slew as timing analysis reads the tables between and beyond their index points.
 
 ### 2.1 Timing views
 
 `droopguard.characterise` runs one ngspice session per cell and corner on the netlist that `signoff extract` writes, with R and C. The corners are those of the sign-off configuration, tt (`mos_tt`, 1.20 V, 25 C) and ss (`mos_ss`, 1.08 V, 125 C), and the thresholds are read from the header of the kit's standard-cell Liberty of the same corner (delay at 50 %, slew from 20 % to 80 %). Every input edge has the shape of the output of the kit's `sg13g2_buf_4`, taken once by `benches/waveform_buf4.sp` into `signoff/waveform.toml`, which sign-off reads as its `[models] waveform`.
 
-Delay, slew and energy tables are 5 by 5, over the kit's own input slews (18.6 to 640.8 ps) and loads (1 to 108 fF). Each arc is taken in its slowest side state, which is chosen by simulation at the middle of the grid where a cell has more than one (one branch of a parallel group on, for example A = 1, B = 0, C = 1 for CLK to Y of the OA21). Constraint tables are 3 by 3 (data slew by CLK slew, 18.6, 174 and 640.8 ps), and each entry is found by bisection in 8 steps. The constraints are defined in the following table.
+Delay, slew and energy tables are 5 by 5, over the kit's own input slews (18.6 to 640.8 ps) and loads (1 to 108 fF). Each arc is taken in its slowest side state, which is chosen by simulation at the middle of the grid where a cell has more than one (one branch of a parallel group on, for example A = 1, B = 0, C = 1 for CLK to Y of the OA21). Setup tables are 3 by 3 (data slew by CLK slew, 18.6, 174 and 640.8 ps) and hold tables 6 by 6 (6, 18.6, 40, 80, 174 and 640.8 ps on both axes, see below). Each entry is found by bisection in 8 steps. The constraints are defined in the following table.
 
 | Check | Liberty form | Definition |
 |-------|--------------|------------|
 | setup | `setup_rising`, `fall_constraint` | least time from the fall of the input's group to CLK rising with Y staying below 0.1 VDD and X at or above 0.9 VDD, at 1 fF, in the state of the largest setup (see below) |
-| hold | `hold_falling`, `fall_constraint` | least time from CLK falling to the input's fall, in a CLK high phase of the least high width, at which Y of a true row still reaches 0.9 VDD at 108 fF and X of a false row stays at or above 0.9 VDD until CLK falls through 50 %, at 1 fF (see below) |
+| hold | `hold_falling`, `fall_constraint` | least time from CLK falling to the input's fall, in a CLK high phase of the least high width, at which Y of a true row still reaches 0.9 VDD at 108 fF and X of a false row stays at or above 0.9 VDD until CLK falls through 50 %, at 1 fF, at every slew that timing analysis reads from the table (see below) |
 | CLK high | `min_pulse_width`, `rise_constraint` | least high phase in which Y reaches 0.95 VDD at 108 fF |
 | CLK low | `min_pulse_width`, `fall_constraint` | least low phase after a true evaluate, the inputs kept high, at whose end X and every precharged node are at 0.95 VDD or more, the greatest over the five loads of the index |
 
@@ -166,19 +166,23 @@ Y's own fall is not part of the least low width. It is timed by the CLK fall arc
 
 X is judged in the setup as well as Y. A group that falls late can leave Y below 0.1 VDD while X drops well below the inverter's threshold, and the keeper restores X only after the next stage has seen Y start to rise.
 
-The hold judges X of a false row as well as Y of a true one, because an input that falls while CLK is high couples X down through its gate-drain capacitance and only the keeper restores it. In the false row every high input falls together, since each may fall at its own hold. Of the false rows in which the input is high, the one kept is the row whose falls take X lowest in the middle of the high phase at 174 ps edges (A = B = 1 and C = 0 for A and B of the OA21). X is lowest for a fall that overlaps the start of CLK's own falling edge, in a dip only a few tens of picoseconds wide at 18.6 ps edges, so a fall in mid-phase can pass where a later one fails. The falls are therefore judged at 12 points spread over that overlap, from the last fall that can reach X before CLK falls through 50 % back over one data edge and CLK's lead, and once at the true row's hold. The bound is bisected in 4 steps inside the step after the latest failing fall, and the hold is the later of the two bounds.
+The hold judges X of a false row as well as Y of a true one, because an input that falls while CLK is high couples X down through its gate-drain capacitance and only the keeper restores it. In the false row every high input falls together, since each may fall at its own hold. Of the false rows in which the input is high, the one kept is the row whose falls take X lowest in the middle of the high phase at 174 ps edges (A = B = 1 and C = 0 for A and B of the OA21). X is lowest for a fall that overlaps the start of CLK's own falling edge, in a dip only a few tens of picoseconds wide at 18.6 ps edges, so a fall in mid-phase can pass where a later one fails. The falls are therefore judged at 12 points spread over that overlap, from the last fall that can reach X before CLK falls through 50 % back over one data edge and CLK's lead. The false row's bound is bisected in 4 steps inside the step after the latest failing fall. The search asks 0.91 VDD of X, 0.01 VDD above the definition, which covers the interpolation between index points and the time steps of the benches that check the hold.
 
-The false row sets the hold only at 18.6 ps data edges, in the entries of the following table (ps, from the `make` of this change). At 174 ps and 640.8 ps data edges the falls couple less, X stays above 0.9 VDD, and the hold is that of the true row, so the largest holds of the figure tables below are those of the true row.
+Timing analysis interpolates a hold table linearly between its index points and carries its end segments on beyond them; OpenSTA does not clamp. The false row's bound is not linear in either slew. It rises with the data slew from 6 ps to about 40 ps, falls beyond, and stops binding past a data slew that differs from cell to cell and from corner to corner, and a bound that binds at one CLK slew may not bind at the next. Between index points of which one binds and one does not, a straight line from the true row's hold would pass hundreds of picoseconds inside the high phase where X still needs the input held. Each entry is therefore the latest of three times: the true row's hold, the false row's bound at its own point, and the bounds at the index points next to it along either axis or both. An interpolated hold then lies at or after the bounds at the four corners of its square of the index. The first point, 6 ps, lies below the fastest output edge in the kit's own Liberty tables (7.2 ps, `sg13g2_inv_8` falling into 1 fF at tt), so the output edges that those tables give lie inside the index. Where a bound binds nearby, one run confirms that the true row still evaluates at it. Elsewhere the true row's hold is bisected, and a fall before the scan's overlap is tried once at that hold and bisected up to the overlap where X drops there.
 
-| Cell         | Inputs     | Corner | CLK 18.6 ps     | CLK 174 ps | CLK 640.8 ps   |
-|--------------|------------|--------|-----------------|------------|----------------|
-| `dg_oa21_1`  | A, B       | tt     | +2.6            | -0.5       | -32.2 to -32.4 |
-| `dg_oa21_1`  | A, B       | ss     | +3.0            | +0.6       | -4.3           |
-| `dg_and3_1`  | A, B       | tt     | -12.4           |            |                |
-| `dg_and3_1`  | A, B, C    | ss     | -7.8 to -13.2   |            |                |
-| `dg_oa211_1` | A, B, C, D | ss     | -10.1 to -10.9  |            |                |
+The false row, at its own point or one next to it, sets the hold at the data slews and in the ranges of the following table (ps, from the `make` of this change). At larger data slews, and at every slew for the inputs not named, the hold is that of the true row, at least 0.32 ns before CLK's reference, so the largest holds at 174 ps edges in the figure tables below are those of the true row.
 
-A and B of the OA21, whose drains both sit on X, must stay high until CLK has fallen at 18.6 ps CLK edges, at both corners. With slower CLK edges they may fall up to 32 ps before CLK's reference.
+| Cell         | Inputs     | Corner | Data slews       | Hold           |
+|--------------|------------|--------|------------------|----------------|
+| `dg_oa21_1`  | A, B       | tt     | 6 to 174 ps      | -21.7 to +7.7  |
+| `dg_oa21_1`  | A, B       | ss     | 6 to 174 ps      | -12.3 to +9.7  |
+| `dg_and3_1`  | A, B       | tt     | 6 to 40 ps       | -16.5 to -0.3  |
+| `dg_and3_1`  | A, B       | ss     | 6 to 80 ps       | -18.6 to -0.4  |
+| `dg_and3_1`  | C          | ss     | 6 to 40 ps       | -10.0 to -0.8  |
+| `dg_oa211_1` | A, B, C, D | tt     | 6 to 40 ps       | -9.5 to -0.5   |
+| `dg_oa211_1` | A, B, C, D | ss     | 6 to 80 ps       | -21.6 to -0.5  |
+
+A and B of the OA21, whose drains both sit on X, must stay high until CLK has fallen at data edges up to 80 ps and CLK edges up to 174 ps, by up to 7.7 ps at tt and 9.7 ps at ss. At 174 ps data edges they may fall up to 21.7 ps before CLK's reference.
 
 Pin capacitance is the charge over the swing at 96.6 ps with Y still, leakage is the power drawn from the supply and the input sources in three states at an operating point, and internal energy is the supply energy less leakage and the load's CV2. A leakage that is not a power drawn by the cell (zero, negative or not a number) stops the characteriser, and the Liberty writer refuses it in a record.
 
@@ -195,9 +199,9 @@ Pin capacitance is the charge over the swing at 96.6 ps with Y still, leakage is
 
 The domino CLK pins are clock pins and every Y is data. Note that a Y loaded close to 108 fF rises more slowly than the next stage's inputs accept, so a designer meets the slew limit first.
 
-`droopguard.verilog` writes `verilog/CELL.v` from the tt Liberty. Its specify delays are the table entries at 96.6 ps and 23.4 fF, and each limit is the largest entry of its table. The setup and hold of a data input are one `$nochange(posedge CLK, negedge P, setup, hold)` check, whose window runs from CLK rising less the setup to CLK falling plus the hold, signed as Liberty gives them. A `$setuphold` would bind both limits to one CLK edge, and `$setup` and `$hold` take no negative limit. Icarus Verilog and Verilator do not run timing checks, so the model's body follows the same window. Y is 0 while CLK is low and follows the function as CLK rises and as inputs rise. A true input that falls inside its setup after CLK rises takes the evaluate back. One that falls later holds Y high where its hold is negative, and Y becomes unknown if CLK is still high once the hold has passed. Where the hold is positive (A and B of the OA21), a fall after the setup while CLK is high makes Y unknown at once. A high input of a false row that falls after its setup is timed by the same hold. An unknown evaluate stays unknown after CLK falls for the CLK to Y fall delay, so that the X of a fall just before CLK falls reaches Y through its path delay before the precharge clears it.
+`droopguard.verilog` writes `verilog/CELL.v` from the tt Liberty. Its specify delays are the table entries at 96.6 ps and 23.4 fF, and each limit is the largest entry of its table. The setup and hold of a data input are one `$nochange(posedge CLK, negedge P, setup, hold)` check, whose window runs from CLK rising less the setup to CLK falling plus the hold, signed as Liberty gives them. A `$setuphold` would bind both limits to one CLK edge, and `$setup` and `$hold` take no negative limit. Icarus Verilog and Verilator do not run timing checks, so the model's body follows the same window. Y is 0 while CLK is low and follows the function as CLK rises and as inputs rise. A true input that falls inside its setup after CLK rises takes the evaluate back. One that falls later holds Y high where its hold is negative, and Y becomes unknown if CLK is still high once the hold has passed. Where the hold is positive (A and B of the OA21, 7.7 ps at tt), a fall after the setup while CLK is high makes Y unknown at once. A fall after CLK falls but still inside a positive hold is flagged by `$nochange` alone; the body keeps Y low, and `tests/test_verilog.py` lists those cases as expected failures. A high input of a false row that falls after its setup is timed by the same hold. An unknown evaluate stays unknown after CLK falls for the CLK to Y fall delay, so that the X of a fall just before CLK falls reaches Y through its path delay before the precharge clears it.
 
-The main figures of the three cells are given in the following two tables, from the Liberty files committed in `lib/`, which `make` writes with `droopguard.characterise` (1,086 to 1,088, 1,100 to 1,113 and 1,425 to 1,449 ngspice runs per corner for the AND3, OA21 and OA211, in the `make` of this change). Delays are at 96.6 ps input slew and 23.4 fF, constraints and widths at 174 ps edges, and the energy is that of one whole cycle at the same point. The slowest input is named with its delay, and setup and hold are the largest over the inputs. The kit's `sg13g2_and3_1` is given beside the AND3 for its A to X rise at the same point, from its own typical and slow Liberty files.
+The main figures of the three cells are given in the following two tables, from the Liberty files committed in `lib/`, which `make` writes with `droopguard.characterise` (1,871 to 2,164, 1,922 to 1,959 and 2,284 to 2,451 ngspice runs per corner for the AND3, OA21 and OA211, in the `make` of this change). Delays are at 96.6 ps input slew and 23.4 fF, constraints and widths at 174 ps edges, and the energy is that of one whole cycle at the same point. The slowest input is named with its delay, and setup and hold are the largest over the inputs. The kit's `sg13g2_and3_1` is given beside the AND3 for its A to X rise at the same point, from its own typical and slow Liberty files.
 
 The figures at tt (1.20 V, 25 C) are the following.
 
@@ -231,9 +235,9 @@ The OA21 is the fastest of the three because its pull-down has two input devices
 
 Judging X in the setup moved the largest setups at 174 ps edges 61 to 88 ps earlier than a setup judged on Y alone (the AND3 at tt from -169.0 to -107.6 ps). With fast data edges and a slow CLK the setup of the OA21's A and B, falling together, becomes positive: 112.7 ps at tt and 273.1 ps at ss, at 18.6 ps data edges and 640.8 ps CLK edges. A slow CLK turns the foot on while the precharge device is still partly on, so X starts to fall before the inputs do. Two inputs falling fast in parallel also couple X down: in a run at tt with A and B falling 300 ps before CLK, X dipped to 0.92 VDD with 18.6 ps data edges and to 0.98 VDD with 174 ps edges.
 
-The CLK high width is long because the 1.2 um inverter PMOS must lift 108 fF to 0.95 VDD. A negative hold is valid only where the high phase lasts at least its least width. Where the false row sets the hold (the table above), an input falls no more than 33 ps before CLK's reference.
+The CLK high width is long because the 1.2 um inverter PMOS must lift 108 fF to 0.95 VDD. A negative hold is valid only where the high phase lasts at least its least width. Where the false row sets the hold (the table above), an input falls no more than 22 ps before CLK's reference.
 
-Sign-off re-simulates delays, slews, capacitances, leakage and energies, and it notes that it does not simulate the setup, hold and pulse widths of these cells. One point of each of those, and the energy of a whole cycle, is simulated again with straight ramps by `tests/test_second_simulation.py`. For the hold that is one point of the AND3's true row and one of the OA21's false row (A and B falling at 18.6 ps with 174 ps CLK edges), where X must stay at 0.9 VDD 20 ps after the hold and fall below it 40 ps before. `tests/test_characterise.py` checks the hold search with made-up bounds: X binding, the true row binding, X just at and just below its level, a narrow dip late in the phase where mid-phase passes, a dip found only at the true row's hold, and a row whose X never reaches its level, which must fail.
+Sign-off re-simulates delays, slews, capacitances, leakage and energies, and it notes that it does not simulate the setup, hold and pulse widths of these cells. One point of each of those, and the energy of a whole cycle, is simulated again with straight ramps by `tests/test_second_simulation.py`. For the hold that is one point of the AND3's true row and one of the OA21's false row (A and B falling at 18.6 ps with 174 ps CLK edges), where X must stay at 0.9 VDD 20 ps after the hold and fall below it 40 ps before. `tests/test_characterise.py` checks the hold search with made-up bounds: X binding, X staying up over the whole scan, X just at and just below the search's level, a narrow dip late in the phase where mid-phase passes, the bound taken where the true row evaluates there, the true row binding where it is later, a dip found only at the true row's hold, and a row whose X never reaches its level, which must fail. It checks the choice of the latest bound of a point and its neighbours in both orders and on broken tables, and a made-up hold table. `tests/test_droop_bench.py` reads the committed ss hold of the OA21's A with OpenSTA between the index points, below the first and past the last, and the project's own reading of the table agrees with it to 2 fs at all three.
 
 ### 2.2 Benches
 
@@ -243,7 +247,7 @@ Sign-off runs the project's benches on the extracted netlists at tt and ss and j
 |----------------|--------------|------------------------------|-------------------------|
 | `cycle_and3`, `cycle_oa21`, `cycle_oa211` | the central cells | `droopguard.cycle_bench`, a command that sign-off runs | precharge and evaluate, monotonicity, cascade and node range (rows `*_precharge_x`, `*_precharge_y`, `*_evaluate_true`, `*_evaluate_false`, `*_monotonic_y`, `*_cascade_x`, `*_node_high`, `*_node_low`) |
 | `hold_and3`, `hold_oa21`, `hold_oa211` | the central cells | `droopguard.benches`, into `build/benches/hold_CELL.sp` | X and Y held through 10 us of evaluate at 125 C (`*_hold`, `*_hold_evaluated`) |
-| `droop_and3`, `droop_oa21`, `droop_oa211` | the central cells | `droopguard.droop_bench`, a command that sign-off runs | charge-sharing droop on X in both timings of the plan, with the formula study beside it (`*_droop`), and droop on X with the high inputs falling at their Liberty hold (`*_droop_hold`) |
+| `droop_and3`, `droop_oa21`, `droop_oa211` | the central cells | `droopguard.droop_bench`, a command that sign-off runs | charge-sharing droop on X in both timings of the plan, with the formula study beside it (`*_droop`), and droop on X with the high inputs falling at and after their Liberty hold, on and between the points of the hold index (`*_droop_hold`) |
 | `keeper_and3`, `keeper_oa21`, `keeper_oa211` | the central cells | `droopguard.keeper_bench`, a command that sign-off runs | keeper against the weakest pull-down path, at the sign-off corner and four skewed ones (`*_keeper_ratio`, `*_keeper_settle`) |
 | `upset_and3`, `upset_oa21`, `upset_oa211` | the central cells | `droopguard.upset`, a command that sign-off runs | critical charge of X, every internal node and Y in every state in which each is vulnerable, with the kit inverter struck beside them (`*_critical_charge`) |
 | `setup_oa21`   | `dg_oa21_1`  | `droopguard.setup_bench`     | C falling at its Liberty setup with A = B = 1 keeps Y at most 0.1 VDD and X at least 0.9 VDD at every point of the 3 by 3 grid (`oa21_setup_parallel`, `oa21_setup_parallel_x`) |
@@ -276,7 +280,9 @@ The hold deck takes every false row in which each low input, raised alone, makes
 
 Each cell has one droop deck per CLK slew, with the edges and the least widths of the precharge deck. Every row that cuts X from ground while joining it to internal nodes is one slice in each of two timings, at 1 fF and at 108 fF on Y. Both start with a true evaluate and a precharge of the least low width. In the set timing the row's high inputs stay high, so the precharge reaches the joined nodes through them; in the late timing they fall as CLK falls and rise 20 ps after it, so the joined nodes that are not precharged start from the true evaluate, at ground. The row is VDD less the least X between the two judging points of the evaluate, as a share of VDD. It so holds any shortfall of the precharge as well as the charge sharing.
 
-Each row is run once more at 1 fF in the hold timing. It is the set timing, with each high input of the row falling at its own Liberty hold after CLK falls, on an 18.6 ps edge. The hold is the entry of the input's table at the fastest data edge and the deck's CLK slew, read from the corner's Liberty. Where the hold is negative the falls lie inside the high phase and couple X down through the gate-drain capacitance of the falling devices. The worst droop of these slices, taken as above, is the row `*_droop_hold`.
+Each row is run once more at 1 fF in the hold timing. It is the set timing, with each high input of the row falling at its own Liberty hold after CLK falls, on an edge of the first data slew of its hold table (6 ps). The hold is the entry of the input's table at that slew and the deck's CLK slew, read from the corner's Liberty. Where the hold is negative the falls lie inside the high phase and couple X down through the gate-drain capacitance of the falling devices.
+
+The hold decks run the same rows between the index points of the hold table: data slews of 13, 22, 30, 45, 70 and 100 ps, each with CLK slews of 18.6 and 28 ps, one deck per pair, with the least widths that timing analysis reads from the pulse-width tables at that CLK slew. Each hold is read from the table as timing analysis reads it, linear between the index points and along the end segments beyond them. A row's high inputs fall together at the latest of their holds and at each of the times 0, 5, 10, 15, 20, 30, 40, 60, 80, 100, 150, 200, 300 and 400 ps before CLK's reference that lies later, and once more each at its own hold where those differ. X in a hold slice is judged until CLK falls through its reference, as the hold is defined. The worst droop of every hold slice of both kinds is the row `*_droop_hold`.
 
 Beside each measured droop the bench works out V_final = C_X VDD / (C_X + sum C_i) and a charge balance with the threshold stop and the gate coupling, from the extracted netlist and the kit's models at an operating point. Neither is judged. `make report` writes them from the last sign-off run into `reports/droop.rst`, which says how each term is taken.
 
@@ -340,13 +346,13 @@ The droop and keeper figures are given in the following table, from the whole `s
 | Row              | Limit          | `dg_and3_1` tt / ss | `dg_oa21_1` tt / ss | `dg_oa211_1` tt / ss |
 |------------------|----------------|---------------------|---------------------|----------------------|
 | `droop`          | at most 0.1    | 0.0306 / 0.0407     | 0.0458 / 0.0452     | 0.0541 / 0.0579      |
-| `droop_hold`     | at most 0.1    | 0.0747 / 0.0809     | 0.0456 / 0.0452     | 0.0711 / 0.0755      |
+| `droop_hold`     | at most 0.1    | 0.0862 / 0.0876     | 0.0865 / 0.0880     | 0.0876 / 0.0891      |
 | `keeper_ratio`   | at least 4     | 6.81 / 6.81         | 8.94 / 8.94         | 6.76 / 6.76          |
 | `keeper_settle`  | at most 0.2    | 0.105 / 0.105       | 0.077 / 0.077       | 0.106 / 0.106        |
 
 The droop of these cells comes less from charge sharing than from two other effects. At the fastest CLK edge and 1 fF, X starts the evaluate short of VDD by the precharge shortfall of D19 and does not fall below that start, and every worst droop of the table is of that kind. Where Y is still high from the true evaluate as CLK rises, its fall couples X down through the inverter's gate-drain capacitance before the keeper is on: X falls below its start by up to 0.029 VDD in the set timing and not at all in the late one, and by as much in the rows that join only the precharged `n1` as in those that also join `n2`. In the late timing CLK and the rising inputs lift `n1` above VDD (design review, F1) before it shares with `n2`, which offsets the sharing. The formula, which starts `n2` at ground and counts no coupling, gives 0.18 VDD for the AND3's row 110 and 0.23 to 0.24 VDD for the OA211's rows with `n2` joined. The charge balance gives no droop in the set timing and a rise of X in the late one, up to 0.22 VDD on the OA21's row 110 at tt.
 
-In the `droop_hold` row the AND3 and the OA211 droop most where their hold is that of the true row, so that the inputs fall in mid-phase: the AND3 in row 110 at 640.8 ps CLK edges at tt and 174 ps at ss, and the OA211 in row 1110 at 18.6 ps at tt and 174 ps at ss. X keeps 0.919 VDD or more. The OA21's A and B fall as CLK falls or after it, so its worst slice, row 100, holds only the precharge shortfall of the set timing.
+In the `droop_hold` row every worst slice lies where the false row sets the hold, and X keeps 0.910 VDD or more against the 0.91 VDD of the hold search. The AND3 (row 110) and the OA211 (row 1001) droop most with each input falling at its own hold on 6 ps edges with 18.6 ps CLK edges, in the droop deck. The OA21 droops most in row 110 with A and B falling together at their hold in the hold decks, 7.7 ps after CLK's reference at 45 ps data edges at tt and 9.7 ps after it at 70 ps at ss, both with 18.6 ps CLK edges; the data edge starts before its reference and overlaps CLK's fall.
 
 The upset figures are given in the following table, from the whole `signoff run signoff/droopguard.toml` of this change that wrote `reports/upset.rst`, and from `make spacing` on the same build. The row is met by every cell at both corners. In every cell and at both corners the softest strike is X with every input low, on the N+ drain of its top pull-down device, and the ratio is to the output of `sg13g2_inv_1` struck high, which holds 17.58 fC at tt and 11.52 fC at ss.
 
@@ -379,9 +385,9 @@ The stack's rows are taken on the stack's own extraction, whose rails are joined
 
 #### 2.2.10 Checks of the benches
 
-`tests/test_cycle_bench.py` runs the cycle bench of each central cell on its extraction at tt and judges each row by the limits of the sign-off configuration. The misses above are listed there as expected failures with their causes, and the met rows must pass. The same file runs the hold deck of each cell at tt and 125 C, and checks the figures of the AND3 against ngspice's own measures on the same decks, taken at CLK's own crossings. `tests/test_patterns.py` checks the patterns against lists worked out from the networks, among them the ground-isolating rows of the OA211. Sign-off's `faults` check plants the removed output inverter in `dg_and3_1`, and the cascade row catches it (X of the second slice at 0.056 VDD at ss). It also plants the OA211 with its `n1` precharge removed from the cell table, and the droop row catches it (0.446 VDD at tt and 0.466 VDD at ss, row 1100 in the late timing). A third fault gives A and B of the OA21 the hold of the true row alone in both committed Liberty files, and the droop row at the hold catches it (0.131 VDD at tt and 0.143 VDD at ss, row 110).
+`tests/test_cycle_bench.py` runs the cycle bench of each central cell on its extraction at tt and judges each row by the limits of the sign-off configuration. The misses above are listed there as expected failures with their causes, and the met rows must pass. The same file runs the hold deck of each cell at tt and 125 C, and checks the figures of the AND3 against ngspice's own measures on the same decks, taken at CLK's own crossings. `tests/test_patterns.py` checks the patterns against lists worked out from the networks, among them the ground-isolating rows of the OA211. Sign-off's `faults` check plants the removed output inverter in `dg_and3_1`, and the cascade row catches it (X of the second slice at 0.056 VDD at ss). It also plants the OA211 with its `n1` precharge removed from the cell table, and the droop row catches it (0.446 VDD at tt and 0.466 VDD at ss, row 1100 in the late timing). A third fault gives A and B of the OA21 the hold of the true row alone at every point of the hold index in both committed Liberty files, and the droop row at the hold catches it (0.169 VDD at tt and 0.180 VDD at ss, row 110, 13 ps data and 18.6 ps CLK edges). A fourth puts A and B back on 3 by 3 hold tables over 18.6, 174 and 640.8 ps with the values that the characteriser gave on that index before, and the same row catches it between the index points (0.141 VDD at tt and 0.159 VDD at ss, row 110, 22 ps data and 18.6 ps CLK edges).
 
-`tests/test_droop_bench.py` checks the formula and the charge balance against hand calculations, among them the study of a small netlist written for the test, `tests/cases/droop_bench/share.spice`, whose wiring capacitances give V_final = 0.825 V. It runs the AND3's droop bench on its extraction at tt and takes the least X of the worst slice of both rows again with ngspice's own measure. It checks the hold timing's sources against the Liberty entries, and that a Liberty without a hold table, a hold that is not a number and a CLK slew off the index fail. `tests/test_keeper_bench.py` checks the ratio against a hand calculation and, on each central cell's extraction at tt, that the source holding X carries the pull-down's current less the keeper's to within 0.1 %, and that a ratio of at least 4 goes with a free X at most 0.2 VDD. `tests/test_droop_report.py` writes the report from study files copied from a run.
+`tests/test_droop_bench.py` checks the formula and the charge balance against hand calculations, among them the study of a small netlist written for the test, `tests/cases/droop_bench/share.spice`, whose wiring capacitances give V_final = 0.825 V. It runs the AND3's droop bench on its extraction at tt, with one hold deck (22 ps data and 28 ps CLK edges), and takes the least X of the worst slice of both rows again with ngspice's own measure. It checks the hold slices' sources and fall times, the first fall at the latest hold just either side of a later time, holds between and beyond the index points against a hand calculation and against OpenSTA, the least widths read between and below the pulse-width index, that a hold slice is judged up to CLK's reference where the others stop at CLK's upper slew threshold, and that a Liberty without a hold table or with a hold that is not a number fails. `tests/test_keeper_bench.py` checks the ratio against a hand calculation and, on each central cell's extraction at tt, that the source holding X carries the pull-down's current less the keeper's to within 0.1 %, and that a ratio of at least 4 goes with a free X at most 0.2 VDD. `tests/test_droop_report.py` writes the report from study files copied from a run.
 
 `tests/test_upset.py` checks the search with made-up thresholds in both orders and just either side of the bound, the judging of a strike just either side of VDD/2, the strikes that each central cell's extraction gives, and that a missing node, a garbled netlist and a device without its diffusion area fail. It runs the pulse source into a 1 kohm load and takes its charge back from the load's voltage, within 0.2 % of the charge asked for and in the diffusion's direction, at both fall time constants. On the AND3's extraction at tt it strikes X in its softest row with the right polarity and four nodes with the wrong one, which must give no upset at 100 fC, and sets the critical charge of X beside the hand estimate, within a factor of 1.33 either way at both pulses. It also strikes `n1` cut from X and raises A and B 0.6 ns later (design review, D31). Sign-off's `faults` check plants the AND3 without its keeper, and the critical charge row catches it (3.32 fC at ss, 3.71 fC at tt). `tests/test_spacing.py` draws a test slice with the placer from `tests/cases/spacing/pairs.py`, with an X N+ to Y P+ pair 1.00 um apart and another 1.01 um apart in both places, a P+ drain of X and two taps nearer than either, and a 4-bit stack of it, and checks the figures, the pair taken and the failure on a missing label. `tests/test_upset_report.py` writes the report from study files copied from a run, and checks that the spacings in the committed report are those of the GDS just built.
 
@@ -416,7 +422,7 @@ Further targets are given in the following table.
 | `make block`   | places and routes the stack among kit flops with ORFS into `build/block/`, then checks its power grid with OpenROAD and its GDS with the kit's DRC deck (section 1.5); not part of `make` or CI |
 | `make clean`   | removes `build/`                                                   |
 
-Characterisation takes 8 to 13 minutes per cell and corner on one core (1,086 to 1,449 ngspice runs, timed with six running side by side on an eight-core machine), and `make -j` runs the cells and corners side by side. CI runs one job a core.
+Characterisation takes 11 to 17 minutes per cell and corner on one core (1,871 to 2,451 ngspice runs, timed with six running side by side on an eight-core machine, in the `make` of this change), and `make -j` runs the cells and corners side by side. CI runs one job a core.
 
 Editing one cell's entry in `cells/cells.toml` remakes that cell alone, because the Makefile splits the table into one record file per cell and rewrites only the records that changed.
 

@@ -149,7 +149,7 @@ The Liberty and Verilog views carry these rules as a setup against CLK rising, a
 
 ### 2.1 Timing views
 
-`droopguard.characterise` runs one ngspice session per cell and corner on the netlist that `signoff extract` writes, with R and C. The corners are those of the sign-off configuration, tt (`mos_tt`, 1.20 V, 25 C) and ss (`mos_ss`, 1.08 V, 125 C), and the thresholds are read from the header of the kit's standard-cell Liberty of the same corner (delay at 50 %, slew from 20 % to 80 %). Every input edge has the shape of the output of the kit's `sg13g2_buf_4`, taken once by `benches/waveform_buf4.sp` into `signoff/waveform.toml`, which sign-off reads as its `[models] waveform`.
+`droopguard.characterise` runs one ngspice session per cell and corner on the netlist that `signoff extract` writes, with R and C. The corners are those of the sign-off configuration, tt (`mos_tt`, 1.20 V, 25 C) and ss (`mos_ss`, 1.08 V, 125 C). No view covers a temperature below 25 C. The thresholds are read from the header of the kit's standard-cell Liberty of the same corner (delay at 50 %, slew from 20 % to 80 %). Every input edge has the shape of the output of the kit's `sg13g2_buf_4`, taken once by `benches/waveform_buf4.sp` into `signoff/waveform.toml`, which sign-off reads as its `[models] waveform`.
 
 Delay, slew and energy tables are 5 by 5, over the kit's own input slews (18.6 to 640.8 ps) and loads (1 to 108 fF). Each arc is taken in its slowest side state, which is chosen by simulation at the middle of the grid where a cell has more than one (one branch of a parallel group on, for example A = 1, B = 0, C = 1 for CLK to Y of the OA21). Setup tables are 3 by 3 (data slew by CLK slew, 18.6, 174 and 640.8 ps) and hold tables 6 by 6 (6, 18.6, 40, 80, 174 and 640.8 ps on both axes, see below). Each entry is found by bisection in 8 steps. The constraints are defined in the following table.
 
@@ -186,7 +186,7 @@ A and B of the OA21, whose drains both sit on X, must stay high until CLK has fa
 
 Pin capacitance is the charge over the swing at 96.6 ps with Y still, leakage is the power drawn from the supply and the input sources in three states at an operating point, and internal energy is the supply energy less leakage and the load's CV2. A leakage that is not a power drawn by the cell (zero, negative or not a number) stops the characteriser, and the Liberty writer refuses it in a record.
 
-`droopguard.liberty` writes `lib/droopguard_CORNER.lib`. The evaluate is a `rising_edge` arc from CLK to Y and the precharge a `falling_edge` arc, and CLK carries `clock : true`. Timing analysis then ends the clock network at CLK, checks the CLK pulse widths there, and times Y and the inputs of the next stage as data, launched by CLK rising. The input to Y arcs stay `combinational_rise` with a positive sense. Y has a `max_capacitance` of the largest load characterised (108 fF) and every data input a `max_transition` of the largest slew (640.8 ps). The library defaults (`default_max_transition`, `default_max_capacitance` and the other `default_*` attributes apart from wire loads) are read from the kit's Liberty of the same corner.
+`droopguard.liberty` writes `lib/droopguard_CORNER.lib`. The evaluate is a `rising_edge` arc from CLK to Y and the precharge a `falling_edge` arc, and CLK carries `clock : true`. Timing analysis then ends the clock network at CLK, checks the CLK pulse widths there, and times Y and the inputs of the next stage as data, launched by CLK rising. The input to Y arcs stay `combinational_rise` with a positive sense. Y has a `max_capacitance` of the largest load characterised (108 fF) and every data input a `max_transition` of the largest slew (640.8 ps). CLK has no `max_transition`, and the views hold only for CLK edges up to 640.8 ps, the largest slew of the index. Past it timing analysis extrapolates the setup tables, which then do not hold. The library defaults (`default_max_transition`, `default_max_capacitance` and the other `default_*` attributes apart from wire loads) are read from the kit's Liberty of the same corner.
 
 `tests/test_sta_pipeline.py` runs OpenSTA on the netlist in `tests/cases/sta_pipeline`. Kit `sg13g2_dfrbpq_1` flops clocked through `sg13g2_inv_1` launch on the falling clock into the AND3, whose Y drives the OA21, whose Y drives the OA211, all on one CLK, and kit `sg13g2_dlhq_1` latches capture the three Ys while the clock is high. The clock has a 2 ns period at ss. The results are given in the following table.
 
@@ -339,7 +339,7 @@ Only the evaluate, cascade and hold rows are met, with `precharge_x` of the AND3
 - `precharge_x` is missed by up to 0.009 VDD in a row whose inputs fall as CLK falls. The least low width is characterised with every input held high, and a falling input couples X down through its gate-drain capacitance.
 - `precharge_y` and `evaluate_false` are missed because the least low width leaves Y's own fall out, as section 2.1 describes. Y is still near 0.9 VDD as the next evaluate starts, and at 108 fF the fall of Y after a true evaluate outlasts both least widths.
 - `monotonic_y` is missed as a true evaluate starts. X falls fast and pulls Y below ground through the inverter's gate-drain capacitance before the PMOS lifts it.
-- `node_high` is missed on `n1`, which floats high in evaluate while CLK and the inputs rising just after it couple it up. `node_low` is missed on `n2`, which floats low in precharge while the falling inputs couple it down. The circuit change is open.
+- `node_high` is missed on `n1`, which floats high in evaluate while CLK and the inputs rising just after it couple it up. `node_low` is missed on `n2`, which floats low in precharge while the falling inputs couple it down. These are the levels in the cycle bench's input timings, and other legal input timings take `n1` higher and `n2` lower. The circuit change is open.
 
 The droop and keeper figures are given in the following table, from the whole `signoff run signoff/droopguard.toml` of this change that wrote `reports/droop.rst`. Every row is met. The keeper figures are the worst over the five conditions of each run, `mos_sf` at 125 C in every case, so tt and ss read the same.
 

@@ -45,17 +45,18 @@ class Holds:
     """Each input's hold_falling table, as ([data slews, CLK slews], values), in ns."""
     tables: dict
 
-    def first_slew(self, pin):
-        """The first data slew of a pin's table."""
+    def table(self, pin):
         if pin not in self.tables:
             raise BenchError(f"no hold table of pin {pin}")
-        return self.tables[pin][0][0][0]
+        return self.tables[pin]
+
+    def first_slew(self, pin):
+        """The first data slew of a pin's table."""
+        return self.table(pin)[0][0][0]
 
     def at(self, pin, data_slew, clock_slew):
         """A pin's hold as timing analysis reads it, between and beyond the index points."""
-        if pin not in self.tables:
-            raise BenchError(f"no hold table of pin {pin}")
-        indices, values = self.tables[pin]
+        indices, values = self.table(pin)
         try:
             return liberty.lookup(indices, values, [data_slew, clock_slew])
         except ValueError as error:

@@ -3,6 +3,10 @@
 # Shared paths and fixtures of the test suite.
 # ----------------------------------------------------------------------
 
+import os
+import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -14,6 +18,19 @@ CASES    = ROOT / "tests" / "cases"
 CELLS    = ROOT / "cells" / "cells.toml"
 TEMPLATE = ROOT / "cells" / "template.toml"
 LIBERTY  = ROOT / "lib" / "droopguard_tt_1p20V_25C.lib"
+
+
+def run_sta(script, settings):
+    """Output of OpenSTA on a script, its settings in the environment; a warning or an error fails."""
+    program = shutil.which("sta")
+    if program is None:
+        pytest.fail("OpenSTA (sta) is not installed")
+    result = subprocess.run([program, "-no_init", "-exit", str(script)], cwd=ROOT, env={**os.environ, **settings},
+                            capture_output=True, text=True, timeout=120)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert not re.search(r"^(Warning|Error)", output, re.M), output
+    return output
 
 
 @pytest.fixture(scope="session")

@@ -3,17 +3,14 @@
 # Charge-sharing droop bench and its formula study.
 # ----------------------------------------------------------------------
 
-import os
 import re
-import shutil
-import subprocess
 
 import numpy
 import pytest
 
 from droopguard import characterise, cycle_bench, droop_bench, extracted, liberty, patterns, spice, table
 
-from conftest import CASES, LIBERTY, ROOT
+from conftest import CASES, LIBERTY, ROOT, run_sta
 
 SHARE   = CASES / "droop_bench"
 VDD     = 1.2
@@ -392,16 +389,8 @@ LIBRARY  = re.compile(r"^\s*(-?[\d.]+)\s+[-\d.]+\s+library hold time$", re.M)
 
 def sta_hold(data_slew, clock_slew):
     """OpenSTA's library hold time of the OA21's A falling, in ns."""
-    program = shutil.which("sta")
-    if program is None:
-        pytest.fail("OpenSTA (sta) is not installed")
-    environment = {**os.environ, "DOMINO_LIBERTY": str(HOLD_LIB), "DESIGN": str(STA_HOLD / "hold.v"),
-                   "DATA_SLEW_NS": f"{data_slew:g}", "CLOCK_SLEW_NS": f"{clock_slew:g}"}
-    result = subprocess.run([program, "-no_init", "-exit", str(STA_HOLD / "hold.tcl")], cwd=ROOT,
-                            env=environment, capture_output=True, text=True, timeout=120)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output
-    assert not re.search(r"^(Warning|Error)", output, re.M), output
+    output = run_sta(STA_HOLD / "hold.tcl", {"DOMINO_LIBERTY": str(HOLD_LIB), "DESIGN": str(STA_HOLD / "hold.v"),
+                                             "DATA_SLEW_NS": f"{data_slew:g}", "CLOCK_SLEW_NS": f"{clock_slew:g}"})
     assert "== end" in output, output
     found = LIBRARY.findall(output)
     assert len(found) == 1, output

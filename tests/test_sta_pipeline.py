@@ -3,16 +3,13 @@
 # OpenSTA on kit flops, a domino cascade and kit latches.
 # ----------------------------------------------------------------------
 
-import os
 import re
-import shutil
-import subprocess
 
 import pytest
 
 from droopguard import characterise, cycle_bench, liberty
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, run_sta
 
 PIPELINE = CASES / "sta_pipeline"
 LIBERTY  = ROOT / "lib" / "droopguard_ss_1p08V_125C.lib"
@@ -28,23 +25,14 @@ CLOCK_PIN = re.compile(r"^(\S+) is_clock ([01])$", re.M)
 
 def sta(high_ns, y1_load_pf=0.0, domino=LIBERTY):
     """Sections of the pipeline's report at ss, by title."""
-    program = shutil.which("sta")
-    if program is None:
-        pytest.fail("OpenSTA (sta) is not installed")
-    environment = {
-        **os.environ,
+    settings = {
         "KIT_LIBERTY":    str(characterise.kit_library(characterise.load_corner("ss"))),
         "DOMINO_LIBERTY": str(domino),
         "PIPELINE":       str(PIPELINE / "pipeline.v"),
         "HIGH_NS":        f"{high_ns:g}",
         "Y1_LOAD_PF":     f"{y1_load_pf:g}",
     }
-    result = subprocess.run([program, "-no_init", "-exit", str(PIPELINE / "pipeline.tcl")], cwd=ROOT,
-                            env=environment, capture_output=True, text=True, timeout=120)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output
-    assert not re.search(r"^(Warning|Error)", output, re.M), output
-    return sections(output)
+    return sections(run_sta(PIPELINE / "pipeline.tcl", settings))
 
 
 def sections(output):
